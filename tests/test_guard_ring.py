@@ -1,0 +1,44 @@
+"""Stand-in for LVS of a lone ring, which signoff cannot compare: the ring is one net carrying its port."""
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from layout import load
+from tuplecolumn.kit.reference import build
+from tuplecolumn.sky130 import TECH
+
+CONDUCTORS = ["tap", "licon", "li1", "mcon", "met1"]
+
+
+def nets(kitcell):
+    layout, top = load(kitcell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*TECH.layers[name]), name) for name in CONDUCTORS}
+    labels = l2n.make_text_layer(layout.layer(*TECH.layers["met1.label"]), "met1_label")
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, cut, upper in (("tap", "licon", "li1"), ("li1", "mcon", "met1")):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.connect(layers["met1"], labels)
+    l2n.extract_netlist()
+    circuit = next(l2n.netlist().each_circuit_top_down())
+    return [net.expanded_name() for net in circuit.each_net()]
+
+
+@pytest.mark.parametrize("name, port", [("ring_p", "vss"), ("ring_n", "vdd")])
+def test_ring_is_one_net_with_its_port(name, port):
+    assert nets(build(name)) == [port]
+
+
+def test_a_ring_cut_twice_is_two_nets():
+    ring = build("ring_p")
+    band = gdstk.rectangle((2.4, -1.0), (2.6, 3.0))
+    for name in CONDUCTORS:
+        number, purpose = TECH.layers[name]
+        shapes = [p for p in ring.cell.polygons if (p.layer, p.datatype) == (number, purpose)]
+        ring.cell.remove(*shapes)
+        ring.cell.add(*gdstk.boolean(shapes, band, "not", layer=number, datatype=purpose))
+    found = nets(ring)
+    assert len(found) == 2 and "vss" in found

@@ -1,0 +1,116 @@
+"""Matched pair with dummies."""
+
+from ..sky130 import TECH
+from ..sky130.draw import Canvas
+from ..sky130.mos import Gate, Island
+from ..spice import mos, number
+from .cell import KitCell
+
+PATTERNS = ("ABBA", "ABAB")
+SIDE = {"a": "top", "b": "bottom"}
+OTHER = {"top": "bottom", "bottom": "top"}
+
+
+def validate(kind, width, length, fingers, dummies, pattern, tech=TECH):
+    tech.validate_device(kind, width, length)
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB")
+    if fingers < 1:
+        raise ValueError("a pair needs at least one finger a side (pair.fingers)")
+    if pattern == "ABBA" and fingers % 2:
+        raise ValueError(f"ABBA needs an even number of fingers a side, not {fingers} (pair.abba)")
+    if pattern == "ABBA" and fingers % 4:
+        raise ValueError(f"ABBA is drawn in two-finger units and needs a multiple of 4 fingers a side "
+                         f"for a common centroid, not {fingers} (pair.abba)")
+    if pattern == "ABAB" and fingers > 1 and fingers % 2:
+        raise ValueError(f"ABAB is drawn in two-finger units and needs 1 or an even number of fingers a side, "
+                         f"not {fingers} (pair.abab)")
+    if dummies < 0:
+        raise ValueError("the dummy count cannot be negative (pair.dummies)")
+
+
+def pair_name(kind, width, length, fingers, dummies, pattern, common_source):
+    size = f"w{number(width)}_l{number(length)}".replace(".", "p")
+    source = "cs" if common_source else "ss"
+    return f"pair_{kind}_{size}_f{fingers}_d{dummies}_{pattern.lower()}_{source}"
+
+
+def _units(fingers, pattern):
+    """Devices of the drawing units, left to right, with fingers per unit."""
+    if fingers == 1:
+        return ["a", "b"], 1
+    if pattern == "ABBA":
+        return ["abba"[index % 4] for index in range(fingers)], 2
+    return ["ab"[index % 2] for index in range(fingers)], 2
+
+
+def _islands(units, size, source, rail, dummies):
+    """Islands of strips and gates; neighbours on one source net share a strip."""
+    islands = []
+    for device in units:
+        drain = "d1" if device == "a" else "d2"
+        gate = Gate("g1" if device == "a" else "g2", SIDE[device])
+        if size == 1:
+            strips = [drain, source[device]] if device == "a" else [source[device], drain]
+        else:
+            strips = [source[device], drain, source[device]]
+        if islands and islands[-1].strips[-1] == strips[0]:
+            islands[-1].strips += strips[1:]
+            islands[-1].gates += [gate] * size
+        else:
+            islands.append(Island(list(strips), [gate] * size))
+
+    # Dummies at both ends, gates tied to the rail on the far side from the neighbour's contact
+    first, last = islands[0], islands[-1]
+    side = first.gates[0].side
+    for _ in range(dummies):
+        side = OTHER[side]
+        first.strips.insert(0, rail)
+        first.gates.insert(0, Gate(rail, side, tie="left"))
+    side = last.gates[-1].side
+    for _ in range(dummies):
+        side = OTHER[side]
+        last.strips.append(rail)
+        last.gates.append(Gate(rail, side, tie="right"))
+    return islands
+
+
+def matched_pair(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA",
+                 common_source=True, tech=TECH):
+    """Two matched devices A and B, interdigitated in a row with dummies at both ends."""
+    validate(kind, width, length, fingers, dummies, pattern, tech)
+    name = pair_name(kind, width, length, fingers, dummies, pattern, common_source)
+    rail = tech.devices[kind]["rail"]
+    source = {"a": "s", "b": "s"} if common_source else {"a": "s1", "b": "s2"}
+    units, size = _units(fingers, pattern)
+    islands = _islands(units, size, source, rail, dummies)
+
+    # Buses mirror about the row: A's drain above, B's below
+    sources = ["s"] if common_source else ["s1", "s2"]
+    rails = [rail] if dummies else []
+    buses = {"top": ["d1", *sources, *rails], "bottom": ["d2", *sources[::-1], *rails]}
+    canvas = Canvas(name, tech.layers)
+    row = tech.draw_row(canvas, kind, width, length, islands, buses)
+
+    ports = ["d1", "d2", "g1", "g2", *sources, rail]
+    pins = {"d1": row.buses[("top", "d1")], "d2": row.buses[("bottom", "d2")],
+            "g1": row.buses[("top", "g1")], "g2": row.buses[("bottom", "g2")]}
+    for net in sources:
+        pins[net] = row.buses[("top", net)]
+    if dummies:
+        pins[rail] = row.buses[("top", rail)]
+
+    # Subcircuit: the two devices, then each dummy between its strips
+    model = tech.devices[kind]["model"]
+    lines = [mos("A", "d1", "g1", source["a"], rail, model, width, length, fingers),
+             mos("B", "d2", "g2", source["b"], rail, model, width, length, fingers)]
+    count = 0
+    for island in islands:
+        for index, gate in enumerate(island.gates):
+            if gate.tie:
+                count += 1
+                left, right = island.strips[index], island.strips[index + 1]
+                lines.append(mos(f"D{count}", right if gate.tie == "left" else left, rail, rail, rail,
+                                 model, width, length))
+    return KitCell(name, canvas.cell, ports, {port: ("met1", box) for port, box in pins.items()}, lines,
+                   rails=[row.buses[(side, rail)] for side in ("top", "bottom") if dummies], kind=kind)

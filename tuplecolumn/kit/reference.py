@@ -1,0 +1,35 @@
+"""Reference instances and the other sizes that are signed off."""
+
+from .guard_ring import guard_ring, guarded
+from .pair import matched_pair
+
+# Reference parameters; the datasheet compares against these over time
+PAIR_REF = dict(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA", common_source=True)
+
+
+def _cells():
+    return {
+        "pair_ref": lambda: guarded(matched_pair(**PAIR_REF), "pair_ref"),
+        "pair_nfet_short": lambda: guarded(matched_pair("nfet", 0.42, 0.15, 1, 1, "ABAB", True), "pair_nfet_short"),
+        "pair_pfet_long": lambda: guarded(matched_pair("pfet", 1.0, 2.0, 4, 1, "ABBA", True), "pair_pfet_long"),
+        "pair_pfet_abab": lambda: guarded(matched_pair("pfet", 2.0, 0.15, 2, 1, "ABAB", False), "pair_pfet_abab"),
+        "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
+        "ring_p": lambda: _ring("ring_p", "p"),
+        "ring_n": lambda: _ring("ring_n", "n"),
+    }
+
+
+def _ring(name, kind):
+    ring = guard_ring((0, 0, 3.0, 2.0), kind)
+    ring.name = name
+    ring.cell.name = name
+    return ring
+
+
+CELLS = _cells()
+
+
+def build(name):
+    if name not in CELLS:
+        raise KeyError(f"no reference cell is named {name!r}; known: {', '.join(sorted(CELLS))}")
+    return CELLS[name]()

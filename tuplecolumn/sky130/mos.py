@@ -1,0 +1,190 @@
+"""Routed rows of nfet_01v8 and pfet_01v8 fingers."""
+
+from dataclasses import dataclass, field
+
+from .draw import bbox, cut_positions, grow, snap
+from .rules import DEVICES, RULES as R
+
+# Row geometry in um, derived from the rule table
+LICON = R["licon.1"]
+STRIP = snap(LICON + 2 * 0.07)            # diff between gates: licon.11 and licon.5c with margin
+GATE_CONTACT = 0.32                        # diff edge to the gate licon, licon.14, licon.9 and li.3
+PAD_WIDTH = snap(LICON + 2 * R["licon.8a"])
+TRACK_WIDTH = 0.30
+TRACK_PITCH = 0.45
+STRAP_WIDTH = 0.26                         # met1 and met2 over a strip, via1 with via.4a
+STRAP_OVERHANG = 0.10                      # met1 strap beyond the diff, for via.5a
+IMPLANT = 0.13                             # implant enclosure of diff, nsd.5a rounded up
+WELL = R["difftap.8"]
+
+
+@dataclass
+class Gate:
+    net: str
+    side: str          # "top" or "bottom": where the gate contact sits
+    tie: str = ""      # "left" or "right": gate joined on li1 to that strip (a dummy)
+
+
+@dataclass
+class Island:
+    strips: list       # nets of the diffusion strips, one more than the fingers
+    gates: list        # one Gate per finger
+
+
+@dataclass
+class Row:
+    width: float
+    length: float
+    strip_x: list = field(default_factory=list)    # strip centres, left to right
+    strip_net: list = field(default_factory=list)
+    finger_x: list = field(default_factory=list)   # finger left edges
+    diffs: list = field(default_factory=list)
+    buses: dict = field(default_factory=dict)      # (side, net) -> met1 box
+    box: tuple = ()
+
+
+def validate(kind, width, length, rules=R):
+    if kind not in DEVICES:
+        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(DEVICES))}")
+    if width < rules["difftap.2"] - 1e-9:
+        raise ValueError(f"width {width} um is below the transistor width of {rules['difftap.2']} um (difftap.2)")
+    if length < rules["poly.1a"] - 1e-9:
+        raise ValueError(f"length {length} um is below the gate length of {rules['poly.1a']} um (poly.1a)")
+    for name, value in (("width", width), ("length", length)):
+        if abs(snap(value) - value) > 1e-9:
+            raise ValueError(f"{name} {value} um is off the {rules['grid']} um grid (x.1b)")
+
+
+def _track_y(row_width, side, index):
+    """Centre of bus track `index` on one side; track 0 carries the gate contacts."""
+    centre = GATE_CONTACT + LICON / 2 + index * TRACK_PITCH
+    return row_width + centre if side == "top" else -centre
+
+
+def draw_row(canvas, kind, width, length, islands, buses):
+    """Draw islands of fingers with strip straps and met1 buses.
+
+    `buses` maps "top" and "bottom" to the strip nets routed on that side, inner track first.
+    A gate net that is not tied gets track 0 of its side.
+    """
+    validate(kind, width, length)
+    device = DEVICES[kind]
+    row = Row(width, length)
+
+    # Fingers and strips, left to right
+    x = 0.0
+    fingers = []
+    for number, island in enumerate(islands):
+        if len(island.strips) != len(island.gates) + 1:
+            raise ValueError("an island needs one strip more than its fingers")
+        if number:
+            x += R["difftap.3"]
+        start = x
+        for index, net in enumerate(island.strips):
+            row.strip_x.append(snap(x + STRIP / 2))
+            row.strip_net.append(net)
+            x += STRIP
+            if index < len(island.gates):
+                fingers.append((snap(x), island.gates[index], len(row.strip_x) - 1))
+                row.finger_x.append(snap(x))
+                x += length
+        row.diffs.append(canvas.rect("diff", start, 0, x, width))
+
+    # Strip contacts and straps
+    licon_y = cut_positions(0, width, LICON, R["licon.2"], 0.06)
+    li_strap = (licon_y[0] - R["li.5"], licon_y[-1] + LICON + R["li.5"])
+    mcon_y = cut_positions(*li_strap, R["ct.1"], R["ct.2"], 0)
+    via_y = cut_positions(-STRAP_OVERHANG, width + STRAP_OVERHANG, R["via.1a"], R["via.2"], R["via.5a"])
+    for sx in row.strip_x:
+        for y in licon_y:
+            canvas.rect("licon", sx - LICON / 2, y, sx + LICON / 2, y + LICON)
+        canvas.rect("li1", sx - LICON / 2, li_strap[0], sx + LICON / 2, li_strap[1])
+        for y in mcon_y:
+            canvas.rect("mcon", sx - LICON / 2, y, sx + LICON / 2, y + LICON)
+        canvas.rect("met1", sx - STRAP_WIDTH / 2, -STRAP_OVERHANG, sx + STRAP_WIDTH / 2, width + STRAP_OVERHANG)
+        for y in via_y:
+            canvas.rect("via", sx - 0.075, y, sx + 0.075, y + 0.15)
+
+    # Gate contacts: runs of neighbouring fingers on one net share a poly bar
+    runs = []
+    for finger in fingers:
+        fx, gate, strip = finger
+        last = runs[-1] if runs else None
+        if (last and not gate.tie and not last[-1][1].tie and last[-1][1].net == gate.net
+                and last[-1][1].side == gate.side and last[-1][2] + 1 == strip):
+            last.append(finger)
+        else:
+            runs.append([finger])
+    gate_nets = {"top": set(), "bottom": set()}
+    npc = {"top": [], "bottom": []}
+    for run in runs:
+        gate = run[0][1]
+        x0, x1 = run[0][0], run[-1][0] + length
+        if x1 - x0 < PAD_WIDTH:
+            middle = (x0 + x1) / 2
+            x0, x1 = middle - PAD_WIDTH / 2, middle + PAD_WIDTH / 2
+        bottom = width + GATE_CONTACT if gate.side == "top" else -GATE_CONTACT - LICON
+        canvas.rect("poly", x0, bottom - R["licon.8"], x1, bottom + LICON + R["licon.8"])
+        licons = cut_positions(x0, x1, LICON, R["licon.2"], R["licon.8a"])
+        for lx in licons:
+            canvas.rect("licon", lx, bottom, lx + LICON, bottom + LICON)
+        pad = [licons[0] - R["li.5"], bottom - 0.01, licons[-1] + LICON + R["li.5"], bottom + LICON + 0.01]
+        npc[gate.side].append((licons[0], bottom, licons[-1] + LICON, bottom + LICON))
+        if gate.tie:
+            strip = run[0][2] + (0 if gate.tie == "left" else 1)
+            sx = row.strip_x[strip]
+            pad[0], pad[2] = min(pad[0], sx - LICON / 2), max(pad[2], sx + LICON / 2)
+            reach = (li_strap[1], pad[1]) if gate.side == "top" else (pad[3], li_strap[0])
+            canvas.rect("li1", sx - LICON / 2, reach[0], sx + LICON / 2, reach[1])
+        else:
+            gate_nets[gate.side].add(gate.net)
+            for mx in cut_positions(pad[0], pad[2], R["ct.1"], R["ct.2"], 0):
+                canvas.rect("mcon", mx, bottom, mx + LICON, bottom + LICON)
+        canvas.rect("li1", *pad)
+        for fx, _, _ in run:
+            if gate.side == "top":
+                canvas.rect("poly", fx, -R["poly.8"], fx + length, bottom)
+            else:
+                canvas.rect("poly", fx, bottom + LICON, fx + length, width + R["poly.8"])
+    for side, boxes in npc.items():
+        if boxes:
+            canvas.rect("npc", *grow(bbox(boxes), R["licon.15"]))
+
+    # Buses: the gate net on track 0, strip nets outward
+    left, right = row.strip_x[0] - 0.16, row.strip_x[-1] + 0.16
+    for side in ("top", "bottom"):
+        if len(gate_nets[side]) > 1:
+            raise ValueError(f"only one gate net can be contacted on the {side} side")
+        tracks = [(0, net) for net in gate_nets[side]]
+        tracks += [(index + 1, net) for index, net in enumerate(buses.get(side, []))]
+        for index, net in tracks:
+            y = _track_y(width, side, index)
+            row.buses[(side, net)] = canvas.rect("met1", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+
+    # Strip nets up and down on met2
+    for sx, net in zip(row.strip_x, row.strip_net):
+        reach = [-STRAP_OVERHANG, width + STRAP_OVERHANG]
+        routed = False
+        for side in ("top", "bottom"):
+            if (side, net) in row.buses and net in buses.get(side, []):
+                y = _track_y(width, side, buses[side].index(net) + 1)
+                canvas.rect("via", sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
+                reach = [min(reach[0], y - 0.16), max(reach[1], y + 0.16)]
+                routed = True
+        if not routed:
+            raise ValueError(f"strip net {net!r} has no bus on either side")
+        canvas.rect("met2", sx - STRAP_WIDTH / 2, reach[0], sx + STRAP_WIDTH / 2, reach[1])
+
+    # Implant and well
+    diff = bbox(row.diffs)
+    canvas.rect(device["implant"], *grow(diff, IMPLANT))
+    if device["well"]:
+        well = grow(diff, WELL)
+        short = R["nwell.1"] - (well[3] - well[1])
+        if short > 0:
+            well = (well[0], well[1] - short / 2, well[2], well[3] + short / 2)
+        canvas.rect(device["well"], *well)
+
+    row.box = bbox([diff, *row.buses.values(), grow(diff, IMPLANT)]
+                   + [(row.finger_x[0], -GATE_CONTACT - 0.22, row.finger_x[-1], width + GATE_CONTACT + 0.22)])
+    return row

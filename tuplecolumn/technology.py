@@ -1,0 +1,16 @@
+"""The technology object that primitives draw with."""
+
+from dataclasses import dataclass
+from typing import Callable
+
+
+@dataclass(frozen=True)
+class Technology:
+    name: str
+    layers: dict
+    rules: dict
+    devices: dict
+    draw_row: Callable
+    draw_ring: Callable
+    validate_device: Callable
+    validate_ring: Callable
