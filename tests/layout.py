@@ -12,7 +12,7 @@ def load(kitcell):
     """The flattened top cell of a primitive, as (layout, cell)."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{kitcell.name}.gds"
-        kitcell.write_gds(str(path), TECH.layers)
+        kitcell.write_gds(str(path))
         layout = db.Layout()
         layout.read(str(path))
     top = layout.top_cell()

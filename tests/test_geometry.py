@@ -20,8 +20,9 @@ def fingers_by_side(pair):
 
 def test_abba_halves_mirror_about_the_axis():
     sides, axis = fingers_by_side(matched_pair("nfet", 2.0, 1.0, 4, 1, "ABBA", True))
-    dummies = {min(sides["bottom"]), max(sides["bottom"])}
-    a = sorted(sides["top"])
+    every = sides["top"] + sides["bottom"]
+    dummies = {min(every), max(every)}
+    a = sorted(x for x in sides["top"] if x not in dummies)
     b = sorted(x for x in sides["bottom"] if x not in dummies)
     assert len(a) == len(b) == 4
     for half in (a, b):
@@ -57,3 +58,10 @@ def test_guarded_pair_sits_inside_its_ring():
     hole = db.Polygon(list(tap.each_point_hole(0))).bbox()
     assert region(layout, top, "diff").bbox().inside(hole)
     assert tap.bbox().inside(region(layout, top, "nwell").bbox())
+
+
+def test_dummy_ends_are_contacted_on_opposite_sides():
+    sides, _ = fingers_by_side(matched_pair("nfet", 2.0, 1.0, 4, 1, "ABBA", True))
+    every = sides["top"] + sides["bottom"]
+    left, right = min(every), max(every)
+    assert (left in sides["top"]) != (right in sides["top"])

@@ -37,8 +37,8 @@ def test_a_ring_cut_twice_is_two_nets():
     band = gdstk.rectangle((2.4, -1.0), (2.6, 3.0))
     for name in CONDUCTORS:
         number, purpose = TECH.layers[name]
-        shapes = [p for p in ring.cell.polygons if (p.layer, p.datatype) == (number, purpose)]
-        ring.cell.remove(*shapes)
-        ring.cell.add(*gdstk.boolean(shapes, band, "not", layer=number, datatype=purpose))
+        shapes = [p for p in ring.body.polygons if (p.layer, p.datatype) == (number, purpose)]
+        ring.body.remove(*shapes)
+        ring.body.add(*gdstk.boolean(shapes, band, "not", layer=number, datatype=purpose))
     found = nets(ring)
     assert len(found) == 2 and "vss" in found

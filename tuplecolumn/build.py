@@ -6,7 +6,6 @@ import tomllib
 from pathlib import Path
 
 from .kit.reference import CELLS, build
-from .sky130 import TECH
 
 
 def listed_cells(config):
@@ -41,7 +40,7 @@ def main(argv=None):
     spice.mkdir(parents=True, exist_ok=True)
     for name in names:
         cell = build(name)
-        cell.write_gds(gds / f"{name}.gds", TECH.layers)
+        cell.write_gds(gds / f"{name}.gds")
         (spice / f"{name}.spice").write_text(f"* {name}, written by tuplecolumn.build\n" + cell.spice())
         print(f"build: {name}")
     return 0

@@ -14,3 +14,9 @@ class Technology:
     draw_ring: Callable
     validate_device: Callable
     validate_ring: Callable
+
+
+def default():
+    """SKY130, the technology a primitive draws in when it is given none."""
+    from .sky130 import TECH
+    return TECH

@@ -4,21 +4,36 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from ..layout import label
+from ..spice import subckt
+
 
 @dataclass
 class KitCell:
     name: str
-    cell: gdstk.Cell
+    body: gdstk.Cell                               # shapes only, for placing inside a larger cell
+    layers: dict
     ports: list                                    # subcircuit port order
     pins: dict = field(default_factory=dict)       # port -> (layer, box)
     lines: list = field(default_factory=list)      # instance lines of the subcircuit
     children: list = field(default_factory=list)   # KitCells the subcircuit instantiates
     rails: list = field(default_factory=list)      # met1 boxes a guard ring joins
     kind: str = ""                                 # device kind inside, for the ring
+    outer: tuple = ()                              # outer box of a ring
+
+    def __post_init__(self):
+        self.body.name = f"{self.name}_body"
+
+    @property
+    def cell(self):
+        """The top cell: the body's shapes with every port labelled on metal."""
+        top = self.body.copy(self.name)
+        for port, (layer, box) in self.pins.items():
+            label(top, self.layers, layer, port, box)
+        return top
 
     def spice(self):
         """The subcircuit, after those of its children."""
-        from ..spice import subckt
         seen, text = set(), []
 
         def walk(node):
@@ -31,24 +46,13 @@ class KitCell:
         walk(self)
         return "\n".join(text)
 
-    def top(self, layers):
-        """A copy of the cell with its ports labelled, ready to write."""
-        labelled = self.cell.copy(self.name)
-        for port, (layer, box) in self.pins.items():
-            number, purpose = layers[layer + ".pin"]
-            labelled.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=purpose))
-            number, purpose = layers[layer + ".label"]
-            labelled.add(gdstk.Label(port, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2),
-                                     layer=number, texttype=purpose))
-        return labelled
-
-    def write_gds(self, path, layers):
+    def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        top = self.top(layers)
+        top = self.cell
         library.add(top, *top.dependencies(True))
         library.write_gds(path)
 
     @property
     def box(self):
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        (x0, y0), (x1, y1) = self.body.bounding_box()
         return (x0, y0, x1, y1)

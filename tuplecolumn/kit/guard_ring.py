@@ -1,10 +1,8 @@
 """Guard rings, alone or around another cell."""
 
-import gdstk
-
-from ..sky130 import TECH
-from ..sky130.draw import Canvas, grow, snap
+from ..layout import Canvas, grow, snap
 from ..spice import number
+from ..technology import default
 from .cell import KitCell
 
 RAIL = {"p": "vss", "n": "vdd"}
@@ -14,37 +12,39 @@ WIDTH = 0.34
 
 
 def ring_name(kind, box, width):
-    size = "x".join(number(value).replace(".", "p").replace("-", "m") for value in (box[2] - box[0], box[3] - box[1]))
+    size = "x".join(number(value).replace(".", "p") for value in (box[2] - box[0], box[3] - box[1]))
     return f"ring_{kind}_{size}_w{number(width).replace('.', 'p')}"
 
 
-def guard_ring(box, kind="p", width=WIDTH, tech=TECH):
+def guard_ring(box, kind="p", width=WIDTH, tech=None, name=None):
     """A closed tap ring around `box`, contacted to a met1 strap that is its one port."""
+    tech = tech or default()
     tech.validate_ring(kind, box, width)
-    canvas = Canvas(ring_name(kind, box, width), tech.layers)
+    name = name or ring_name(kind, box, width)
+    canvas = Canvas(name, tech.layers)
     outer = tech.draw_ring(canvas, kind, box, width)
     rail = RAIL[kind]
     pin = (box[0] - width, box[1] - width, box[2] + width, box[1])
-    cell = KitCell(canvas.cell.name, canvas.cell, [rail], {rail: ("met1", pin)})
-    cell.outer = outer
-    return cell
+    return KitCell(name, canvas.cell, tech.layers, [rail], {rail: ("met1", pin)}, outer=outer)
 
 
-def guarded(inner, name, width=WIDTH, tech=TECH):
+def guarded(inner, name, width=WIDTH, tech=None):
     """`inner` inside a guard ring of the kind its devices need, its rails joined to the ring."""
+    tech = tech or default()
     kind = RING_FOR[inner.kind]
     rail = RAIL[kind]
     box = tuple(snap(value) for value in grow(inner.box, MARGIN))
     ring = guard_ring(box, kind, width, tech)
-    cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(inner.cell), gdstk.Reference(ring.cell))
+    canvas = Canvas(name, tech.layers)
+    canvas.place(inner.body)
+    canvas.place(ring.body)
 
     # Rail buses run out onto the ring's strap
-    number_, purpose = tech.layers["met1"]
     for x0, y0, x1, y1 in inner.rails:
-        cell.add(gdstk.rectangle((box[0] - width, y0), (box[2] + width, y1), layer=number_, datatype=purpose))
+        canvas.rect("met1", box[0] - width, y0, box[2] + width, y1)
 
     pins = {port: pin for port, pin in inner.pins.items() if port != rail}
     pins[rail] = ring.pins[rail]
     line = f"X1 {' '.join(inner.ports)} {inner.name}"
-    return KitCell(name, cell, list(inner.ports), pins, [line], children=[inner], kind=inner.kind)
+    return KitCell(name, canvas.cell, tech.layers, list(inner.ports), pins, [line], children=[inner],
+                   kind=inner.kind)

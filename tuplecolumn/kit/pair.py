@@ -1,9 +1,8 @@
 """Matched pair with dummies."""
 
-from ..sky130 import TECH
-from ..sky130.draw import Canvas
-from ..sky130.mos import Gate, Island
+from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
+from ..technology import default
 from .cell import KitCell
 
 PATTERNS = ("ABBA", "ABAB")
@@ -11,7 +10,8 @@ SIDE = {"a": "top", "b": "bottom"}
 OTHER = {"top": "bottom", "bottom": "top"}
 
 
-def validate(kind, width, length, fingers, dummies, pattern, tech=TECH):
+def validate(kind, width, length, fingers, dummies, pattern, tech=None):
+    tech = tech or default()
     tech.validate_device(kind, width, length)
     if pattern not in PATTERNS:
         raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB")
@@ -60,14 +60,17 @@ def _islands(units, size, source, rail, dummies):
         else:
             islands.append(Island(list(strips), [gate] * size))
 
-    # Dummies at both ends, gates tied to the rail on the far side from the neighbour's contact
+    # Dummies at both ends, gates tied to the rail. The two ends are contacted on opposite
+    # sides, so that the ties load the top and the bottom buses alike.
     first, last = islands[0], islands[-1]
     side = first.gates[0].side
-    for _ in range(dummies):
+    for index in range(dummies):
         side = OTHER[side]
+        if index == 0:
+            far_end = OTHER[side]
         first.strips.insert(0, rail)
         first.gates.insert(0, Gate(rail, side, tie="left"))
-    side = last.gates[-1].side
+    side = OTHER[far_end] if dummies else ""
     for _ in range(dummies):
         side = OTHER[side]
         last.strips.append(rail)
@@ -76,8 +79,9 @@ def _islands(units, size, source, rail, dummies):
 
 
 def matched_pair(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA",
-                 common_source=True, tech=TECH):
+                 common_source=True, tech=None):
     """Two matched devices A and B, interdigitated in a row with dummies at both ends."""
+    tech = tech or default()
     validate(kind, width, length, fingers, dummies, pattern, tech)
     name = pair_name(kind, width, length, fingers, dummies, pattern, common_source)
     rail = tech.devices[kind]["rail"]
@@ -112,5 +116,5 @@ def matched_pair(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, patte
                 left, right = island.strips[index], island.strips[index + 1]
                 lines.append(mos(f"D{count}", right if gate.tie == "left" else left, rail, rail, rail,
                                  model, width, length))
-    return KitCell(name, canvas.cell, ports, {port: ("met1", box) for port, box in pins.items()}, lines,
+    return KitCell(name, canvas.cell, tech.layers, ports, {port: ("met1", box) for port, box in pins.items()}, lines,
                    rails=[row.buses[(side, rail)] for side in ("top", "bottom") if dummies], kind=kind)

@@ -11,6 +11,7 @@ def _cells():
     return {
         "pair_ref": lambda: guarded(matched_pair(**PAIR_REF), "pair_ref"),
         "pair_nfet_short": lambda: guarded(matched_pair("nfet", 0.42, 0.15, 1, 1, "ABAB", True), "pair_nfet_short"),
+        "pair_nfet_min": lambda: guarded(matched_pair("nfet", 0.42, 0.15, 4, 1, "ABBA", True), "pair_nfet_min"),
         "pair_pfet_long": lambda: guarded(matched_pair("pfet", 1.0, 2.0, 4, 1, "ABBA", True), "pair_pfet_long"),
         "pair_pfet_abab": lambda: guarded(matched_pair("pfet", 2.0, 0.15, 2, 1, "ABAB", False), "pair_pfet_abab"),
         "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
@@ -20,10 +21,7 @@ def _cells():
 
 
 def _ring(name, kind):
-    ring = guard_ring((0, 0, 3.0, 2.0), kind)
-    ring.name = name
-    ring.cell.name = name
-    return ring
+    return guard_ring((0, 0, 3.0, 2.0), kind, name=name)
 
 
 CELLS = _cells()

@@ -1,8 +1,6 @@
 """Routed rows of nfet_01v8 and pfet_01v8 fingers."""
 
-from dataclasses import dataclass, field
-
-from .draw import bbox, cut_positions, grow, snap
+from ..layout import Row, bbox, cut_positions, grow, snap
 from .rules import DEVICES, RULES as R
 
 # Row geometry in um, derived from the rule table
@@ -16,31 +14,6 @@ STRAP_WIDTH = 0.26                         # met1 and met2 over a strip, via1 wi
 STRAP_OVERHANG = 0.10                      # met1 strap beyond the diff, for via.5a
 IMPLANT = 0.13                             # implant enclosure of diff, nsd.5a rounded up
 WELL = R["difftap.8"]
-
-
-@dataclass
-class Gate:
-    net: str
-    side: str          # "top" or "bottom": where the gate contact sits
-    tie: str = ""      # "left" or "right": gate joined on li1 to that strip (a dummy)
-
-
-@dataclass
-class Island:
-    strips: list       # nets of the diffusion strips, one more than the fingers
-    gates: list        # one Gate per finger
-
-
-@dataclass
-class Row:
-    width: float
-    length: float
-    strip_x: list = field(default_factory=list)    # strip centres, left to right
-    strip_net: list = field(default_factory=list)
-    finger_x: list = field(default_factory=list)   # finger left edges
-    diffs: list = field(default_factory=list)
-    buses: dict = field(default_factory=dict)      # (side, net) -> met1 box
-    box: tuple = ()
 
 
 def validate(kind, width, length, rules=R):
@@ -184,7 +157,4 @@ def draw_row(canvas, kind, width, length, islands, buses):
         if short > 0:
             well = (well[0], well[1] - short / 2, well[2], well[3] + short / 2)
         canvas.rect(device["well"], *well)
-
-    row.box = bbox([diff, *row.buses.values(), grow(diff, IMPLANT)]
-                   + [(row.finger_x[0], -GATE_CONTACT - 0.22, row.finger_x[-1], width + GATE_CONTACT + 0.22)])
     return row

@@ -1,6 +1,6 @@
 """Tap rings of p+ in the substrate and n+ in an n-well."""
 
-from .draw import cut_positions, snap
+from ..layout import cut_positions, snap
 from .rules import RULES as R
 
 LICON = R["licon.1"]

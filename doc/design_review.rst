@@ -1,0 +1,110 @@
+Design review
+=============
+
+Findings 1 to 13 come from the review of the plan that was held before any design work. Its reviewers had only the requirements and the plan, worked concrete cases, some with short ngspice runs, and the plan was changed where a case failed. No limit was changed. Cases 14 and 15 were found later by reading the plan and the specification, without simulation, and were checked here against the rule decks as the table says. The changes made for them went to a reviewer of their own, whose findings are in the last section.
+
+Each row gives the fault, the case that showed it, the change to the plan, and the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and the part is listed in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 1
+     - Integration lasted 15.6 us instead of 12.5 us
+     - ``tx`` fell at step 0 and again at step 10, so 300 pA put 4.69 fC on 11 fF (426 mV) and each output reached 1.26 V, above the 1.25 V swing at slow_cold
+     - gain margin, fails a crossing
+     - photodiode reset moved to step 2, floating diffusion at least 12 fF, follower gain taken as 0.74 to 0.78
+     - ``column_tran`` long form, printing the floating-diffusion swing at 300 pA at every corner (not written yet)
+   * - 2
+     - Supply current printed negative
+     - ngspice reports about -41 uA for ``i(vdd)``, and a negative figure never meets a lone maximum, so every sample of ``column_current`` fails
+     - blocks a binding row
+     - ``column_supply`` prints the negated mean
+     - the ``column_current`` row, and a bench test on a known resistor load that must print a positive current (not written yet)
+   * - 3
+     - Width of a multi-finger device written per finger
+     - the kit's W is the total width (W 2 um nf 4 drew 18 uA, W 8 um nf 4 drew 100 uA), so ``pair_ref`` would simulate at a quarter of its size and fail LVS
+     - blocks LVS of every cell
+     - ``spice()`` writes W as width per finger times fingers, with nf equal to the fingers
+     - ``tests/test_spice.py`` (4-finger device and ``pair_ref``), and LVS of the five pair cells in ``signoff run signoff/primitives.toml``
+   * - 4
+     - Reference parameters in ``signoff/primitives.toml``
+     - signoff refuses unknown keys, generated names never equal ``pair_ref``, and no single primitive draws a pair inside a ring
+     - blocks CI
+     - parameters in ``tuplecolumn/kit/reference.py``, and ``make`` writes wrapper cells with the names of the limits file
+     - ``signoff run signoff/primitives.toml`` in CI, which finds ``pair_ref`` by name
+   * - 5
+     - ``mirror_ref`` too small for its two rows
+     - 2 fingers of 2 um at L 2 um and 5 uA spread the ratio by 1.7 % and left 14 of 60 samples outside 2 %, while a larger current drops the output resistance below 10 Mohm at slow_hot
+     - blocks two primitive rows
+     - mirror of 4 fingers of 4 um at L 8 um, benched at 5 uA
+     - the ``mirror_ratio`` and ``mirror_output_resistance`` rows (mirror not built yet)
+   * - 6
+     - The gain-error budget did not close
+     - 0.5 % array ratio, -0.34 % finite gain and 0.36 % for 1 fF of coupling summed past 1 %, and 2 um sampling gates added 0.3 to 0.54 %
+     - blocks ``sc_gain_error``
+     - signed budget, array ratio held to 0.15 % by design, 0.5 um sampling gates, at most 0.5 fF from a virtual ground to an output or a column-side plate
+     - the ``sc_gain_error`` and ``cap_ratio`` rows, and a coupling test on the extracted column (not written yet)
+   * - 7
+     - UGBW margin at slow_hot was 13 %, not 30 %
+     - the high resistor at slow_hot takes gm to 0.87 of tt, and a 9 % current spread in a small bias core left 2 of 20 samples below 20 MHz
+     - blocks ``opamp_ugbw``
+     - pair designed for 225 uS at tt, bias core sized for at most 3 % spread
+     - the ``opamp_ugbw`` row and the 20-sample bias spread printed by ``opamp_ac`` (not written yet)
+   * - 8
+     - CI on 2 cores took about 89 minutes
+     - 5 minutes of the 8-core estimate are serial and the rest scales by 4
+     - blocks CI on a small machine
+     - each column transient must take 5 s or less
+     - the transient time measured on the first extracted column, in the datasheet and the CI log (not measured yet)
+   * - 9
+     - ``column_width`` could not reach 25 um
+     - units of different groups sit 1.48 um apart (capm.2b, capm.3), so three 8 um units are 27.2 um wide
+     - stretch row and the next release's pitch
+     - narrow dummy strips instead of side dummy units, array two units wide; case 15 narrows the strips further
+     - the ``column_width`` stretch row (array not built yet)
+   * - 10
+     - ``cascode_cut`` could pass
+     - shorting an NMOS cascode over a 2 um source left 61 to 63 dB, which meets the 60 dB row
+     - blocks the fault check
+     - the fault shorts a PMOS cascode instead, about 44 dB by hand
+     - the ``cascode_cut`` fault entry (op-amp not built yet)
+   * - 11
+     - The start-up circuit was never tested
+     - ``.op`` finds the conducting state of a beta multiplier without any start-up, while the same circuit ramped from 0 V under ``uic`` stayed off at tt, slow_hot and slow_cold
+     - blocks sign-off of a claimed function
+     - every column transient ramps both supplies from 0 V under ``uic``, and the ``startup_removed`` fault must fail ``sc_gain_error``
+     - the ``startup_removed`` fault entry (column not built yet)
+   * - 12
+     - The autozero did not settle at slow_cold
+     - a 2 um switch is 651 kohm at 0.9 V there, and the autozero loop with 1 pF on the output rang and kept about 6 % of the ``shs`` kick, about 5 % of gain
+     - blocks ``sc_gain_error`` at a crossing
+     - autozero, C2-clear and crowbar switches sized at slow_cold, about 26 um
+     - the crossing runs of case 14 (not run yet)
+   * - 13
+     - The PSRR floor check could not fail
+     - a repeated ngspice run gives the same numbers, so the clean run against itself always reads 0
+     - weakens the PSRR row
+     - the floor is the clean run at 2 ns against 1 ns maximum step, below 20 uV
+     - ``column_psrr``, which prints the floor, and a bench test that fails above 20 uV (not written yet)
+   * - 14
+     - The crossing check ran only the column's supply bench
+     - with 2 um autozero switches the three gated corners pass, but at ss, 1.62 V, -40 C the switches are 650 kohm and about 6 % of the ``shs`` kick stays, while ``column_supply`` still reads a current under 60 uA and closes the corner
+     - a broken state inside the operating range can ship
+     - at every crossing ``opamp_ac``, ``column_tran``, ``column_psrr`` and ``column_supply`` run on the extracted netlist, and each figure is held to its row
+     - the crossing study, listed as ``block:study:crossings`` until it runs
+   * - 15
+     - A column that meets the 25 um width row cannot be tiled at 25 um
+     - the planned array is 24.92 um wide, so two columns at 25 um pitch leave 0.08 um between their met3 bottom plates, where capm.2b asks 1.2 um
+     - the tile fails DRC and the array must be drawn again
+     - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
+     - DRC on two columns side by side, written into ``kit:cell:cap_array`` until the array exists

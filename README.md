@@ -1,0 +1,71 @@
+# tuplecolumn
+
+tuplecolumn is a Python library of gdstk layout primitives for SKY130 and the column readout that is built from them. Each primitive draws its layout and writes its own SPICE subcircuit from the same parameters, so a layout that differs from its schematic shows up in LVS. The column readout follows Chapter 3 of Biomedical CMOS Image Sensor with 4T Architecture and Bootstrap Dynamic Range Improvement: a 4T pixel, correlated double sampling on C_rst and C_sig, and a fully differential folded-cascode op-amp in the switched-capacitor gain stage of its equation 3.6.
+
+The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives take a technology object, and SKY130 is the default.
+
+## Primitives
+
+| primitive | function | status |
+|---|---|---|
+| MOS row | `tuplecolumn.sky130.mos.draw_row` | built |
+| matched pair | `tuplecolumn.kit.matched_pair` | built |
+| guard ring | `tuplecolumn.kit.guard_ring`, and `guarded` to put a cell inside one | built |
+| cascode mirror, capacitor array, shielded bus | | not built yet |
+
+### Matched pair
+
+The two devices A and B are drawn in one row of fingers. Fingers come in two-finger units that share their drain strip, with the source on the outer edges, so both halves have the same number of drain strips of the same shape. ABBA places the units A B B A (repeated) for a common centroid and needs a multiple of 4 fingers a side. ABAB alternates units and takes 1 or an even number of fingers a side. A's gates are contacted above the diffusion and B's below, and the buses mirror about the row: A's drain above, B's drain below, the source and the rail on both sides.
+
+Dummy fingers at each end share the end source strip. The gate and the outer strip of each dummy are tied to the rail, which is `vss` for an nfet and `vdd` for a pfet, so a dummy is an off device from the source to the rail.
+
+| port | function |
+|---|---|
+| `d1`, `d2` | drains of A and B |
+| `g1`, `g2` | gates of A and B |
+| `s` (or `s1`, `s2`) | common source (or the two sources) |
+| `vss` or `vdd` | rail and bulk |
+
+Illegal parameters raise `ValueError` with the rule they break, for example `difftap.2` for a width below 0.42 um, `poly.1a` for a length below 0.15 um and `pair.abba` for an ABBA pair whose finger count is not a multiple of 4.
+
+### Guard ring
+
+`guard_ring(box, kind, width)` draws a closed tap ring whose hole is `box`: p+ in the substrate (`kind="p"`, port `vss`) or n+ in an n-well (`kind="n"`, port `vdd`). `guarded(cell, name)` places a cell inside the ring its devices need and joins the cell's rail buses to the ring.
+
+## Example
+
+The following draws a pfet pair in its ring and writes its GDS and SPICE.
+
+```python
+from tuplecolumn.kit import guarded, matched_pair
+
+pair = matched_pair(kind="pfet", width=2.0, length=0.5, fingers=4, dummies=1, pattern="ABBA")
+cell = guarded(pair, "my_pair")
+cell.write_gds("my_pair.gds")
+with open("my_pair.spice", "w") as out:
+    out.write(cell.spice())
+```
+
+Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every port labelled on met1, its `body` is the same layout without labels for placing inside a larger cell, and `spice()` gives its subcircuit after those of its children.
+
+## Building and checking
+
+| command | does |
+|---|---|
+| `make` | installs the pinned Python dependencies in `.venv` and writes `build/gds/*.gds` and `build/spice/*.spice` for every cell in `signoff/primitives.toml` |
+| `make test` | the pytest suite |
+| `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
+
+`.ci/run` calls `make check` on a clean clone.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine. It runs DRC on the kit's KLayout deck and Magic's full rules, LVS through Magic extraction and netgen, parasitic extraction, every row of the specification on the extracted netlists over the corners, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and those items are not signed off.
+
+The specification is `signoff/primitives.limits.toml` and `signoff/column.limits.toml`, copies of locked files that `signoff lock` compares. Benches are plain ngspice decks under `benches/`.
+
+| bench | cell | prints |
+|---|---|---|
+| `pair_ac` | `pair_ref` | the drain and gate capacitance of each half, and `balance_pct`, the larger mismatch by magnitude with its sign |
+
+The figures of the reference cells are in `doc/kit.md`, and the design review table is in `doc/design_review.rst`.
