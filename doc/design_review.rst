@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that was held before any design work. Its reviewers had only the requirements and the plan, worked concrete cases, some with short ngspice runs, and the plan was changed where a case failed. No limit was changed. Cases 14 and 15 were found later by reading the plan and the specification, without simulation, and were checked here against the rule decks as the table says. The changes made for them went to a reviewer of their own, whose findings are in the last section.
+Findings 1 to 13 come from the review of the plan that was held before any design work. Its reviewers had only the requirements and the plan, worked concrete cases, some with short ngspice runs, and the plan was changed where a case failed. No limit was changed. Cases 14 and 15 were found later by reading the plan and the specification, without simulation. Case 15 was checked here against capm.2b in the kit's KLayout deck and capm.11 in Magic's rules, and case 14 rests on the plan's own switch figures. The changes made for them went to a reviewer of their own, whose findings are in the last section.
 
 Each row gives the fault, the case that showed it, the change to the plan, and the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and the part is listed in ``signoff/pending``.
 
@@ -108,3 +108,57 @@ Findings on the plan
      - the tile fails DRC and the array must be drawn again
      - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
      - DRC on two columns side by side, written into ``kit:cell:cap_array`` until the array exists
+
+Review of the changes
+---------------------
+
+The changes for cases 14 and 15, and the drawing of the matched pair, went to one reviewer who had only the requirements and the changes. It worked cases at the worst corner, read the extracted netlists of the pair cells and made two short ngspice runs of dummy leakage. Its faults are below. Faults 16 to 18 and 21 concern parts that are not built yet, so their rules are written into the open rows named. Faults 19 and 20 concern the pair and were mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 16
+     - One crossing run cannot fail the offset row
+     - ``column_offset`` is a sigma over 20 samples, and one nominal ``column_tran`` at a crossing has no mismatch, so a symmetric column reads a sigma of zero whatever its spread
+     - a crossing passes blind
+     - 20 mismatch samples at each crossing, each row judged by its own statistic
+     - ``block:study:crossings`` (not run yet)
+   * - 17
+     - The highest supply current lies in no corner and no crossing
+     - the budget puts it at low R on a hot die, 1.33 times tt. A column at 45.5 uA at tt would draw 60.5 uA there and miss the 60 uA row, while the crossings as changed read 52.8 uA and 52.3 uA
+     - a binding row can ship unmet
+     - ``column_supply`` also runs at ff, 85 C, low R and C, 1.8 V
+     - ``block:study:crossings`` (not run yet)
+   * - 18
+     - Nothing keeps a mended crossing mended
+     - crossings run outside CI, so autozero switches drawn back to 2 um pass every CI row (17 kohm at slow_hot) and leave about 5 % gain error at slow_cold
+     - regression goes unseen
+     - a CI test runs one nominal ``column_tran`` at ss, 1.62 V, -40 C, with a planted fault of 2 um switches that it must catch
+     - ``block:study:crossings`` (the test comes with the column)
+   * - 19
+     - ABBA with separate sources put every dummy on A's source
+     - the units run A B B A, so both row ends are A. The extracted ``pair_nfet_wide`` had 8.68 um2 of source junction on ``s1`` against 7.44 um2 on ``s2``, and 5.51 fF against 3.52 fF of wiring to ``vss``. Two 2 um / 0.15 um pfet dummies with 0.9 V across leak 21 nA into A's source alone at ff, 85 C
+     - unbalanced pair, no row fails
+     - with separate sources every unit is parted from the next by the same dummies on each side of a rail strip, so both sources carry the same dummies
+     - ``tests/test_spice.py::test_separate_sources_have_equal_dummies``, and DRC and LVS of ``pair_nfet_wide`` and ``pair_pfet_abab`` in ``signoff run signoff/primitives.toml``. After the change the extracted ``pair_nfet_wide`` has 9.92 um2 of junction and 38.41 fF of wiring on each source
+   * - 20
+     - With one finger a side the dummies sit on the drains
+     - the strips run d1 s d2, so each dummy joins a drain to the rail (``X1 d1 vss vss vss`` in the extracted ``pair_nfet_short``), which the description of the pair did not say
+     - description wrong
+     - the user guide now says so. Both drains carry one dummy each, so the halves stay alike
+     - ``tests/test_spice.py::test_one_finger_pair_puts_its_dummies_on_the_drains``
+   * - 21
+     - The width check covered one placement only
+     - mirrored columns with the array a um from the cell's edge leave gaps of 2a and 2(1.28 - a), so capm.2b holds only for 0.60 <= a <= 0.68, and capm.2b_a keeps every other met3 1.2 um from a bottom plate
+     - the tile fails DRC
+     - the array sits 0.60 um to 0.68 um from the edge, no met3 passes the array, DRC on translated and mirrored pairs of columns
+     - ``kit:cell:cap_array`` (not built yet)
+
+The reviewer also worked cases that held. The 1.5 um strips meet capm.1, capm.2a, capm.2b, capm.3 and capm.11, with 0.08 um to spare on capm.2b and on Magic's capm.11. The slow_cold error of finding 12 shows in ``column_tran`` at that crossing. ABBA with a common source has one centroid for gates and drains. nfet dummies tied to the rail leak 14 pA at ff, 85 C.

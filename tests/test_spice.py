@@ -39,7 +39,25 @@ def test_pfet_pair_dummies_tie_to_vdd():
     pair = matched_pair("pfet", 1.0, 0.5, 2, 2, "ABAB", False)
     assert pair.ports == ["d1", "d2", "g1", "g2", "s1", "s2", "vdd"]
     lines = instances(pair.spice(), pair.name)
-    assert len(lines) == 2 + 4
+    assert len(lines) == 2 + 2 * 2 + 2 * 2
     for dummy in lines[2:]:
         assert dummy[2:5] == ["vdd", "vdd", "vdd"]
         assert dummy[5] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_separate_sources_have_equal_dummies():
+    for pattern, fingers in (("ABBA", 4), ("ABAB", 2), ("ABAB", 1)):
+        pair = matched_pair("pfet", 1.0, 0.15, fingers, 1, pattern, False)
+        lines = instances(pair.spice(), pair.name)
+        dummies = [line for line in lines if line[0].startswith("XD")]
+        on = {net: sum(net in line[1:4] for line in dummies) for net in ("s1", "s2")}
+        if fingers > 1:
+            assert on["s1"] == on["s2"] > 0, (pattern, on)
+        else:
+            assert on["s1"] == on["s2"]
+
+
+def test_one_finger_pair_puts_its_dummies_on_the_drains():
+    pair = matched_pair("nfet", 0.42, 0.15, 1, 1, "ABAB", True)
+    dummies = [line for line in instances(pair.spice(), pair.name) if line[0].startswith("XD")]
+    assert sorted(line[1] for line in dummies) == ["d1", "d2"]

@@ -44,8 +44,23 @@ def _units(fingers, pattern):
     return ["ab"[index % 2] for index in range(fingers)], 2
 
 
+def _dummies(rail, count, side, tie):
+    """`count` dummy gates tied to the rail, contacted on alternate sides starting with `side`."""
+    gates = []
+    for _ in range(count):
+        gates.append(Gate(rail, side, tie=tie))
+        side = OTHER[side]
+    return gates
+
+
 def _islands(units, size, source, rail, dummies):
-    """Islands of strips and gates; neighbours on one source net share a strip."""
+    """Islands of strips and gates.
+
+    Units on one source net share their source strip. Where two units do not, they are parted
+    by `dummies` dummy fingers on each side of a rail strip, so that every unit of a pair with
+    separate sources has the same dummies beside it. With no dummies they are parted by a gap
+    in the diffusion.
+    """
     islands = []
     for device in units:
         drain = "d1" if device == "a" else "d2"
@@ -54,27 +69,27 @@ def _islands(units, size, source, rail, dummies):
             strips = [drain, source[device]] if device == "a" else [source[device], drain]
         else:
             strips = [source[device], drain, source[device]]
-        if islands and islands[-1].strips[-1] == strips[0]:
+        if islands and islands[-1].strips[-1] == strips[0] and source["a"] == source["b"]:
             islands[-1].strips += strips[1:]
             islands[-1].gates += [gate] * size
+        elif islands and dummies:
+            island = islands[-1]
+            before = _dummies(rail, dummies, OTHER[island.gates[-1].side], "right")
+            after = _dummies(rail, dummies, OTHER[gate.side], "left")[::-1]
+            island.strips += [rail] * (2 * dummies - 1) + strips
+            island.gates += before + after + [gate] * size
         else:
             islands.append(Island(list(strips), [gate] * size))
 
-    # Dummies at both ends, gates tied to the rail. The two ends are contacted on opposite
-    # sides, so that the ties load the top and the bottom buses alike.
+    # Dummies at both ends. The two ends are contacted on opposite sides, so that the ties
+    # load the top and the bottom buses alike.
     first, last = islands[0], islands[-1]
-    side = first.gates[0].side
-    for index in range(dummies):
-        side = OTHER[side]
-        if index == 0:
-            far_end = OTHER[side]
-        first.strips.insert(0, rail)
-        first.gates.insert(0, Gate(rail, side, tie="left"))
-    side = OTHER[far_end] if dummies else ""
-    for _ in range(dummies):
-        side = OTHER[side]
-        last.strips.append(rail)
-        last.gates.append(Gate(rail, side, tie="right"))
+    left = _dummies(rail, dummies, OTHER[first.gates[0].side], "left")
+    right = _dummies(rail, dummies, first.gates[0].side, "right")
+    first.strips[:0] = [rail] * dummies
+    first.gates[:0] = left[::-1]
+    last.strips += [rail] * dummies
+    last.gates += right
     return islands
 
 

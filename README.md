@@ -17,7 +17,9 @@ The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives t
 
 The two devices A and B are drawn in one row of fingers. Fingers come in two-finger units that share their drain strip, with the source on the outer edges, so both halves have the same number of drain strips of the same shape. ABBA places the units A B B A (repeated) for a common centroid and needs a multiple of 4 fingers a side. ABAB alternates units and takes 1 or an even number of fingers a side. A's gates are contacted above the diffusion and B's below, and the buses mirror about the row: A's drain above, B's drain below, the source and the rail on both sides.
 
-Dummy fingers at each end share the end source strip. The gate and the outer strip of each dummy are tied to the rail, which is `vss` for an nfet and `vdd` for a pfet, so a dummy is an off device from the source to the rail.
+Dummy fingers at each end share the end strip of the row, which is a source strip, or a drain strip when there is one finger a side. The gate and the outer strip of each dummy are tied to the rail, which is `vss` for an nfet and `vdd` for a pfet, so a dummy is an off device from that strip to the rail. The two ends are contacted on opposite sides of the row so that the ties load the upper and lower buses alike.
+
+With separate sources, neighbouring units do not share a source strip. They are parted by the same number of dummies on each side of a rail strip, so that every unit has the same dummies beside it and both sources see the same junctions and the same leakage to the rail. With no dummies, the units are parted by a gap in the diffusion.
 
 | port | function |
 |---|---|

@@ -33,9 +33,9 @@ DRC, LVS and extraction also run on these cells, so that the range the column wi
 |---|---|---|
 | `pair_nfet_short` | nfet, 0.42 um, L 0.15 um, 1 finger a side, ABAB, common source, 1 dummy each end | 24.86 |
 | `pair_nfet_min` | nfet, 0.42 um, L 0.15 um, 4 fingers a side, ABBA, common source, 1 dummy each end | 41.39 |
-| `pair_nfet_wide` | nfet, 4 um, L 0.5 um, 8 fingers a side, ABBA, separate sources, 2 dummies each end | 218.09 |
+| `pair_nfet_wide` | nfet, 4 um, L 0.5 um, 8 fingers a side, ABBA, separate sources, 2 dummies each end and between units | 431.26 |
 | `pair_pfet_long` | pfet, 1 um, L 2 um, 4 fingers a side, ABBA, common source, 1 dummy each end | 170.82 |
-| `pair_pfet_abab` | pfet, 2 um, L 0.15 um, 2 fingers a side, ABAB, separate sources, 1 dummy each end | 50.14 |
+| `pair_pfet_abab` | pfet, 2 um, L 0.15 um, 2 fingers a side, ABAB, separate sources, 1 dummy each end and between units | 53.05 |
 | `ring_p` | p+ ring around a 3 um x 2 um box, 0.34 um wide | 11.58 |
 | `ring_n` | n+ ring in an n-well around a 3 um x 2 um box, 0.34 um wide | 12.28 |
 
