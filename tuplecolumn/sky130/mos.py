@@ -1,6 +1,7 @@
 """Routed rows of nfet_01v8 and pfet_01v8 fingers."""
 
 from ..layout import Row, bbox, cut_positions, grow, snap
+from . import via
 from .rules import DEVICES, RULES as R
 
 # Row geometry in um, derived from the rule table
@@ -10,8 +11,7 @@ GATE_CONTACT = 0.32                        # diff edge to the gate licon, licon.
 PAD_WIDTH = snap(LICON + 2 * R["licon.8a"])
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.45
-STRAP_WIDTH = 0.26                         # met1 and met2 over a strip, via1 with via.4a
-STRAP_OVERHANG = 0.10                      # met1 strap beyond the diff, for via.5a
+STRAP_WIDTH = via.WIDTH["met2"]
 IMPLANT = 0.13                             # implant enclosure of diff, nsd.5a rounded up
 WELL = R["difftap.8"]
 
@@ -63,20 +63,13 @@ def draw_row(canvas, kind, width, length, islands, buses):
                 x += length
         row.diffs.append(canvas.rect("diff", start, 0, x, width))
 
-    # Strip contacts and straps
+    # Strip contacts, and straps up to met2
     licon_y = cut_positions(0, width, LICON, R["licon.2"], 0.06)
     li_strap = (licon_y[0] - R["li.5"], licon_y[-1] + LICON + R["li.5"])
-    mcon_y = cut_positions(*li_strap, R["ct.1"], R["ct.2"], 0)
-    via_y = cut_positions(-STRAP_OVERHANG, width + STRAP_OVERHANG, R["via.1a"], R["via.2"], R["via.5a"])
     for sx in row.strip_x:
         for y in licon_y:
             canvas.rect("licon", sx - LICON / 2, y, sx + LICON / 2, y + LICON)
-        canvas.rect("li1", sx - LICON / 2, li_strap[0], sx + LICON / 2, li_strap[1])
-        for y in mcon_y:
-            canvas.rect("mcon", sx - LICON / 2, y, sx + LICON / 2, y + LICON)
-        canvas.rect("met1", sx - STRAP_WIDTH / 2, -STRAP_OVERHANG, sx + STRAP_WIDTH / 2, width + STRAP_OVERHANG)
-        for y in via_y:
-            canvas.rect("via", sx - 0.075, y, sx + 0.075, y + 0.15)
+        strap_span = via.column(canvas, sx, *li_strap, "li1", "met2")
 
     # Gate contacts: runs of neighbouring fingers on one net share a poly bar
     runs = []
@@ -136,7 +129,7 @@ def draw_row(canvas, kind, width, length, islands, buses):
 
     # Strip nets up and down on met2
     for sx, net in zip(row.strip_x, row.strip_net):
-        reach = [-STRAP_OVERHANG, width + STRAP_OVERHANG]
+        reach = list(strap_span)
         routed = False
         for side in ("top", "bottom"):
             if (side, net) in row.buses and net in buses.get(side, []):

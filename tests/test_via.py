@@ -1,0 +1,38 @@
+import pytest
+
+from tuplecolumn.layout import Canvas
+from tuplecolumn.sky130 import TECH
+from tuplecolumn.sky130 import via
+
+
+def shapes(canvas, layer):
+    number, purpose = TECH.layers[layer]
+    return [p for p in canvas.cell.polygons if (p.layer, p.datatype) == (number, purpose)]
+
+
+def area(polygons):
+    return sum(p.area() for p in polygons)
+
+
+def test_short_column_still_meets_area_and_holds_a_via():
+    canvas = Canvas("column", TECH.layers)
+    via.column(canvas, 0, 0.045, 0.375)
+    assert area(shapes(canvas, "met1")) >= TECH.rules["m1.6"]
+    assert area(shapes(canvas, "met2")) >= TECH.rules["m2.6"]
+    assert len(shapes(canvas, "mcon")) == 1 and len(shapes(canvas, "via")) == 1
+
+
+def test_via_enclosure_along_the_column():
+    canvas = Canvas("column", TECH.layers)
+    via.column(canvas, 0, 0, 3.0)
+    (met2,) = shapes(canvas, "met2")
+    cuts = shapes(canvas, "via")
+    low = min(p.bounding_box()[0][1] for p in cuts)
+    high = max(p.bounding_box()[1][1] for p in cuts)
+    assert low - met2.bounding_box()[0][1] >= TECH.rules["m2.5"] - 1e-9
+    assert met2.bounding_box()[1][1] - high >= TECH.rules["m2.5"] - 1e-9
+
+
+def test_column_needs_a_higher_metal():
+    with pytest.raises(ValueError, match="metal above"):
+        via.column(Canvas("column", TECH.layers), 0, 0, 1, "met2", "li1")
