@@ -9,21 +9,21 @@ The reference cells carry the rows of the primitives' specification. Their param
 | figure | value |
 |---|---|
 | area, from LVS | 116.65 um2 |
-| wiring capacitance, from extraction | 21.40 fF |
+| wiring capacitance, from extraction | 21.25 fF |
 
 `pair_ac` drives each of the four nodes in turn with the other three held at AC ground, and reads the capacitance from the imaginary part of the node's current at 1 MHz. The bias is 0.9 V on both gates, 0.3 V on the source and half the supply on both drains. `balance_pct` is the larger mismatch by magnitude, A over B minus one, with its sign. The row `pair_balance` asks for at most 1 % either way.
 
 | corner | drain A, fF | drain B, fF | gate A, fF | gate B, fF | drain mismatch | gate mismatch | `balance_pct` |
 |---|---|---|---|---|---|---|---|
-| tt | 9.744 | 9.750 | 40.83 | 40.85 | -0.062 % | -0.047 % | -0.062 % |
-| slow_hot | 10.157 | 10.163 | 41.26 | 41.28 | -0.059 % | -0.047 % | -0.059 % |
-| fast_cold | 9.341 | 9.347 | 39.71 | 39.73 | -0.065 % | -0.049 % | -0.065 % |
+| tt | 9.692 | 9.698 | 40.78 | 40.80 | -0.062 % | -0.044 % | -0.062 % |
+| slow_hot | 10.105 | 10.111 | 41.21 | 41.23 | -0.059 % | -0.043 % | -0.059 % |
+| fast_cold | 9.290 | 9.296 | 39.66 | 39.68 | -0.065 % | -0.045 % | -0.065 % |
 
-The dummies' gate ties are contacted below the row at one end and above it at the other. In a first drawing both ends were contacted below, on B's side. Drain B then had 0.354 fF of coupling to `vss` against 0.334 fF for drain A, and `balance_pct` read -0.27 % at fast_cold. With one end on each side the two couplings are 0.344 fF each.
+The dummies' gate ties are contacted below the row at one end and above it at the other. In a first drawing both ends were contacted below, on B's side. Drain B then had 0.354 fF of coupling to `vss` against 0.334 fF for drain A, and `balance_pct` read -0.27 % at fast_cold. With one end on each side the two couplings are 0.343 fF each.
 
 The bench's method was checked once against known capacitors: `tests/test_pair_balance.py` runs the deck on a stand-in of four capacitors (10, 10.3, 40 and 40.2 fF) and reads each within 0.1 %.
 
-These figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `SOURCES`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote.
+These figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `a7f0c69`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote.
 
 ## Other signed-off sizes
 
@@ -43,4 +43,4 @@ Every pair cell is drawn inside the guard ring its devices need. The two lone ri
 
 ## Planted fault
 
-`spacing_cut` narrows the diffusion strip between fingers to 0.20 um, below the 0.21 um poly spacing of poly.2. Sign-off's DRC must fail on it, and in the run above it failed on `pair_nfet_short` with 15 poly.2 violations from the KLayout deck.
+`spacing_cut` narrows the diffusion strip between fingers to 0.20 um, below the 0.21 um poly spacing of poly.2. Sign-off's DRC must fail on it, and in the run above it failed on `pair_nfet_min` with 16 poly.2 violations from the KLayout deck.
