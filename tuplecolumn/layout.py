@@ -17,6 +17,10 @@ def snap_down(value, grid=GRID):
     return round(math.floor(value / grid + 1e-6) * grid, 4)
 
 
+def snap_up(value, grid=GRID):
+    return round(math.ceil(value / grid - 1e-6) * grid, 4)
+
+
 class Canvas:
     """A gdstk cell that takes named layers and snaps every vertex."""
 

@@ -17,8 +17,6 @@ def validate(kind, width, length, fingers, dummies, pattern, tech=None):
         raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB")
     if fingers < 1:
         raise ValueError("a pair needs at least one finger a side (pair.fingers)")
-    if pattern == "ABBA" and fingers % 2:
-        raise ValueError(f"ABBA needs an even number of fingers a side, not {fingers} (pair.abba)")
     if pattern == "ABBA" and fingers % 4:
         raise ValueError(f"ABBA is drawn in two-finger units and needs a multiple of 4 fingers a side "
                          f"for a common centroid, not {fingers} (pair.abba)")
@@ -56,10 +54,10 @@ def _dummies(rail, count, side, tie):
 def _islands(units, size, source, rail, dummies):
     """Islands of strips and gates.
 
-    Units on one source net share their source strip. Where two units do not, they are parted
-    by `dummies` dummy fingers on each side of a rail strip, so that every unit of a pair with
-    separate sources has the same dummies beside it. With no dummies they are parted by a gap
-    in the diffusion.
+    With a common source, neighbouring units share their source strip. With separate sources,
+    every unit is parted from the next, even one of its own device, by `dummies` dummy fingers
+    on each side of a rail strip, so that every unit has the same dummies beside it. With no
+    dummies they are parted by a gap in the diffusion.
     """
     islands = []
     for device in units:

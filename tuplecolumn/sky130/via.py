@@ -1,18 +1,17 @@
 """Contact and via columns from li1 up to met2."""
 
-import math
-
-from ..layout import GRID, cut_positions
+from ..layout import cut_positions, snap_up
 from .rules import RULES as R
 
 METALS = ["li1", "met1", "met2"]
 WIDTH = {"li1": R["li.1"], "met1": 0.26, "met2": 0.26}
 AREA = {"li1": R["li.6"], "met1": R["m1.6"], "met2": R["m2.6"]}
 
-# Cut between a metal and the next: layer, size, spacing, enclosure along the column by the upper metal
+# Cut between a metal and the next: layer, size, spacing, and the enclosure along the column
+# by the lower and by the upper metal
 CUTS = {
-    "li1": ("mcon", R["ct.1"], R["ct.2"], R["m1.5"]),
-    "met1": ("via", R["via.1a"], R["via.2"], R["m2.5"]),
+    "li1": ("mcon", R["ct.1"], R["ct.2"], 0, R["m1.5"]),
+    "met1": ("via", R["via.1a"], R["via.2"], R["via.5a"], R["m2.5"]),
 }
 
 
@@ -28,8 +27,7 @@ def column(canvas, x, y0, y1, bottom="li1", top="met2"):
     span = (y0, y1)
     canvas.rect(bottom, x - WIDTH[bottom] / 2, y0, x + WIDTH[bottom] / 2, y1)
     for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
-        cut, size, space, along = CUTS[lower]
-        margin = 0 if lower == "li1" else R["via.5a"]
+        cut, size, space, margin, along = CUTS[lower]
         positions = cut_positions(*span, size, space, margin)
         if not positions:
             raise ValueError(f"no {cut} fits between {span[0]} and {span[1]} um on {lower}")
@@ -51,7 +49,3 @@ def _long_enough(span, metal, carries_via):
         return span
     half = snap_up(short / 2)
     return (span[0] - half, span[1] + half)
-
-
-def snap_up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
