@@ -36,3 +36,28 @@ def test_via_enclosure_along_the_column():
 def test_column_needs_a_higher_metal():
     with pytest.raises(ValueError, match="metal above"):
         via.column(Canvas("column", TECH.layers), 0, 0, 1, "met2", "li1")
+
+
+def test_array_keeps_its_enclosure_on_every_side():
+    canvas = Canvas("array", TECH.layers)
+    box = (0, 0, 2.0, 1.0)
+    cuts = via.array(canvas, box, "met2")
+    margin = max(TECH.rules["via2.4a"], TECH.rules["via2.5"])
+    assert len(cuts) > 1
+    for x0, y0, x1, y1 in cuts:
+        assert x0 - box[0] >= margin - 1e-9 and box[2] - x1 >= margin - 1e-9
+        assert y0 - box[1] >= margin - 1e-9 and box[3] - y1 >= margin - 1e-9
+        assert x1 - x0 == pytest.approx(TECH.rules["via2.1a"])
+
+
+def test_array_too_small_for_one_cut():
+    with pytest.raises(ValueError, match="no via3 fits"):
+        via.array(Canvas("array", TECH.layers), (0, 0, 0.3, 0.3), "met3")
+
+
+def test_stack_draws_every_metal_between():
+    canvas = Canvas("stack", TECH.layers)
+    via.stack(canvas, (0, 0, 1.0, 1.0), "met2", "met4")
+    for layer in ("met2", "via2", "met3", "via3", "met4"):
+        assert shapes(canvas, layer), layer
+    assert not shapes(canvas, "met1")

@@ -14,6 +14,8 @@ class Technology:
     draw_ring: Callable
     validate_device: Callable
     validate_ring: Callable
+    via_array: Callable = None
+    via_stack: Callable = None
 
 
 def default():

@@ -1,7 +1,7 @@
 """SKY130: layers, rule table and device drawing."""
 
 from ..technology import Technology
-from . import mos, tap
+from . import mos, tap, via
 from .rules import DEVICES, LAYERS, RULES
 
 TECH = Technology(
@@ -13,4 +13,6 @@ TECH = Technology(
     draw_ring=tap.draw_ring,
     validate_device=mos.validate,
     validate_ring=tap.validate,
+    via_array=via.array,
+    via_stack=via.stack,
 )

@@ -84,6 +84,33 @@ RULES = {
     "m2.4": 0.055,         # met2 enclosure of via1
     "m2.5": 0.085,         # met2 enclosure of via1, one direction
     "m2.6": 0.0676,        # met2 area
+    "m2.3ab": 0.28,        # spacing to met2 wider than 3 um
+    "via2.1a": 0.20,       # via2 size
+    "via2.2": 0.20,        # via2 spacing
+    "via2.4": 0.04,        # met2 enclosure of via2
+    "via2.4a": 0.085,      # met2 enclosure of via2, one direction
+    "m3.1": 0.30,          # met3 width
+    "m3.2": 0.30,          # met3 spacing
+    "m3.3cd": 0.40,        # spacing to met3 wider than 3 um
+    "m3.4": 0.065,         # met3 enclosure of via2
+    "via2.5": 0.085,       # met3 enclosure of via2, one direction
+    "m3.6": 0.24,          # met3 area
+    "via3.1": 0.20,        # via3 size
+    "via3.2": 0.20,        # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3, one direction
+    "m4.1": 0.30,          # met4 width
+    "m4.2": 0.30,          # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "m4.4a": 0.24,         # met4 area
+    "m4.5ab": 0.40,        # spacing to met4 wider than 3 um
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.2b": 1.2,        # spacing of met3 bottom plates
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm spacing to via3
+    "capm.11": 0.5,        # capm spacing to met3 that holds no capm
 }
 
 # Device models of the kit, by the names the primitives accept

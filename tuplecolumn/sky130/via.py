@@ -1,4 +1,4 @@
-"""Contact and via columns from li1 up to met2."""
+"""Contact and via columns from li1 up to met2, and via arrays up to met4."""
 
 from ..layout import cut_positions, snap_up
 from .rules import RULES as R
@@ -13,6 +13,39 @@ CUTS = {
     "li1": ("mcon", R["ct.1"], R["ct.2"], 0, R["m1.5"]),
     "met1": ("via", R["via.1a"], R["via.2"], R["via.5a"], R["m2.5"]),
 }
+
+
+# Cuts of the upper metals: layer, size, spacing, and the larger of the lower and upper
+# metal's enclosures, which an array keeps on every side
+ARRAYS = {
+    "li1": ("mcon", R["ct.1"], R["ct.2"], R["m1.5"]),
+    "met1": ("via", R["via.1a"], R["via.2"], max(R["via.5a"], R["m2.5"])),
+    "met2": ("via2", R["via2.1a"], R["via2.2"], max(R["via2.4a"], R["via2.5"])),
+    "met3": ("via3", R["via3.1"], R["via3.2"], max(R["via3.5"], R["m4.3"])),
+}
+STACK = ["li1", "met1", "met2", "met3", "met4"]
+
+
+def array(canvas, box, lower):
+    """Fill `box` with cuts from `lower` to the metal above; both metals must cover the box."""
+    cut, size, space, margin = ARRAYS[lower]
+    x0, y0, x1, y1 = box
+    columns = cut_positions(x0, x1, size, space, margin)
+    rows = cut_positions(y0, y1, size, space, margin)
+    if not columns or not rows:
+        raise ValueError(f"no {cut} fits in {box} with {margin} um of enclosure")
+    return [canvas.rect(cut, x, y, x + size, y + size) for x in columns for y in rows]
+
+
+def stack(canvas, box, bottom, top):
+    """`box` on every metal from `bottom` to `top`, joined by cut arrays."""
+    first, last = STACK.index(bottom), STACK.index(top)
+    if first >= last:
+        raise ValueError(f"a via stack needs a metal above {bottom}, not {top}")
+    for metal in STACK[first:last + 1]:
+        canvas.rect(metal, *box)
+    for metal in STACK[first:last]:
+        array(canvas, box, metal)
 
 
 def column(canvas, x, y0, y1, bottom="li1", top="met2"):
