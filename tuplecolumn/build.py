@@ -18,7 +18,9 @@ def listed_cells(config):
     except tomllib.TOMLDecodeError as error:
         raise SystemExit(f"build: configuration {config} cannot be read: {error}")
     names = list(data.get("library", {}).get("cells", []))
-    names += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
+    for entry in data.get("cell", []):
+        if "name" in entry and entry["name"] not in names:
+            names.append(entry["name"])
     if not names:
         raise SystemExit(f"build: configuration {config} lists no cells")
     return names

@@ -93,3 +93,4 @@ class Row:
     finger_x: list = field(default_factory=list)   # finger left edges
     diffs: list = field(default_factory=list)
     buses: dict = field(default_factory=dict)      # (side, net) -> met1 box
+    gates: dict = field(default_factory=dict)      # side -> met1 box of the gate track

@@ -16,6 +16,7 @@ class Technology:
     validate_ring: Callable
     via_array: Callable = None
     via_stack: Callable = None
+    via_cut: Callable = None
 
 
 def default():

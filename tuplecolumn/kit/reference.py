@@ -1,10 +1,12 @@
 """Reference instances and the other sizes that are signed off."""
 
 from .guard_ring import guard_ring, guarded
+from .mirror import cascode_mirror
 from .pair import matched_pair
 
 # Reference parameters; the datasheet compares against these over time
 PAIR_REF = dict(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA", common_source=True)
+MIRROR_REF = dict(kind="nfet", mirror=(4.0, 12.0, 4), cascode=(4.0, 1.0, 2), ratio=1, style="self", dummies=1)
 
 
 def _cells():
@@ -15,6 +17,13 @@ def _cells():
         "pair_pfet_long": lambda: guarded(matched_pair("pfet", 1.0, 2.0, 4, 1, "ABBA", True), "pair_pfet_long"),
         "pair_pfet_abab": lambda: guarded(matched_pair("pfet", 2.0, 0.15, 2, 1, "ABAB", False), "pair_pfet_abab"),
         "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
+        "mirror_ref": lambda: guarded(cascode_mirror(**MIRROR_REF), "mirror_ref"),
+        "mirror_pfet_wide": lambda: guarded(cascode_mirror("pfet", (2.0, 2.0, 2), (2.0, 0.5, 2), 2, "wide"),
+                                            "mirror_pfet_wide"),
+        "mirror_nfet_ratio3": lambda: guarded(cascode_mirror("nfet", (1.0, 4.0, 2), (1.0, 0.5, 1), 3, "self", 2),
+                                              "mirror_nfet_ratio3"),
+        "mirror_nfet_short": lambda: guarded(cascode_mirror("nfet", (0.42, 0.5, 1), (0.42, 0.15, 1), 1, "wide", 0),
+                                             "mirror_nfet_short"),
         "ring_p": lambda: _ring("ring_p", "p"),
         "ring_n": lambda: _ring("ring_n", "n"),
     }

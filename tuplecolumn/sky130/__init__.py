@@ -15,4 +15,5 @@ TECH = Technology(
     validate_ring=tap.validate,
     via_array=via.array,
     via_stack=via.stack,
+    via_cut=via.cut,
 )

@@ -125,7 +125,10 @@ def draw_row(canvas, kind, width, length, islands, buses):
         tracks += [(index + 1, net) for index, net in enumerate(buses.get(side, []))]
         for index, net in tracks:
             y = _track_y(width, side, index)
-            row.buses[(side, net)] = canvas.rect("met1", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            box = canvas.rect("met1", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            row.buses[(side, net)] = box
+            if index == 0:
+                row.gates[side] = box
 
     # Strip nets up and down on met2
     for sx, net in zip(row.strip_x, row.strip_net):

@@ -37,6 +37,13 @@ def array(canvas, box, lower):
     return [canvas.rect(cut, x, y, x + size, y + size) for x in columns for y in rows]
 
 
+def cut(canvas, x, y, lower):
+    """One cut from `lower` to the metal above, centred on (x, y); returns its size and enclosure."""
+    layer, size, _, margin = ARRAYS[lower]
+    canvas.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return size, margin
+
+
 def stack(canvas, box, bottom, top):
     """`box` on every metal from `bottom` to `top`, joined by cut arrays."""
     first, last = STACK.index(bottom), STACK.index(top)

@@ -1,0 +1,25 @@
+mirror_dc: current ratio and output resistance of the cascode mirror at 5 uA
+
+* 5 uA into the stacked diodes, the output held at half the supply
+Xdut in out vss mirror_ref
+Vss vss 0 0
+Vdd vdd 0 {vdd}
+Iin vdd in 5u
+Vout out 0 {vdd/2}
+
+* Output current at half the supply, and its rise over 100 mV about it
+.control
+op
+let below = v(vdd) / 2 - 0.05
+let above = v(vdd) / 2 + 0.05
+set below = "$&below"
+set above = "$&above"
+echo "iin_ua = 5"
+let iout = -i(vout) * 1e6
+echo "iout_ua = $&iout"
+dc vout $below $above 0.1
+let rise = (i(vout)[0] - i(vout)[1]) * 1e12
+echo "rise_pa = $&rise"
+echo "step_mv = 100"
+.endc
+.end
