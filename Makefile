@@ -4,7 +4,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/column.toml
 
-.PHONY: all gds check test lock signoff clean
+# Reference cells that hold no transistor, checked with --no-devices
+NO_DEVICES := ring_p ring_n
+
+.PHONY: all gds check test rules lock signoff clean
 
 all: gds
 
@@ -21,6 +24,20 @@ gds: $(VENV)/.installed
 test: gds
 	$(PY) -m pytest -q
 
+# Guard-ring rule on every GDS, all of them checked before any failure is returned
+rules: gds
+	@failed=; \
+	for path in build/gds/*.gds; do \
+	  name=$$(basename $$path .gds); \
+	  case " $(NO_DEVICES) " in *" $$name "*) option=--no-devices ;; *) option= ;; esac; \
+	  $(PY) rules/guard_ring.py $$option $$path || failed="$$failed $$name"; \
+	done; \
+	for name in $(NO_DEVICES); do \
+	  [ -f build/gds/$$name.gds ] || { echo "rules: $$name is in NO_DEVICES but has no GDS"; failed="$$failed $$name"; }; \
+	done; \
+	if [ -n "$$failed" ]; then echo "rules: FAIL:$$failed"; exit 1; fi; \
+	echo "rules: every cell passes"
+
 lock:
 	signoff lock
 
@@ -29,6 +46,7 @@ check: gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory rules
 	signoff lock
 	signoff run signoff/primitives.toml
 	signoff run signoff/column.toml

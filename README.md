@@ -56,9 +56,38 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 |---|---|
 | `make` | installs the pinned Python dependencies in `.venv` and writes `build/gds/*.gds` and `build/spice/*.spice` for every cell in `signoff/primitives.toml` |
 | `make test` | the pytest suite |
-| `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
+| `make rules` | the guard-ring rule on every GDS in `build/gds` |
+| `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `make rules`, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
 
 `.ci/run` calls `make check` on a clean clone.
+
+## Guard-ring rule
+
+`rules/guard_ring.py` checks that every MOS gate of a cell lies inside a closed tap ring of its kind. It reads the GDS with KLayout's Python module and flattens the cell, so devices in child cells are checked where they are placed.
+
+A gate is the area where poly (66/20) crosses diff (65/20). A gate under nsdm (93/44) and outside nwell (64/20) is an nfet, and it needs a p+ ring, which is tap (65/44) under psdm (94/20) outside nwell. A gate under psdm inside nwell is a pfet, and it needs an n+ ring, which is tap under nsdm inside nwell. The taps of each kind are merged, and a gate is guarded when it lies within a hole of one of the merged polygons. A ring with a gap has no hole, so it guards nothing. A gate of neither kind (for example an n+ gate in nwell) is reported and fails.
+
+You run it on one GDS at a time, with the Python of `.venv` or any other Python that has the `klayout` module:
+
+```
+.venv/bin/python rules/guard_ring.py build/gds/pair_ref.gds
+.venv/bin/python rules/guard_ring.py --no-devices build/gds/ring_p.gds
+.venv/bin/python rules/guard_ring.py --top my_pair chip.gds
+```
+
+The cell checked is the single top cell of the file, or the cell that `--top` names. You state what the cell must hold. By default it must hold at least one gate, and with `--no-devices` it must hold none, so a cell that has lost its transistors cannot pass unnoticed. The rule prints one line for the cell with its counts of gates, guarded gates and closed rings, then one line for each failing gate with its kind, its box and its centre in um.
+
+| exit code | meaning |
+|---|---|
+| 0 | every gate is guarded, or with `--no-devices` the cell holds no gate |
+| 1 | at least one gate is unguarded or of no known kind |
+| 2 | the check could not run: bad arguments, a missing or unreadable file, no such cell, or several top cells and no `--top` |
+| 3 | the cell holds no gate and `--no-devices` was not given |
+| 4 | `--no-devices` was given and the cell holds gates |
+
+`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (`ring_p` and `ring_n`), and they are checked with `--no-devices`. When you add a cell without transistors, such as a capacitor array, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
+
+The rule looks at these layers only. It does not check that a ring is contacted or tied to its rail, or that its spacing and width meet the design rules, which DRC and LVS cover.
 
 ## Sign-off
 
