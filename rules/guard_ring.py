@@ -138,10 +138,11 @@ def check(layers):
     }
     unknown = gates - kinds["nfet"] - kinds["pfet"]
 
-    # Merge the taps of each kind, so that a closed ring has a hole
+    # Merge the taps of each kind, so that a closed ring has a hole. Corners that
+    # only touch are kept apart, because a ring joined at a point is open.
     taps = {
-        "p+": ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged(),
-        "n+": (layers["tap"] & layers["nsdm"] & layers["nwell"]).merged(),
+        "p+": ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged(True, 0),
+        "n+": (layers["tap"] & layers["nsdm"] & layers["nwell"]).merged(True, 0),
     }
 
     unguarded = {kind: region.not_inside(holes(taps[RING_FOR[kind]])) for kind, region in kinds.items()}
