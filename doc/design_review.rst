@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that was held before any design work. Its reviewers had only the requirements and the plan, worked concrete cases, some with short ngspice runs, and the plan was changed where a case failed. No limit was changed. Cases 14 and 15 were found later by reading the plan and the specification, without simulation. Case 15 was checked here against capm.2b in the kit's KLayout deck and capm.11 in Magic's rules, and case 14 rests on the plan's own switch figures. The changes made for them went to a reviewer of their own, whose findings are in the last section.
+Findings 1 to 13 come from the review of the plan that was held before any design work. Its reviewers had only the requirements and the plan, worked concrete cases, some with short ngspice runs, and the plan was changed where a case failed. No limit was changed. Findings 14 to 16 come from a second review of the plan, held when ``vcm`` was moved into the supply path. Cases 17 and 18 were found later by reading the plan and the specification, without simulation. Case 18 was checked here against capm.2b in the kit's KLayout deck and capm.11 in Magic's rules, and case 17 rests on the plan's own switch figures. The changes made for them went to a reviewer of their own, whose faults are 19 to 24.
 
 Each row gives the fault, the case that showed it, the change to the plan, and the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and the part is listed in ``signoff/pending``.
 
@@ -70,7 +70,7 @@ Findings on the plan
      - ``column_width`` could not reach 25 um
      - units of different groups sit 1.48 um apart (capm.2b, capm.3), so three 8 um units are 27.2 um wide
      - stretch row and the next release's pitch
-     - narrow dummy strips instead of side dummy units, array two units wide; case 15 narrows the strips further
+     - narrow dummy strips instead of side dummy units, array two units wide; case 18 narrows the strips further
      - the ``column_width`` stretch row (array not built yet)
    * - 10
      - ``cascode_cut`` could pass
@@ -89,7 +89,7 @@ Findings on the plan
      - a 2 um switch is 651 kohm at 0.9 V there, and the autozero loop with 1 pF on the output rang and kept about 6 % of the ``shs`` kick, about 5 % of gain
      - blocks ``sc_gain_error`` at a crossing
      - autozero, C2-clear and crowbar switches sized at slow_cold, about 26 um
-     - the crossing runs of case 14 (not run yet)
+     - the crossing runs of case 17 (not run yet)
    * - 13
      - The PSRR floor check could not fail
      - a repeated ngspice run gives the same numbers, so the clean run against itself always reads 0
@@ -97,22 +97,26 @@ Findings on the plan
      - the floor is the clean run at 2 ns against 1 ns maximum step, below 20 uV
      - ``column_psrr``, which prints the floor, and a bench test that fails above 20 uV (not written yet)
    * - 14
-     - The crossing check ran only the column's supply bench
-     - with 2 um autozero switches the three gated corners pass, but at ss, 1.62 V, -40 C the switches are 650 kohm and about 6 % of the ``shs`` kick stays, while ``column_supply`` still reads a current under 60 uA and closes the corner
-     - a broken state inside the operating range can ship
-     - at every crossing ``opamp_ac``, ``column_tran``, ``column_psrr`` and ``column_supply`` run on the extracted netlist, and each figure is held to its row
-     - the crossing study, listed as ``block:study:crossings`` until it runs
+     - ``vcm`` from a bias current and a resistor does not hold 0.9 V
+     - the resistor corner cancels, but temperature and mismatch do not. It read 1.03 V at slow_hot (worst of 20 samples 1.12 V, so the 300 pA output top reached 1.37 V against a 1.32 V swing) and 0.76 V at fast_cold (worst sample 0.63 V, tail Vds 0.04 V)
+     - blocks ``sc_gain_error`` at slow_hot and column rows at fast_cold, fails the slow_cold crossing
+     - ``vcm`` is half of ``vddpix`` from two matched res_xhigh_po halves of about 1.8 Mohm in all, decoupled to ``vss``. ``opamp_ac`` drives ``vcm`` at half the corner's supply, and the tail is sized for 0.1 V at ss, 1.62 V, -40 C with the input at 0.81 V
+     - ``opamp_ac`` at every corner with the corner's ``vcm``, and ``column_tran``, which prints ``vcm`` at the ``shr`` edge (neither written yet)
    * - 15
-     - A column that meets the 25 um width row cannot be tiled at 25 um
-     - the planned array is 24.92 um wide, so two columns at 25 um pitch leave 0.08 um between their met3 bottom plates, where capm.2b asks 1.2 um
-     - the tile fails DRC and the array must be drawn again
-     - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
-     - DRC on two columns side by side, written into ``kit:cell:cap_array`` until the array exists
+     - A 26 um crowbar couples ``vdd`` onto the floating plate of C_rst
+     - its PMOS well and inverter-held gate put 7.6 fF of ``vdd`` on a plate that floats for about 3 us. 20 mV at 1 MHz gave 0.29 mV of output error, 42.8 dB at tt, and one finger gave 0.41 mV, 39.7 dB
+     - blocks ``column_psrr``
+     - the crowbar is about 1 um, since it passes column levels and not mid-supply, while the autozero and C2-clear switches stay near 26 um. At most 1.8 fF from ``vdd`` onto each column-side plate
+     - ``column_psrr``, and a test on the extracted column that sums the capacitance from ``vdd`` onto each column-side plate (neither written yet)
+   * - 16
+     - A ``vcm`` fed from ``vdd`` needs 10 pF and is still settling at the first row
+     - a 1.4 uA branch into 640 kohm left 2.1 mV of ripple without decoupling (22 dB). 10 pF brings it to 0.05 mV but gives 6.4 us, so after the ramp and the wait ``vcm`` still rises by about 16 mV between ``shr`` and ``shs``, about 33 mV on the first row's output
+     - fails a power-up that no row sees, and costs area
+     - the ``vddpix`` divider of finding 14 with about 1 pF settles in 0.45 us
+     - ``column_tran``, which prints the change of ``vcm`` between the ``shr`` and ``shs`` edges in the dark run and must keep it below 0.1 mV (not written yet)
 
-Review of the changes
----------------------
-
-The changes for cases 14 and 15, and the drawing of the matched pair, went to one reviewer who had only the requirements and the changes. It worked cases at the worst corner, read the extracted netlists of the pair cells and made two short ngspice runs of dummy leakage. Its faults are below. Faults 16 to 18 and 21 concern parts that are not built yet, so their rules are written into the open rows named. Faults 19 and 20 concern the pair and were mended.
+Cases from a reading of the plan
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -124,37 +128,65 @@ The changes for cases 14 and 15, and the drawing of the matched pair, went to on
      - Severity
      - Change
      - Covered by
-   * - 16
+   * - 17
+     - The crossing check ran only the column's supply bench
+     - with 2 um autozero switches the three gated corners pass, but at ss, 1.62 V, -40 C the switches are 650 kohm and about 6 % of the ``shs`` kick stays, while ``column_supply`` still reads a current under 60 uA and closes the corner
+     - a broken state inside the operating range can ship
+     - at every crossing ``opamp_ac``, ``column_tran``, ``column_psrr`` and ``column_supply`` run on the extracted netlist, and each figure is held to its row
+     - the crossing study, listed as ``block:study:crossings`` until it runs
+   * - 18
+     - A column that meets the 25 um width row cannot be tiled at 25 um
+     - the planned array is 24.92 um wide, so two columns at 25 um pitch leave 0.08 um between their met3 bottom plates, where capm.2b asks 1.2 um
+     - the tile fails DRC and the array must be drawn again
+     - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
+     - DRC on two columns side by side, written into ``kit:cell:cap_array`` until the array exists
+
+Review of the changes
+---------------------
+
+The changes for cases 17 and 18, and the drawing of the matched pair, went to one reviewer who had only the requirements and the changes. It worked cases at the worst corner, read the extracted netlists of the pair cells and made two short ngspice runs of dummy leakage. Its faults are below. Faults 19 to 21 and 24 concern parts that are not built yet, so their rules are written into the open rows named. Faults 22 and 23 concern the pair and were mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 19
      - One crossing run cannot fail the offset row
      - ``column_offset`` is a sigma over 20 samples, and one nominal ``column_tran`` at a crossing has no mismatch, so a symmetric column reads a sigma of zero whatever its spread
      - a crossing passes blind
      - 20 mismatch samples at each crossing, each row judged by its own statistic
      - ``block:study:crossings`` (not run yet)
-   * - 17
+   * - 20
      - The highest supply current lies in no corner and no crossing
      - the budget puts it at low R on a hot die, 1.33 times tt. A column at 45.5 uA at tt would draw 60.5 uA there and miss the 60 uA row, while the crossings as changed read 52.8 uA and 52.3 uA
      - a binding row can ship unmet
      - ``column_supply`` also runs at ff, 85 C, low R and C, 1.8 V
      - ``block:study:crossings`` (not run yet)
-   * - 18
+   * - 21
      - Nothing keeps a mended crossing mended
      - crossings run outside CI, so autozero switches drawn back to 2 um pass every CI row (17 kohm at slow_hot) and leave about 5 % gain error at slow_cold
      - regression goes unseen
      - a CI test runs one nominal ``column_tran`` at ss, 1.62 V, -40 C, with a planted fault of 2 um switches that it must catch
      - ``block:study:crossings`` (the test comes with the column)
-   * - 19
+   * - 22
      - ABBA with separate sources put every dummy on A's source
      - the units run A B B A, so both row ends are A. The extracted ``pair_nfet_wide`` had 8.68 um2 of source junction on ``s1`` against 7.44 um2 on ``s2``, and 5.51 fF against 3.52 fF of wiring to ``vss``. Two 2 um / 0.15 um pfet dummies with 0.9 V across leak 21 nA into A's source alone at ff, 85 C
      - unbalanced pair, no row fails
      - with separate sources every unit is parted from the next by the same dummies on each side of a rail strip, so both sources carry the same dummies
      - ``tests/test_spice.py::test_separate_sources_have_equal_dummies``, and DRC and LVS of ``pair_nfet_wide`` and ``pair_pfet_abab`` in ``signoff run signoff/primitives.toml``. After the change the extracted ``pair_nfet_wide`` has 9.92 um2 of junction and 38.41 fF of wiring on each source
-   * - 20
+   * - 23
      - With one finger a side the dummies sit on the drains
      - the strips run d1 s d2, so each dummy joins a drain to the rail (``X1 d1 vss vss vss`` in the extracted ``pair_nfet_short``), which the description of the pair did not say
      - description wrong
      - the user guide now says so. Both drains carry one dummy each, so the halves stay alike
      - ``tests/test_spice.py::test_one_finger_pair_puts_its_dummies_on_the_drains``
-   * - 21
+   * - 24
      - The width check covered one placement only
      - mirrored columns with the array a um from the cell's edge leave gaps of 2a and 2(1.28 - a), so capm.2b holds only for 0.60 <= a <= 0.68, and capm.2b_a keeps every other met3 1.2 um from a bottom plate
      - the tile fails DRC
