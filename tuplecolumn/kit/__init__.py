@@ -1,6 +1,7 @@
 """The kit's primitives."""
 
 from .guard_ring import guard_ring, guarded
+from .mirror import cascode_mirror
 from .pair import matched_pair
 
-__all__ = ["guard_ring", "guarded", "matched_pair"]
+__all__ = ["cascode_mirror", "guard_ring", "guarded", "matched_pair"]

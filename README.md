@@ -11,7 +11,8 @@ The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives t
 | MOS row | `tuplecolumn.sky130.mos.draw_row` | built |
 | matched pair | `tuplecolumn.kit.matched_pair` | built |
 | guard ring | `tuplecolumn.kit.guard_ring`, and `guarded` to put a cell inside one | built |
-| cascode mirror, capacitor array, shielded bus | | not built yet |
+| cascode mirror | `tuplecolumn.kit.cascode_mirror` | built |
+| capacitor array, shielded bus | | not built yet |
 
 ### Matched pair
 
@@ -29,6 +30,26 @@ With separate sources, neighbouring units do not share a source strip. They are 
 | `vss` or `vdd` | rail and bulk |
 
 Illegal parameters raise `ValueError` with the rule they break, for example `difftap.2` for a width below 0.42 um, `poly.1a` for a length below 0.15 um and `pair.abba` for an ABBA pair whose finger count is not a multiple of 4.
+
+### Cascode mirror
+
+`cascode_mirror(kind, mirror, cascode, ratio, style, dummies)` draws a current mirror with a cascode on each side, in two rows. The mirror devices sit in the lower row and the cascodes in the row above, each row with dummy fingers at both ends. `mirror` and `cascode` give the input side's width per finger, length and finger count, and the output side has `ratio` times the fingers. In each row the units of the input and output devices are placed as a palindrome, for example A B B A at 1:1 or B A B B A B at 1:2, so both devices share one centroid. Where both devices have an odd number of units this is not possible, and they are placed side by side.
+
+| style | input | cascode gates |
+|---|---|---|
+| `self` | two stacked diodes: the cascode's gate and drain on `in`, the mirror's gate on its own drain | on `in` |
+| `wide` | the mirror's gate on `in`, the top of the input stack | on the port `vcas` |
+
+The self-biased mirror needs no bias, but its output must stay about one threshold above the mirror's gate voltage. The wide-swing style lets the output fall to two saturation voltages when `vcas` is set accordingly.
+
+| port | function |
+|---|---|
+| `in` | input current, into the drain of the input cascode |
+| `out` | output current, from the drain of the output cascode |
+| `vcas` | cascode gate bias, wide-swing style only |
+| `vss` or `vdd` | rail and bulk |
+
+The inner nodes `x` (input mirror drain) and `y` (output mirror drain) are joined between the rows on met2 lanes at the right of the rows, together with the gate tracks. Illegal parameters raise `ValueError` with a rule such as `mirror.ratio` or `mirror.style`, or the device rule that a size breaks.
 
 ### Guard ring
 
@@ -98,5 +119,6 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | bench | cell | prints |
 |---|---|---|
 | `pair_ac` | `pair_ref` | the drain and gate capacitance of each half, and `balance_pct`, the larger mismatch by magnitude with its sign |
+| `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct` and `rout_mohm` |
 
 The figures of the reference cells are in `doc/kit.md`, and the design review table is in `doc/design_review.rst`.
