@@ -61,3 +61,13 @@ def test_stack_draws_every_metal_between():
     for layer in ("met2", "via2", "met3", "via3", "met4"):
         assert shapes(canvas, layer), layer
     assert not shapes(canvas, "met1")
+
+
+def test_landing_holds_one_row_of_cuts():
+    for lower in ("met1", "met2", "met3"):
+        width, rule = via.landing(lower)
+        canvas = Canvas("landing", TECH.layers)
+        assert len(via.array(canvas, (0, 0, 2.0, width), lower)) > 1
+        with pytest.raises(ValueError, match="fits"):
+            via.array(canvas, (0, 0, 2.0, width - 0.005), lower)
+        assert TECH.rules[rule] == via.ARRAYS[lower][3] == max(TECH.rules[name] for name in via.ENCLOSURES[lower])

@@ -5,6 +5,19 @@ from typing import Callable
 
 
 @dataclass(frozen=True)
+class Metal:
+    """A routing metal as the primitives see it, with the rule IDs of its limits."""
+    name: str
+    width: str               # least width
+    space: str               # least spacing
+    wide_space: str          # spacing to metal wider than `wide`
+    area: str                # least area
+    wide: float = 3.0        # um
+    landing: float = 0.0     # least width of a strip that holds cuts to the metal above
+    landing_rule: str = ""   # the enclosure that sets `landing`
+
+
+@dataclass(frozen=True)
 class Technology:
     name: str
     layers: dict
@@ -16,6 +29,8 @@ class Technology:
     validate_ring: Callable
     via_array: Callable = None
     via_stack: Callable = None
+    metals: tuple = None     # routing metals, bottom first
+    grid_rule: str = None    # rule ID of the manufacturing grid
 
 
 def default():

@@ -1,8 +1,18 @@
 """SKY130: layers, rule table and device drawing."""
 
-from ..technology import Technology
+from ..technology import Metal, Technology
 from . import mos, tap, via
-from .rules import DEVICES, LAYERS, RULES
+from .rules import DEVICES, LAYERS, METAL_RULES, RULES, WIDE
+
+
+def _metal(name, rules):
+    landing, rule = via.landing(name) if name in via.ARRAYS else (0.0, "")
+    return Metal(name, *rules, wide=WIDE, landing=landing, landing_rule=rule)
+
+
+# Routing metals, bottom first; the rule table has no cut above met4
+METALS = tuple(_metal(name, rules) for name, rules in METAL_RULES.items())
+
 
 TECH = Technology(
     name="sky130",
@@ -15,4 +25,6 @@ TECH = Technology(
     validate_ring=tap.validate,
     via_array=via.array,
     via_stack=via.stack,
+    metals=METALS,
+    grid_rule="x.1b",
 )

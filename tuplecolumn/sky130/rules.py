@@ -75,6 +75,7 @@ RULES = {
     "m1.4": 0.03,          # met1 enclosure of mcon
     "m1.5": 0.06,          # met1 enclosure of mcon, one direction
     "m1.6": 0.083,         # met1 area
+    "m1.3ab": 0.28,        # spacing to met1 wider than 3 um
     "via.1a": 0.15,        # via1 size
     "via.2": 0.17,         # via1 spacing
     "via.4a": 0.055,       # met1 enclosure of via1
@@ -112,6 +113,15 @@ RULES = {
     "capm.5": 0.14,        # capm spacing to via3
     "capm.11": 0.5,        # capm spacing to met3 that holds no capm
 }
+
+# Rule IDs of each routing metal: width, spacing, spacing to wide metal, area
+METAL_RULES = {
+    "met1": ("m1.1", "m1.2", "m1.3ab", "m1.6"),
+    "met2": ("m2.1", "m2.2", "m2.3ab", "m2.6"),
+    "met3": ("m3.1", "m3.2", "m3.3cd", "m3.6"),
+    "met4": ("m4.1", "m4.2", "m4.5ab", "m4.4a"),
+}
+WIDE = 3.0             # metal wider than this keeps the wide spacing
 
 # Device models of the kit, by the names the primitives accept
 DEVICES = {

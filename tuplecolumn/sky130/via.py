@@ -25,6 +25,14 @@ ARRAYS = {
 }
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 
+# Rule IDs of the enclosures in ARRAYS, lower metal's first
+ENCLOSURES = {
+    "li1": ("m1.5",),
+    "met1": ("via.5a", "m2.5"),
+    "met2": ("via2.4a", "via2.5"),
+    "met3": ("via3.5", "m4.3"),
+}
+
 
 def array(canvas, box, lower):
     """Fill `box` with cuts from `lower` to the metal above; both metals must cover the box."""
@@ -35,6 +43,13 @@ def array(canvas, box, lower):
     if not columns or not rows:
         raise ValueError(f"no {cut} fits in {box} with {margin} um of enclosure")
     return [canvas.rect(cut, x, y, x + size, y + size) for x in columns for y in rows]
+
+
+def landing(lower):
+    """Least width of a strip that holds cuts from `lower` to the metal above, and the rule that sets it."""
+    cut, size, space, margin = ARRAYS[lower]
+    rule = max(ENCLOSURES[lower], key=lambda name: R[name])
+    return snap_up(size + 2 * margin), rule
 
 
 def stack(canvas, box, bottom, top):
