@@ -35,3 +35,9 @@ def test_configuration_without_cells_fails(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(SystemExit, match="nokit_pair"):
         build.main([config(tmp_path, '[library]\ncells = ["pair_ref", "nokit_pair"]\n'), "--out", str(tmp_path)])
+
+
+def test_a_cell_with_its_own_entry_is_built_once(tmp_path, capsys):
+    path = config(tmp_path, '[library]\ncells = ["bus_single"]\n\n[[cell]]\nname = "bus_single"\nparasitics = "rc"\n')
+    assert build.main([path, "--out", str(tmp_path / "out")]) == 0
+    assert capsys.readouterr().out.count("build: bus_single") == 1

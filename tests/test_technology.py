@@ -1,7 +1,9 @@
 import dataclasses
 from pathlib import Path
 
-from tuplecolumn.kit import guard_ring, matched_pair
+import pytest
+
+from tuplecolumn.kit import guard_ring, matched_pair, shielded_bus
 from tuplecolumn.sky130 import TECH
 
 KIT = Path(__file__).resolve().parents[1] / "tuplecolumn" / "kit"
@@ -15,7 +17,7 @@ def test_primitives_name_no_technology():
 def test_primitives_draw_with_the_technology_given():
     layers = {name: (number + 100, purpose) for name, (number, purpose) in TECH.layers.items()}
     other = dataclasses.replace(TECH, name="nokit", layers=layers)
-    for cell in (matched_pair(tech=other), guard_ring((0, 0, 2, 2), "p", tech=other)):
+    for cell in (matched_pair(tech=other), guard_ring((0, 0, 2, 2), "p", tech=other), shielded_bus(2, 10.0, tech=other)):
         drawn = {polygon.layer for polygon in cell.body.polygons}
         assert drawn and min(drawn) > 100
 
@@ -24,3 +26,9 @@ def test_labels_only_on_the_top_cell():
     pair = matched_pair()
     assert not pair.body.labels
     assert {text.text for text in pair.cell.labels} == set(pair.ports)
+
+
+def test_bus_needs_the_technology_to_name_its_metals():
+    bare = dataclasses.replace(TECH, name="nokit", metals=None)
+    with pytest.raises(ValueError, match=r"bus\.layer"):
+        shielded_bus(2, 10.0, tech=bare)

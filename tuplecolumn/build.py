@@ -19,6 +19,7 @@ def listed_cells(config):
         raise SystemExit(f"build: configuration {config} cannot be read: {error}")
     names = list(data.get("library", {}).get("cells", []))
     names += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
+    names = list(dict.fromkeys(names))
     if not names:
         raise SystemExit(f"build: configuration {config} lists no cells")
     return names

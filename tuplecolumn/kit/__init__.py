@@ -2,5 +2,6 @@
 
 from .guard_ring import guard_ring, guarded
 from .pair import matched_pair
+from .shielded_bus import shielded_bus
 
-__all__ = ["guard_ring", "guarded", "matched_pair"]
+__all__ = ["guard_ring", "guarded", "matched_pair", "shielded_bus"]

@@ -20,6 +20,7 @@ class KitCell:
     rails: list = field(default_factory=list)      # met1 boxes a guard ring joins
     kind: str = ""                                 # device kind inside, for the ring
     outer: tuple = ()                              # outer box of a ring
+    ends: dict = field(default_factory=dict)       # port -> [(layer, box)] where a block may join it
 
     def __post_init__(self):
         self.body.name = f"{self.name}_body"

@@ -2,9 +2,11 @@
 
 from .guard_ring import guard_ring, guarded
 from .pair import matched_pair
+from .shielded_bus import shielded_bus
 
 # Reference parameters; the datasheet compares against these over time
 PAIR_REF = dict(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA", common_source=True)
+BUS_REF = dict(signals=4, length=200.0, layer="met3", width=0.3, space=0.3, shield=0.38)
 
 
 def _cells():
@@ -17,6 +19,13 @@ def _cells():
         "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
         "ring_p": lambda: _ring("ring_p", "p"),
         "ring_n": lambda: _ring("ring_n", "n"),
+        "bus_ref": lambda: shielded_bus(**BUS_REF, name="bus_ref"),
+        "bus_single": lambda: shielded_bus(1, 20.0, "met3", name="bus_single"),
+        "bus_eight": lambda: shielded_bus(8, 50.0, "met3", name="bus_eight"),
+        "bus_met2": lambda: shielded_bus(4, 50.0, "met2", name="bus_met2"),
+        "bus_wide": lambda: shielded_bus(2, 30.0, "met3", 1.0, 0.8, 1.0, name="bus_wide"),
+        "bus_broad": lambda: shielded_bus(2, 20.0, "met3", 3.5, 0.4, 0.38, name="bus_broad"),
+        "bus_short": lambda: shielded_bus(2, 1.0, "met3", name="bus_short"),
     }
 
 
