@@ -4,7 +4,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from layout import load
+from layout import connectivity, top_circuit
 from tuplecolumn.kit import shielded_bus
 from tuplecolumn.kit.reference import CELLS, build
 from tuplecolumn.sky130 import TECH
@@ -14,28 +14,15 @@ CUTS = [("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met
 BUSES = sorted(name for name in CELLS if name.startswith("bus_"))
 
 
-def connectivity(kitcell):
-    """The extracted circuit, and a function that gives the net at a point of a metal."""
-    layout, top = load(kitcell)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*TECH.layers[name]), name)
-              for name in METALS + [cut for _, cut, _ in CUTS]}
-    for name in layers:
-        l2n.connect(layers[name])
-    for lower, cut, upper in CUTS:
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    for name in METALS:
-        text = l2n.make_text_layer(layout.layer(*TECH.layers[f"{name}.label"]), f"{name}_label")
-        l2n.connect(layers[name], text)
-    l2n.extract_netlist()
-    circuit = next(l2n.netlist().each_circuit_top_down())
+def extract(kitcell):
+    """The extractor, and a function that gives the net at a point of a metal."""
+    l2n, layers = connectivity(kitcell, METALS + [cut for _, cut, _ in CUTS], CUTS, METALS)
 
     def net_at(metal, x, y):
         net = l2n.probe_net(layers[metal], db.DPoint(x, y))
         return net.expanded_name() if net else None
 
-    return circuit, net_at
+    return l2n, net_at
 
 
 def middle(box):
@@ -44,8 +31,8 @@ def middle(box):
 
 def check(bus):
     """Every net of a bus against its ports; returns the nets found."""
-    circuit, net_at = connectivity(bus)
-    nets = sorted(net.expanded_name() for net in circuit.each_net())
+    l2n, net_at = extract(bus)
+    nets = sorted(net.expanded_name() for net in top_circuit(l2n).each_net())
     assert nets == sorted(bus.ports), f"nets {nets}, ports {bus.ports}"
 
     # Each label sits on the net of its own name, at both ends of its line

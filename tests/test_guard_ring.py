@@ -1,10 +1,9 @@
 """Stand-in for LVS of a lone ring, which signoff cannot compare: the ring is one net carrying its port."""
 
 import gdstk
-import klayout.db as db
 import pytest
 
-from layout import load
+from layout import connectivity, top_circuit
 from tuplecolumn.kit.reference import build
 from tuplecolumn.sky130 import TECH
 
@@ -12,19 +11,8 @@ CONDUCTORS = ["tap", "licon", "li1", "mcon", "met1"]
 
 
 def nets(kitcell):
-    layout, top = load(kitcell)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*TECH.layers[name]), name) for name in CONDUCTORS}
-    labels = l2n.make_text_layer(layout.layer(*TECH.layers["met1.label"]), "met1_label")
-    for name in CONDUCTORS:
-        l2n.connect(layers[name])
-    for lower, cut, upper in (("tap", "licon", "li1"), ("li1", "mcon", "met1")):
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    l2n.connect(layers["met1"], labels)
-    l2n.extract_netlist()
-    circuit = next(l2n.netlist().each_circuit_top_down())
-    return [net.expanded_name() for net in circuit.each_net()]
+    l2n, _ = connectivity(kitcell, CONDUCTORS, [("tap", "licon", "li1"), ("li1", "mcon", "met1")], ["met1"])
+    return [net.expanded_name() for net in top_circuit(l2n).each_net()]
 
 
 @pytest.mark.parametrize("name, port", [("ring_p", "vss"), ("ring_n", "vdd")])
