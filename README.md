@@ -12,7 +12,8 @@ The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives t
 | matched pair | `tuplecolumn.kit.matched_pair` | built |
 | guard ring | `tuplecolumn.kit.guard_ring`, and `guarded` to put a cell inside one | built |
 | cascode mirror | `tuplecolumn.kit.cascode_mirror` | built |
-| capacitor array, shielded bus | | not built yet |
+| shielded bus | `tuplecolumn.kit.shielded_bus` | built |
+| capacitor array | | not built yet |
 
 ### Matched pair
 
@@ -50,6 +51,21 @@ The self-biased mirror needs no bias, but its output must stay about one thresho
 | `vss` or `vdd` | rail and bulk |
 
 The inner nodes `x` (input mirror drain) and `y` (output mirror drain) are joined between the rows on met2 lanes at the right of the rows, together with the gate tracks. Illegal parameters raise `ValueError` with a rule such as `mirror.ratio` or `mirror.style`, or the device rule that a size breaks.
+
+### Shielded bus
+
+`shielded_bus(signals, length, layer, width, space, shield)` runs signal lines along x on `layer`, with a grounded shield line between every two signals and one at each side. Solid planes on the metal below and the metal above cover the whole bus, and every shield is joined to both planes by a row of cuts along its full length, so each signal runs in a grounded channel of its own. Across the bus the order is shield, gap, signal, gap, shield, and so on, so the pitch is `width + 2 space + shield`.
+
+`width`, `space` and `shield` default to the least the rules allow. On met3 that is 0.3 um, 0.3 um and 0.38 um, where the shield is set by the enclosure of the via3 cuts it carries (via3.5), and on met2 it is 0.14 um, 0.14 um and 0.37 um. The bus can be drawn on met2 (planes on met1 and met3) or met3 (planes on met2 and met4). A line or shield wider than 3 um is held to the wide-metal spacing (m3.3cd on met3).
+
+| port | function |
+|---|---|
+| `b0` to `bN-1` | signal lines, `b0` lowest, each labelled on its own metal at x = 0 |
+| `vss` | shields and planes |
+
+The lines are open at both ends, and `ends` gives a square of each line at either end. A block joins a line by continuing it on the bus metal past an end, because the planes leave no room for a cut inside the bus, and its metal on the plane layers must keep the wide-metal spacing from the planes. Illegal parameters raise `ValueError` with a rule such as `bus.signals`, `bus.layer`, `m3.1`, `m3.2`, `m3.3cd`, `via3.5` or `m3.6`.
+
+A bus holds no device, and its subcircuit has ports only. signoff's LVS refuses such a schematic, so `tests/test_bus_nets.py` stands in for it: it extracts each bus cell with KLayout and checks that each signal is one net carrying its label at both ends, that no signal joins another or `vss`, and that the shields and planes are one net.
 
 ### Guard ring
 
@@ -119,6 +135,7 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | bench | cell | prints |
 |---|---|---|
 | `pair_ac` | `pair_ref` | the drain and gate capacitance of each half, and `balance_pct`, the larger mismatch by magnitude with its sign |
+| `bus_ac` | `bus_ref` | the aggressor and victim voltages at 10 MHz, and from `bus_isolation.py` `isolation_db` |
 | `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct` and `rout_mohm` |
 
 The figures of the reference cells are in `doc/kit.md`, and the design review table is in `doc/design_review.rst`.
