@@ -16,6 +16,9 @@ class Technology:
     validate_ring: Callable
     via_array: Callable = None
     via_stack: Callable = None
+    mim: dict = None
+    draw_mim: Callable = None
+    validate_mim: Callable = None
 
 
 def default():

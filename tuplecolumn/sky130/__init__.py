@@ -1,7 +1,7 @@
 """SKY130: layers, rule table and device drawing."""
 
 from ..technology import Technology
-from . import mos, tap, via
+from . import mim, mos, tap, via
 from .rules import DEVICES, LAYERS, RULES
 
 TECH = Technology(
@@ -15,4 +15,7 @@ TECH = Technology(
     validate_ring=tap.validate,
     via_array=via.array,
     via_stack=via.stack,
+    mim=mim.MIM,
+    draw_mim=mim.draw,
+    validate_mim=mim.validate,
 )

@@ -110,7 +110,8 @@ RULES = {
     "capm.3": 0.14,        # met3 enclosure of capm
     "capm.4": 0.14,        # capm enclosure of via3
     "capm.5": 0.14,        # capm spacing to via3
-    "capm.11": 0.5,        # capm spacing to met3 that holds no capm
+    "capm.8": 0.14,        # capm spacing to a via2 cut (Magic checks 0.1 um to the cut grown by via2.4)
+    "capm.11": 1.34,       # capm spacing to unrelated met3, as Magic checks it (the KLayout deck asks 0.5)
 }
 
 # Device models of the kit, by the names the primitives accept
