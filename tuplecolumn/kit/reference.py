@@ -1,10 +1,12 @@
 """Reference instances and the other sizes that are signed off."""
 
+from .capacitor_array import capacitor_array
 from .guard_ring import guard_ring, guarded
 from .pair import matched_pair
 
 # Reference parameters; the datasheet compares against these over time
 PAIR_REF = dict(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA", common_source=True)
+CAP_ARRAY_REF = dict(unit=8.0, groups={"A": 4, "B": 4, "C": 2, "D": 2}, columns=2, dummy_ring=1, side_strip=1.5)
 
 
 def _cells():
@@ -17,6 +19,11 @@ def _cells():
         "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
         "ring_p": lambda: _ring("ring_p", "p"),
         "ring_n": lambda: _ring("ring_n", "n"),
+        "cap_array_ref": lambda: capacitor_array(**CAP_ARRAY_REF, name="cap_array_ref"),
+        "cap_array_small": lambda: capacitor_array(4.0, {"A": 4, "B": 2}, 2, 1, 1.0, name="cap_array_small"),
+        "cap_array_units": lambda: capacitor_array(8.0, {"A": 4, "B": 4, "C": 2, "D": 2}, 2, 1, None,
+                                                   name="cap_array_units"),
+        "cap_array_odd": lambda: capacitor_array(6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, name="cap_array_odd"),
     }
 
 

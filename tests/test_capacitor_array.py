@@ -1,0 +1,283 @@
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import load
+from tuplecolumn.kit import capacitor_array, check_centroid, place_units
+from tuplecolumn.kit.capacitor_array import Placement, centroid_offsets, trunks
+from tuplecolumn.kit.reference import CAP_ARRAY_REF, build
+from tuplecolumn.sky130 import TECH
+
+REF_GROUPS = {"A": 4, "B": 4, "C": 2, "D": 2}
+MODEL = TECH.mim["model"]
+
+
+def array(**change):
+    values = dict(CAP_ARRAY_REF)
+    values.update(change)
+    return capacitor_array(**values)
+
+
+# Placement
+
+@pytest.mark.parametrize("groups, columns", [
+    (REF_GROUPS, 2),
+    ({"A": 2, "B": 2}, 2),
+    ({"A": 4, "B": 2}, 2),
+    ({"A": 8, "B": 4, "C": 2}, 2),
+    ({"A": 6, "B": 2, "C": 2}, 2),
+    ({"A": 3, "B": 2, "C": 1}, 1),
+    ({"A": 2, "B": 1}, 1),
+    ({"A": 5}, 1),
+    ({"A": 1}, 1),
+    ({"A": 7, "B": 3, "C": 1}, 1),
+    (REF_GROUPS, 1),
+])
+def test_placement_fills_the_grid_with_centred_groups(groups, columns):
+    placement = place_units(groups, columns)
+    print(f"{groups} in {columns} columns: rows {placement.row_groups()}")
+    assert {name: len(places) for name, places in placement.places.items()} == groups
+    every = [place for places in placement.places.values() for place in places]
+    assert len(set(every)) == len(every) == placement.rows * columns
+    check_centroid(placement)
+
+    # A group that fills whole row pairs sits exactly on the centre
+    rows = {name: count // columns for name, count in groups.items()}
+    offsets = centroid_offsets(placement)
+    for name in groups:
+        if rows[name] % 2 == 0:
+            assert offsets[name] == pytest.approx(0, abs=1e-9), name
+
+
+def test_reference_rows_mirror_about_the_centre():
+    placement = place_units(REF_GROUPS, 2)
+    assert placement.row_groups() == ["A", "B", "C", "D", "B", "A"]
+    offsets = centroid_offsets(placement)
+    assert offsets["A"] == offsets["B"] == 0
+    assert offsets["C"] == offsets["D"] == 0.5
+
+
+def swapped(placement, first, second):
+    owner = placement.owner()
+    places = {name: list(spots) for name, spots in placement.places.items()}
+    a, b = owner[first], owner[second]
+    places[a][places[a].index(first)] = second
+    places[b][places[b].index(second)] = first
+    return Placement(placement.columns, placement.rows, places)
+
+
+def test_a_far_swap_is_caught():
+    placement = place_units(REF_GROUPS, 2)
+    broken = swapped(placement, (0, 0), (0, 2))                    # an A unit with a C unit
+    with pytest.raises(ValueError, match=r"array\.centroid"):
+        check_centroid(broken)
+
+
+def test_a_near_swap_needs_a_tighter_tolerance():
+    """Swapping a B unit with the C unit above it moves C's centroid by one step, within the bar."""
+    placement = place_units(REF_GROUPS, 2)
+    broken = swapped(placement, (0, 1), (0, 2))
+    check_centroid(broken)
+    with pytest.raises(ValueError, match=r"array\.centroid"):
+        check_centroid(broken, tolerance=0.25)
+
+
+def test_a_place_used_twice_is_caught():
+    placement = place_units(REF_GROUPS, 2)
+    places = {name: list(spots) for name, spots in placement.places.items()}
+    places["A"][0] = places["B"][0]
+    with pytest.raises(ValueError, match="does not fill"):
+        check_centroid(Placement(2, placement.rows, places))
+
+
+def test_single_units_far_from_the_centre_are_refused():
+    with pytest.raises(ValueError, match=r"array\.centroid"):
+        check_centroid(place_units({"A": 1, "B": 1, "C": 1, "D": 1}, 1))
+
+
+def test_trunks_nest_from_the_outside_in():
+    assert trunks(["A", "B", "C", "D", "B", "A"]) == {"B": 0, "A": 1}
+    with pytest.raises(ValueError, match=r"array\.routing"):
+        trunks(["A", "B", "A", "B", "B", "A"])
+
+
+# Illegal parameters
+
+@pytest.mark.parametrize("change, rule", [
+    (dict(unit=0.995), "capm.1"),
+    (dict(unit=0.0), "capm.1"),
+    (dict(unit=-8.0), "capm.1"),
+    (dict(unit="8"), "array.unit"),
+    (dict(unit=None), "array.unit"),
+    (dict(unit=float("nan")), "array.unit"),
+    (dict(unit=True), "array.unit"),
+    (dict(unit=8.001), "x.1b"),
+    (dict(side_strip=1.505), "array.strip"),
+    (dict(side_strip=2.1), "array.strip"),
+    (dict(side_strip=0.995), "capm.1"),
+    (dict(side_strip="1.5"), "array.strip"),
+    (dict(groups=None), "array.groups"),
+    (dict(groups={}), "array.groups"),
+    (dict(groups=[("A", 4)]), "array.groups"),
+    (dict(groups={"A": 0, "C": 2}), "array.groups"),
+    (dict(groups={"A": -2, "C": 2}), "array.groups"),
+    (dict(groups={"A": 2.0, "C": 2}), "array.groups"),
+    (dict(groups={"A": True}), "array.groups"),
+    (dict(groups={"A": "4"}), "array.groups"),
+    (dict(groups={"1A": 4}), "array.groups"),
+    (dict(groups={"a-b": 4}), "array.groups"),
+    (dict(groups={"a": 2, "A": 2}), "array.groups"),
+    (dict(columns=0), "array.columns"),
+    (dict(columns=3), "array.columns"),
+    (dict(columns=2.0), "array.columns"),
+    (dict(dummy_ring=0), "array.dummy_ring"),
+    (dict(groups={"A": 3, "B": 3, "C": 2}), "array.rows"),
+    (dict(groups={"A": 1, "B": 1, "C": 1, "D": 1}, columns=1), "array.centroid"),
+    (dict(groups={"A": 3, "B": 3}, columns=1), "array.routing"),
+    (dict(side_strip=1.0), "array.trunks"),
+    (dict(unit=2.5, groups={"A": 2, "B": 2}, side_strip=None), "array.dummies"),
+])
+def test_illegal_array_names_its_rule(change, rule):
+    with pytest.raises(ValueError, match=rule.replace(".", r"\.")):
+        array(**change)
+
+
+@pytest.mark.parametrize("change", [
+    dict(unit=1.0, groups={"A": 2, "B": 2}), dict(unit=3.0, groups={"A": 2, "B": 2}, side_strip=None),
+    dict(side_strip=1.5), dict(side_strip=1.3, groups={"A": 4, "B": 2}),
+    dict(side_strip=1.0, groups={"A": 4, "B": 2}), dict(columns=1, groups={"A": 2, "B": 1}),
+    dict(dummy_ring=2), dict(side_strip=None, dummy_ring=2),
+])
+def test_array_at_its_limit_is_drawn(change):
+    assert array(**change).cell.polygons
+
+
+# Subcircuit
+
+def instances(text, name):
+    body = text.split(f".subckt {name} ")[1].split(f".ends {name}")[0]
+    return [line.split() for line in body.splitlines()[1:] if line.strip()]
+
+
+def test_one_capacitor_per_group_top_plate_first():
+    cell = build("cap_array_ref")
+    assert cell.ports == ["top_a", "bot_a", "top_b", "bot_b", "top_c", "bot_c", "top_d", "bot_d", "vss"]
+    lines = instances(cell.spice(), "cap_array_ref")
+    groups = [line for line in lines if not line[0].startswith("XD")]
+    assert [line[:4] for line in groups] == [
+        ["XCA", "top_a", "bot_a", MODEL], ["XCB", "top_b", "bot_b", MODEL],
+        ["XCC", "top_c", "bot_c", MODEL], ["XCD", "top_d", "bot_d", MODEL]]
+    assert [line[4:] for line in groups] == [
+        ["W=8", "L=8", "m=4"], ["W=8", "L=8", "m=4"], ["W=8", "L=8", "m=2"], ["W=8", "L=8", "m=2"]]
+
+
+def test_dummies_are_shorted_to_vss():
+    for name in ("cap_array_ref", "cap_array_units"):
+        cell = build(name)
+        dummies = [line for line in instances(cell.spice(), name) if line[0].startswith("XD")]
+        assert dummies
+        for line in dummies:
+            assert line[1:4] == ["vss", "vss", MODEL]
+    ref = {line[0]: line for line in instances(build("cap_array_ref").spice(), "cap_array_ref")}
+    assert ref["XDU"][4:] == ["W=8", "L=8", "m=4"]
+    assert ref["XDS"][4] == "W=1.5" and ref["XDS"][6] == "m=2"
+
+
+def test_every_port_is_labelled():
+    cell = build("cap_array_ref")
+    assert not cell.body.labels
+    assert sorted(text.text for text in cell.cell.labels) == sorted(cell.ports)
+
+
+def test_array_draws_with_the_technology_given():
+    layers = {name: (number + 100, purpose) for name, (number, purpose) in TECH.layers.items()}
+    other = dataclasses.replace(TECH, name="nokit", layers=layers)
+    drawn = {polygon.layer for polygon in capacitor_array(**CAP_ARRAY_REF, tech=other).body.polygons}
+    assert drawn and min(drawn) > 100
+
+
+# Layout read back
+
+CONDUCTORS = {"top": ["capm", "via3", "met4"], "bottom": ["met3", "via2", "met2"]}
+LABELS = {"top": "met4.label", "bottom": "met2.label"}
+
+
+def plate_nets(kitcell, side):
+    """Net name at the centre of every capm, through the top plate or the bottom plate."""
+    layout, top = load(kitcell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = [l2n.make_layer(layout.layer(*TECH.layers[name]), name) for name in CONDUCTORS[side]]
+    for layer in layers:
+        l2n.connect(layer)
+    l2n.connect(layers[0], layers[1])
+    l2n.connect(layers[1], layers[2])
+    labels = l2n.make_text_layer(layout.layer(*TECH.layers[LABELS[side]]), "labels")
+    l2n.connect(layers[2], labels)
+    if side == "top":
+        # The dummies' top plates reach vss through met4 and the ring, which is met3
+        plate = l2n.make_layer(layout.layer(*TECH.layers["met3"]), "plate")
+        l2n.connect(plate)
+        l2n.connect(plate, layers[1])
+    l2n.extract_netlist()
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*TECH.layers["capm"])))
+    found = {}
+    for polygon in capm.each():
+        box = polygon.bbox()
+        centre = db.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu)
+        net = l2n.probe_net(layers[0] if side == "top" else layers[0], centre)
+        found[(round(box.left * layout.dbu, 3), round(box.bottom * layout.dbu, 3))] = net.name if net else None
+    return found
+
+
+@pytest.mark.parametrize("name", ["cap_array_ref", "cap_array_small", "cap_array_units", "cap_array_odd"])
+def test_units_are_drawn_where_the_placement_says(name):
+    cell = build(name)
+    parameters = {"cap_array_ref": (8.0, REF_GROUPS, 2), "cap_array_small": (4.0, {"A": 4, "B": 2}, 2),
+                  "cap_array_units": (8.0, REF_GROUPS, 2), "cap_array_odd": (6.0, {"A": 3, "B": 2, "C": 1}, 1)}
+    unit, groups, columns = parameters[name]
+    placement = place_units(groups, columns)
+    pitch_x, pitch_y = unit + TECH.mim["space"], unit + TECH.mim["row_space"]
+    expected = {(round(column * pitch_x, 3), round(row * pitch_y, 3)): group.lower()
+                for group, places in placement.places.items() for column, row in places}
+    tops, bottoms = plate_nets(cell, "top"), plate_nets(cell, "bottom")
+    for corner, group in expected.items():
+        assert tops.get(corner) == f"top_{group}", corner
+        assert bottoms.get(corner) == f"bot_{group}", corner
+    dummies = [corner for corner in tops if corner not in expected]
+    assert dummies and all(tops[corner] == "vss" for corner in dummies)
+    print(f"{name}: {len(expected)} units in place, {len(dummies)} dummies on vss")
+
+
+# The kit's model under m=
+
+def test_m_multiplies_the_kit_capacitor(tmp_path):
+    """ngspice with the kit's models: the array's m=4 line is four times one unit, and mult= is not."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), library
+    line = next(line for line in instances(build("cap_array_ref").spice(), "cap_array_ref") if line[0] == "XCA")
+    assert line[-1] == "m=4"
+    deck = [
+        "m on the kit's MIM capacitor",
+        f".lib {library} tt",
+        " ".join(["X4", "t4", "0", *line[3:]]),
+        " ".join(["X1", "t1", "0", *line[3:-1]]),
+        " ".join(["XM", "tm", "0", *line[3:-1], "mult=4"]),
+        "V4 t4 0 0 ac 1", "V1 t1 0 0 ac 1", "VM tm 0 0 ac 1",
+        ".control", "ac lin 1 1e6 1e6",
+        *[f'let c = imag(i(v{name})) / (2 * pi * 1e6) * 1e15\necho "c{name} = $&c"' for name in ("4", "1", "m")],
+        ".endc", ".end",
+    ]
+    (tmp_path / "m.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "m.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    values = dict(re.findall(r"^(c[41m]) = (\S+)$", result.stdout, re.M))
+    assert set(values) == {"c4", "c1", "cm"}, result.stdout + result.stderr
+    four, one, mult = (abs(float(values[name])) for name in ("c4", "c1", "cm"))
+    print(f"one unit {one:.3f} fF, m=4 {four:.3f} fF, mult=4 {mult:.3f} fF")
+    assert 100 < one < 170
+    assert four == pytest.approx(4 * one, rel=1e-6)
+    assert mult == pytest.approx(one, rel=1e-6)
