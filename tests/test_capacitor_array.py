@@ -281,3 +281,29 @@ def test_m_multiplies_the_kit_capacitor(tmp_path):
     assert 100 < one < 170
     assert four == pytest.approx(4 * one, rel=1e-6)
     assert mult == pytest.approx(one, rel=1e-6)
+
+
+# Column pitch
+
+def plates(kitcell):
+    layout, top = load(kitcell)
+    met3 = db.Region(top.begin_shapes_rec(layout.layer(*TECH.layers["met3"]))).merged()
+    return sorted((polygon.bbox().left * layout.dbu, polygon.bbox().right * layout.dbu) for polygon in met3.each())
+
+
+def test_reference_fits_the_column_pitch():
+    """Two columns at 25 um keep capm.2b between their arrays when the array sits 0.60 um to 0.68 um in."""
+    spans = plates(build("cap_array_ref"))
+    width = max(right for _, right in spans) - min(left for left, _ in spans)
+    print(f"cap_array_ref met3 is {width:.3f} um wide")
+    assert width == pytest.approx(16 + 3 * TECH.mim["space"] + 2 * 1.5 + 2 * TECH.rules["capm.3"])
+    window = 25.0 - width - TECH.rules["capm.2b"]
+    assert window == pytest.approx(0.08)
+
+
+def test_pitch_cell_gaps_between_columns():
+    arrays = [span for span in plates(build("cap_array_pitch")) if span[1] - span[0] > 20]
+    gaps = [round(second[0] - first[1], 3) for first, second in zip(arrays, arrays[1:])]
+    print(f"gaps between the four columns' arrays: {gaps}")
+    assert gaps == [1.36, 1.2, 1.28]
+    assert min(gaps) >= TECH.rules["capm.2b"] - 1e-9

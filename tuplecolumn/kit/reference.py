@@ -1,12 +1,24 @@
 """Reference instances and the other sizes that are signed off."""
 
+import math
+
+import gdstk
+
+from ..layout import Canvas, snap
+from ..technology import default
 from .capacitor_array import capacitor_array
+from .cell import KitCell
 from .guard_ring import guard_ring, guarded
 from .pair import matched_pair
 
 # Reference parameters; the datasheet compares against these over time
 PAIR_REF = dict(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA", common_source=True)
 CAP_ARRAY_REF = dict(unit=8.0, groups={"A": 4, "B": 4, "C": 2, "D": 2}, columns=2, dummy_ring=1, side_strip=1.5)
+
+# The column's array sits 0.60 um to 0.68 um from the column's left edge at the 25 um pitch
+COLUMN_PITCH = 25.0
+COLUMN_MARGIN = 0.60
+COLUMN_MIRRORED = (False, True, False, False)
 
 
 def _cells():
@@ -24,11 +36,56 @@ def _cells():
         "cap_array_units": lambda: capacitor_array(8.0, {"A": 4, "B": 4, "C": 2, "D": 2}, 2, 1, None,
                                                    name="cap_array_units"),
         "cap_array_odd": lambda: capacitor_array(6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, name="cap_array_odd"),
+        "cap_array_pitch": lambda: _pitch("cap_array_pitch"),
     }
 
 
 def _ring(name, kind):
     return guard_ring((0, 0, 3.0, 2.0), kind, name=name)
+
+
+def _pitch(name):
+    """cap_array_ref in four columns at the column pitch, the second one mirrored, for DRC between columns.
+
+    Translated neighbours face each other's opposite sides, and the mirrored column faces its
+    left neighbour with its right side and its right neighbour with its left side, so every
+    pairing that a row of columns can hold is drawn once. The arrays' vss plates are joined.
+    """
+    tech = default()
+    array = capacitor_array(**CAP_ARRAY_REF, name="cap_array_ref")
+    left, _, right, _ = array.box
+    canvas = Canvas(name, tech.layers)
+    pins, lines, ports = {}, [], []
+    vss = []
+    for index, mirrored in enumerate(COLUMN_MIRRORED):
+        edge = index * COLUMN_PITCH
+        if mirrored:
+            origin = snap(edge + COLUMN_PITCH - COLUMN_MARGIN + left)
+            canvas.cell.add(gdstk.Reference(array.body, (origin, 0), rotation=math.pi, x_reflection=True))
+
+            def place(box, origin=origin):
+                return (snap(origin - box[2]), box[1], snap(origin - box[0]), box[3])
+        else:
+            origin = snap(edge + COLUMN_MARGIN - left)
+            canvas.place(array.body, (origin, 0))
+
+            def place(box, origin=origin):
+                return (snap(box[0] + origin), box[1], snap(box[2] + origin), box[3])
+        names = [f"{port}{index}" if port != "vss" else port for port in array.ports]
+        for port, local in zip(array.ports, names):
+            layer, box = array.pins[port]
+            if port == "vss":
+                vss.append(place(box))
+            else:
+                pins[local] = (layer, place(box))
+        ports += [port for port in names if port != "vss"]
+        lines.append(f"X{index} {' '.join(names)} {array.name}")
+
+    # Join the vss plates across the gaps between columns
+    bridge = (min(box[0] for box in vss), vss[0][1], max(box[2] for box in vss), vss[0][3])
+    canvas.rect(tech.mim["top"], *bridge)
+    pins["vss"] = (tech.mim["top"], vss[0])
+    return KitCell(name, canvas.cell, tech.layers, ports + ["vss"], pins, lines, children=[array])
 
 
 CELLS = _cells()
