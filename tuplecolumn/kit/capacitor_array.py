@@ -10,7 +10,7 @@ from ..technology import default
 from .cell import KitCell
 
 STRIP_LIMIT = 1.5           # widest side strip: two arrays at a 25 um pitch keep capm.2b between them
-COLUMN_LIMIT = 2            # a row lane crosses at most two units and the gap between them
+COLUMN_LIMIT = 2            # the bottom-plate lines of two columns join above the array without crossing
 LANE = 1.0                  # height of a row's top-plate lane
 BOTTOM_BAR = 0.5            # width of a bottom-plate join above the array
 BOTTOM_SPACE = 0.3
@@ -175,7 +175,7 @@ def validate(unit, groups, columns, dummy_ring, side_strip, tech):
     groups = check_groups(groups)
     _check_count(columns, "columns", "array.columns")
     if columns > COLUMN_LIMIT:
-        raise ValueError(f"a row lane joins at most {COLUMN_LIMIT} units, not {columns} (array.columns)")
+        raise ValueError(f"the bottom-plate lines join at most {COLUMN_LIMIT} columns, not {columns} (array.columns)")
     _check_count(dummy_ring, "dummy_ring", "array.dummy_ring")
     if side_strip is not None:
         _check_size(side_strip, "side strip", "array.strip")
