@@ -32,6 +32,9 @@ class Technology:
     via_cut: Callable = None
     metals: tuple = None     # routing metals, bottom first
     grid_rule: str = None    # rule ID of the manufacturing grid
+    mim: dict = None
+    draw_mim: Callable = None
+    validate_mim: Callable = None
 
 
 def default():

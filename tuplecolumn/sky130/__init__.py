@@ -1,7 +1,7 @@
 """SKY130: layers, rule table and device drawing."""
 
 from ..technology import Metal, Technology
-from . import mos, tap, via
+from . import mim, mos, tap, via
 from .rules import DEVICES, LAYERS, METAL_RULES, RULES, WIDE
 
 
@@ -28,4 +28,7 @@ TECH = Technology(
     via_cut=via.cut,
     metals=METALS,
     grid_rule="x.1b",
+    mim=mim.MIM,
+    draw_mim=mim.draw,
+    validate_mim=mim.validate,
 )
