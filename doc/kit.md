@@ -25,6 +25,43 @@ The bench's method was checked once against known capacitors: `tests/test_pair_b
 
 These figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `a7f0c69`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote.
 
+## cap_array_ref
+
+`cap_array_ref` is a cap_mim_m3_1 array of 8 um x 8 um units, two units wide, with groups A and B of 4 units and C and D of 2 units. It has one row of dummy units above and below and dummy strips of 1.5 um at the sides. Each row holds the two units of one group, and the rows run A B C D B A from the bottom, so A and B are centred exactly and C and D lie half a row below and above the centre. Under a vertical gradient the errors of C and D are equal and opposite, so they cancel in the differential gain, where A is weighed against C and B against D.
+
+Every row has one met4 lane at mid-height across its own two units, and no top-plate metal passes over a unit of another group. The rows of one group are joined by trunks over the left dummy strip, behind a met4 shield on `vss`, and every lane runs out to the right edge, where the `top_*` pins sit. Each unit's bottom plate drops through a via2 onto met2 lines under the units, which are joined above the array, where the `bot_*` pins sit. The met3 of the array is 23.72 um wide.
+
+| figure | value |
+|---|---|
+| area, from LVS | 1893.7 um2 |
+| wiring capacitance, from extraction | 171.55 fF |
+
+`cap_ac` holds every top plate at 0 V with its own source and drives one bottom plate at a time at 1 MHz. The imaginary part of the current in the group's own top-plate source is its capacitance from top plate to bottom plate, the one the switched-capacitor stage uses, without the parasitics to ground. A last run drives every bottom plate, and `cross_ff` is the most that reaches one top plate from the other groups' bottom plates. `ratio_error_pct` is 100 ((A / C) / 2 - 1), and the row `cap_ratio` asks for at most 0.5 % either way. The row is held at nominal values, without mismatch samples.
+
+| corner | A, fF | B, fF | C, fF | D, fF | `ratio_error_pct` | B / D against 2 | `cross_ff` |
+|---|---|---|---|---|---|---|---|
+| tt | 538.609 | 538.610 | 269.299 | 269.311 | 0.0020 % | -0.0022 % | 0.180 |
+| slow_hot | 613.611 | 613.612 | 306.799 | 306.812 | 0.0021 % | -0.0020 % | 0.180 |
+| fast_cold | 469.196 | 469.197 | 234.592 | 234.605 | 0.0026 % | -0.0028 % | 0.180 |
+
+A first drawing ran one met4 lane for each group over every unit of its column. Magic's extraction does not let the capm shield a met4 line from the met3 below it, so each top plate then picked up 2.5 fF to 6.7 fF from each other group's bottom plate, up to 16.7 fF in all against the 0.5 fF that a virtual ground may carry. That drawing was not kept.
+
+The kit's cap_mim_m3_1 model has no perimeter term, so the ratio of the extracted groups measures the wiring only. ngspice applies `m=` to the kit's capacitor (one unit is 132.845 fF at tt and the `m=4` line 531.38 fF), and `tests/test_mim.py` checks this with the kit's models. The bench's method is checked by `tests/test_cap_ratio.py` on known capacitors.
+
+## bus_ref
+
+`bus_ref` is four signal lines of 0.3 um on met3, 200 um long, with 0.38 um shields between them and at both sides, 0.3 um gaps, and planes on met2 and met4 that are joined to every shield by cuts along its length.
+
+| figure | value |
+|---|---|
+| area, from the run | 1100 um2 (200 um x 5.5 um) |
+| wiring capacitance, from extraction | 330.73 fF |
+| each line to `vss`, from extraction | 66.06 fF |
+
+`bus_ac` drives `b1` with 1 V at 10 MHz and holds the victim `b2`, across one shield, by 10 kohm to ground. The quiet lines `b0` and `b3` are held by 10 kohm at half the supply, as a block's drivers would hold them. `isolation_db` is 20 log10 of the aggressor's voltage over the victim's, and the row `bus_isolation` asks for at least 60 dB.
+
+The run reads 332.45 dB at every corner, but this figure says nothing about the shields. Magic writes no capacitance between two lines across a shield, and signoff 1.6c extracts no wire resistance in a cell that holds no device even with `parasitics = "rc"`, so the victim's 2.4e-17 V comes only from each line's 0.025 fF to the substrate and signoff's own 1 mohm tie of the substrate node. The real path is the aggressor's return current through the resistance of the shields and planes. A hand model of that path (about 1 ohm of ground from end to end, tied at one end) gives 144.9 dB, and without the shield Magic finds 10.7 fF between two met3 lines 0.98 um apart under the same planes, about 43 dB. The open item `kit:pex:bus_ref_rc` in `signoff/pending` carries this. `tests/test_bus_isolation.py` runs the bench's method on three stand-in netlists (1.5 fF of direct coupling, the extracted netlist, and the path through the shields) and each agrees with its closed-form value within 0.01 dB.
+
 ## Other signed-off sizes
 
 DRC, LVS and extraction also run on these cells, so that the range the column will use is covered. Areas are from the same run.
@@ -36,10 +73,23 @@ DRC, LVS and extraction also run on these cells, so that the range the column wi
 | `pair_nfet_wide` | nfet, 4 um, L 0.5 um, 8 fingers a side, ABBA, separate sources, 2 dummies each end and between units | 431.26 |
 | `pair_pfet_long` | pfet, 1 um, L 2 um, 4 fingers a side, ABBA, common source, 1 dummy each end | 170.82 |
 | `pair_pfet_abab` | pfet, 2 um, L 0.15 um, 2 fingers a side, ABAB, separate sources, 1 dummy each end and between units | 53.05 |
+| `mirror_pfet_wide` | pfet, mirror 2 fingers of 2 um at L 2 um, cascode 2 fingers of 2 um at L 0.5 um, 1:2, wide-swing, 1 dummy | 282.62 |
+| `mirror_nfet_ratio3` | nfet, mirror 2 fingers of 1 um at L 4 um, cascode 1 finger of 1 um at L 0.5 um, 1:3, self-biased, 2 dummies | 571.15 |
+| `mirror_nfet_short` | nfet, mirror 1 finger of 0.42 um at L 0.5 um, cascode 1 finger of 0.42 um at L 0.15 um, 1:1, wide-swing, no dummies | 56.43 |
+| `cap_array_small` | 4 um units, A 4 and B 2, two wide, 1.0 um side strips | 426.0 |
+| `cap_array_units` | the reference groups with dummy units on all sides | 2931.5 |
+| `cap_array_odd` | one unit wide, 6 um units, A 3, B 2 and C 1, two rings of dummies, 1.5 um side strips | 944.5 |
+| `cap_array_pitch` | four `cap_array_ref` arrays at the 25 um column pitch, 0.60 um from each column's edge, the second column mirrored | 7881.3 |
+| `bus_single` | 1 signal, 20 um, met3 | 33.2 |
+| `bus_eight` | 8 signals, 50 um, met3 | 531.0 |
+| `bus_met2` | 4 signals, 50 um, met2, planes on met1 and met3 | 176.5 |
+| `bus_wide` | 2 signals, 30 um, met3, lines 1.0 um, gaps 0.8 um, shields 1.0 um | 246.0 |
+| `bus_broad` | 2 signals, 20 um, met3, lines 3.5 um (wide metal), gaps 0.4 um | 194.8 |
+| `bus_short` | 2 signals, 1 um, met3 | 2.94 |
 | `ring_p` | p+ ring around a 3 um x 2 um box, 0.34 um wide | 11.58 |
 | `ring_n` | n+ ring in an n-well around a 3 um x 2 um box, 0.34 um wide | 12.28 |
 
-Every pair cell is drawn inside the guard ring its devices need. The two lone rings pass DRC and extraction, but signoff's LVS refuses a schematic that holds no device, so their LVS stays open with a reason that starts with `tool:`. In its place, `tests/test_guard_ring.py` extracts each ring with KLayout and checks that it is one net carrying its port, and that a ring cut in two places gives two nets.
+Every pair and mirror cell is drawn inside the guard ring its devices need, and `make rules` checks this with `rules/guard_ring.py`. The lone rings and the buses pass DRC and extraction, but signoff's LVS refuses a schematic that holds no device, so their LVS stays open with a reason that starts with `tool:`. In its place, `tests/test_guard_ring.py` and `tests/test_bus_nets.py` extract each cell with KLayout and check its nets. `cap_array_pitch` shows that arrays placed 0.60 um from the column's edge keep 1.36 um, 1.20 um and 1.28 um between neighbouring bottom plates at the 25 um pitch, translated and mirrored. At 0.55 um from the edge DRC failed on capm.2b and capm.11.
 
 ## Planted fault
 
