@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Iin vdd in 5u
 Vout out 0 {vdd/2}
 
-* Output current at half the supply, and its rise over 100 mV about it
+* Input voltage and output current at half the supply, and the current's rise over 100 mV about it
 .control
 op
 let below = v(vdd) / 2 - 0.05
@@ -15,6 +15,10 @@ let above = v(vdd) / 2 + 0.05
 set below = "$&below"
 set above = "$&above"
 echo "iin_ua = 5"
+let supply = v(vdd)
+let input = v(in)
+echo "vdd_v = $&supply"
+echo "vin_v = $&input"
 let iout = -i(vout) * 1e6
 echo "iout_ua = $&iout"
 dc vout $below $above 0.1

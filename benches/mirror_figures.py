@@ -5,12 +5,12 @@ import os
 import re
 import sys
 
-NAMES = ("iin_ua", "iout_ua", "rise_pa", "step_mv")
+NAMES = ("iin_ua", "iout_ua", "rise_pa", "step_mv", "vdd_v", "vin_v")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read(text):
-    """The four printed values; a missing, repeated or unusable one raises ValueError."""
+    """The printed values; a missing, repeated or unusable one raises ValueError."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -41,18 +41,24 @@ def rout_mohm(values):
     return values["step_mv"] * 1e-3 / (values["rise_pa"] * 1e-12) / 1e6
 
 
+def headroom_mv(values):
+    """Room left above the input node for the source that feeds it."""
+    return (values["vdd_v"] - values["vin_v"]) * 1e3
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "run.log")
     try:
         with open(path) as log:
             values = read(log.read())
-        ratio, rout = ratio_error_pct(values), rout_mohm(values)
+        ratio, rout, headroom = ratio_error_pct(values), rout_mohm(values), headroom_mv(values)
     except (OSError, ValueError) as error:
         print(f"mirror_figures: {path}: {error}", file=sys.stderr)
         return 1
     print(f"ratio_error_pct = {ratio:.4f}")
     print(f"rout_mohm = {rout:.4g}")
+    print(f"headroom_mv = {headroom:.1f}")
     return 0
 
 

@@ -35,7 +35,7 @@ Findings on the plan
      - the kit's W is the total width (W 2 um nf 4 drew 18 uA, W 8 um nf 4 drew 100 uA), so ``pair_ref`` would simulate at a quarter of its size and fail LVS
      - blocks LVS of every cell
      - ``spice()`` writes W as width per finger times fingers, with nf equal to the fingers
-     - ``tests/test_spice.py`` (4-finger device and ``pair_ref``), and LVS of the five pair cells in ``signoff run signoff/primitives.toml``
+     - ``tests/test_spice.py`` (4-finger device and ``pair_ref``), and LVS of every multi-finger cell (six pairs and four mirrors) in ``signoff run signoff/primitives.toml``
    * - 4
      - Reference parameters in ``signoff/primitives.toml``
      - signoff refuses unknown keys, generated names never equal ``pair_ref``, and no single primitive draws a pair inside a ring
@@ -71,7 +71,7 @@ Findings on the plan
      - units of different groups sit 1.48 um apart (capm.2b, capm.3), so three 8 um units are 27.2 um wide
      - stretch row and the next release's pitch
      - narrow dummy strips instead of side dummy units, array two units wide; case 18 narrows the strips further
-     - the ``column_width`` stretch row (array not built yet)
+     - side strips are refused above 1.5 um (``array.strip``, ``tests/test_capacitor_array.py``), and ``cap_array_ref`` is 23.72 um wide; the ``column_width`` stretch row once the column exists
    * - 10
      - ``cascode_cut`` could pass
      - shorting an NMOS cascode over a 2 um source left 61 to 63 dB, which meets the 60 dB row
@@ -139,7 +139,7 @@ Cases from a reading of the plan
      - the planned array is 24.92 um wide, so two columns at 25 um pitch leave 0.08 um between their met3 bottom plates, where capm.2b asks 1.2 um
      - the tile fails DRC and the array must be drawn again
      - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
-     - DRC on two columns side by side, written into ``kit:cell:cap_array`` until the array exists
+     - ``cap_array_pitch``, four reference arrays at the 25 um pitch with one column mirrored, passes DRC in ``signoff run signoff/primitives.toml``; DRC of two whole columns is written into ``block:cell:column``
 
 Review of the changes
 ---------------------
@@ -191,6 +191,6 @@ The changes for cases 17 and 18, and the drawing of the matched pair, went to on
      - mirrored columns with the array a um from the cell's edge leave gaps of 2a and 2(1.28 - a), so capm.2b holds only for 0.60 <= a <= 0.68, and capm.2b_a keeps every other met3 1.2 um from a bottom plate
      - the tile fails DRC
      - the array sits 0.60 um to 0.68 um from the edge, no met3 passes the array, DRC on translated and mirrored pairs of columns
-     - ``kit:cell:cap_array`` (not built yet)
+     - ``cap_array_pitch`` at 0.60 um from the edge (DRC failed at 0.55 um); the column's part is written into ``block:cell:column``
 
 The reviewer also worked cases that held. The 1.5 um strips meet capm.1, capm.2a, capm.2b, capm.3 and capm.11, with 0.08 um to spare on capm.2b and on Magic's capm.11. The slow_cold error of finding 12 shows in ``column_tran`` at that crossing. ABBA with a common source has one centroid for gates and drains. nfet dummies tied to the rail leak 14 pA at ff, 85 C.

@@ -93,8 +93,9 @@ def test_pfet_mirror_sits_on_vdd():
 
 # Figures of mirror_dc
 
-def log(iin=5, iout=5, rise=200, step=100):
-    return f"iin_ua = {iin}\niout_ua = {iout}\nrise_pa = {rise}\nstep_mv = {step}\n"
+def log(iin=5, iout=5, rise=200, step=100, vdd=1.8, vin=1.45):
+    return (f"iin_ua = {iin}\niout_ua = {iout}\nrise_pa = {rise}\nstep_mv = {step}\n"
+            f"vdd_v = {vdd}\nvin_v = {vin}\n")
 
 
 def run(tmp_path, text):
@@ -109,6 +110,11 @@ def test_ratio_just_past_each_limit(tmp_path, iout, printed):
     assert result.returncode == 0 and printed in result.stdout
 
 
+def test_headroom_is_the_supply_less_the_input(tmp_path):
+    result = run(tmp_path, log(vdd=1.62, vin=1.582))
+    assert result.returncode == 0 and "headroom_mv = 38.0" in result.stdout
+
+
 def test_rout_just_below_its_limit(tmp_path):
     result = run(tmp_path, log(rise=10001))
     assert result.returncode == 0 and "rout_mohm = 9.999" in result.stdout
@@ -120,6 +126,7 @@ def test_rout_just_below_its_limit(tmp_path):
     log(rise="nan"),
     log(rise=-5),
     log(iout="5.0.1"),
+    log().replace("vin_v = 1.45\n", ""),
     log() + "iout_ua = 5.2\n",
 ])
 def test_missing_or_garbled_fails(tmp_path, text):
@@ -135,12 +142,12 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_bench_reads_a_known_mirror(tmp_path):
-    """The deck against a controlled source of gain 1.01 beside 50 Mohm, through ngspice."""
+    """The deck against a controlled source of gain 1.01 beside 50 Mohm, its input held at 0.7 V."""
     deck = (ROOT / "benches" / "mirror_dc.sp").read_text().splitlines()
     stand_in = [
         ".param vdd=1.8",
         ".subckt mirror_ref in out vss",
-        "Vsense in vss 0", "Fcopy out vss Vsense 1.01", "Rout out vss 50meg",
+        "Vsense in drop 0", "Vdrop drop vss 0.7", "Fcopy out vss Vsense 1.01", "Rout out vss 50meg",
         ".ends mirror_ref",
     ]
     (tmp_path / "run.sp").write_text("\n".join([deck[0], *stand_in, *deck[1:]]) + "\n")
@@ -151,3 +158,4 @@ def test_bench_reads_a_known_mirror(tmp_path):
     assert values["iout_ua"] == pytest.approx(5.05 + 0.018, rel=1e-4)
     assert mirror_figures.ratio_error_pct(values) == pytest.approx(100 * (5.068 / 5 - 1), rel=1e-3)
     assert mirror_figures.rout_mohm(values) == pytest.approx(50, rel=1e-3)
+    assert mirror_figures.headroom_mv(values) == pytest.approx(1100, rel=1e-6)
