@@ -47,7 +47,7 @@ Findings on the plan
      - 2 fingers of 2 um at L 2 um and 5 uA spread the ratio by 1.7 % and left 14 of 60 samples outside 2 %, while a larger current drops the output resistance below 10 Mohm at slow_hot
      - blocks two primitive rows
      - mirror of 4 fingers of 4 um at L 8 um, benched at 5 uA
-     - the ``mirror_ratio`` and ``mirror_output_resistance`` rows (mirror not built yet)
+     - the ``mirror_ratio`` and ``mirror_output_resistance`` rows in ``signoff run signoff/primitives.toml``, met; the mirror's length was changed again in finding 25
    * - 6
      - The gain-error budget did not close
      - 0.5 % array ratio, -0.34 % finite gain and 0.36 % for 1 fF of coupling summed past 1 %, and 2 um sampling gates added 0.3 to 0.54 %
@@ -194,3 +194,57 @@ The changes for cases 17 and 18, and the drawing of the matched pair, went to on
      - ``cap_array_pitch`` at 0.60 um from the edge (DRC failed at 0.55 um); the column's part is written into ``block:cell:column``
 
 The reviewer also worked cases that held. The 1.5 um strips meet capm.1, capm.2a, capm.2b, capm.3 and capm.11, with 0.08 um to spare on capm.2b and on Magic's capm.11. The slow_cold error of finding 12 shows in ``column_tran`` at that crossing. ABBA with a common source has one centroid for gates and drains. nfet dummies tied to the rail leak 14 pA at ff, 85 C.
+
+Change of mirror_ref
+--------------------
+
+The reference mirror of finding 5 missed its ratio row once it was drawn and extracted, so its mirror length was changed. The change went to one fresh reviewer, who had only the requirements and the change. It ran the extracted cell and the schematic with the kit's models, at the three corners, at both crossings and with 400 mismatch samples at the worst ones, and it reported five faults, rows 26 to 30. The limits stayed as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 25
+     - ``mirror_ref`` at L = 8 um misses ``mirror_ratio``
+     - the extracted cell spread its ratio by 0.64 % at tt and 0.75 % at fast_cold, and sample 18 at fast_cold read -2.27 %. The kit's model gives 0.35 mV of threshold difference between the two 4-finger devices at gm/Id near 15 /V, so the plan's 0.35 % to 0.46 % does not follow from it. Eight fingers at L = 8 um read -2.29 % on the same sample
+     - blocks a primitive row
+     - mirror devices at L = 12 um, 4 fingers of 4 um (0.33 % to 0.44 % at the corners, worst -1.03 %, 68.6 Mohm at slow_hot)
+     - the ``mirror_ratio`` and ``mirror_output_resistance`` rows in ``signoff run signoff/primitives.toml``, and the 300-sample runs in the kit page
+   * - 26
+     - The stacked diodes leave no room for the source that feeds them
+     - at ss, 1.62 V, -40 C the extracted input sits at 1.582 V, 38 mV below ``vdd`` (1.541 V on the schematic at L = 8 um). Fed by a 1:1 pfet mirror of 16 um / 2 um set to 5 uA, the cell received 4.91 uA at tt, 4.76 uA at slow_hot and 3.83 uA at the crossing, 23 % low. The bench's ideal source hides it
+     - a bias 23 % low inside the operating range, which no row sees
+     - ``mirror_dc`` prints ``headroom_mv``, and the kit page gives it at the corners and crossings. The op-amp's mirrors must use the wide-swing style with their own cascode bias, which put the input at 0.74 V at the crossing in the review. ``mirror_ref`` stays self-biased, as the architecture gives it
+     - ``headroom_mv`` in ``mirror_dc`` (``tests/test_mirror.py``), and the rule written into ``block:cell:opamp``
+   * - 27
+     - The output's compliance lies 60 mV below the test point at the cold crossing
+     - at ss, 1.62 V, -40 C the output cascode keeps 76 mV against a saturation voltage of 73 mV. Output resistance is 35 Mohm at 0.81 V, 11.5 Mohm at 0.76 V, below 10 Mohm at 0.75 V and 5.5 Mohm at 0.5 V, where the current is 0.86 % low. Longer mirrors make it worse (schematic: 57, 31 and 21 Mohm at L = 8, 12 and 16 um)
+     - a column line or folded-cascode sink below 0.75 V loses accuracy at the crossing
+     - the compliance is given in the kit page, and the op-amp's mirrors use the wide-swing style (knee 0.37 V at the crossing in the review)
+     - the crossing runs in the kit page, and the rule written into ``block:cell:opamp``
+   * - 28
+     - The crossing figures of the change did not come from one run
+     - the change quoted 42 Mohm at the cold crossing from a schematic run with a derivative, while the bench's chord gives 30.8 Mohm on the schematic and 28.0 Mohm extracted. Only one crossing had been run, without the ratio row. The extracted netlist is the same at every corner, so the crossing of passives against transistors cannot reach the wiring
+     - corners counted closed on figures from another method
+     - both crossings were run on the extracted cell with 20 samples through ``signoff sim``, and the kit page quotes only those. The passives crossing does not apply to a cell without kit passives, and the wire resistance moves the ratio by -0.06 % to -0.08 %
+     - the crossing rows of the ``mirror_ref`` table in the kit page
+   * - 29
+     - The longer mirror grows the cell by 46 %
+     - the cell is 87.5 um x 16.2 um at L = 8 um and 127.5 um x 16.2 um at L = 12 um (2063 um2), about five column pitches wide, and the mirror's gate capacitance rises from 1.36 pF to 2.07 pF
+     - ``column_area`` and ``column_width`` stretch rows, and the tile's pitch
+     - not mended here. The mirror draws each device in one row and has no folded form yet, and the column shares its bias mirrors between columns. A folded drawing is left to the op-amp's layout
+     - the ``column_area`` and ``column_width`` stretch rows (column not built yet)
+   * - 30
+     - The 60 samples of ``mirror_ratio`` are 20 draws
+     - signoff writes ``.option seed=k`` with the same k at every corner, so sample 7 is the worst at all three (-0.866 %, -0.776 % and -1.029 %), the same offsets scaled by gm/Id, while the row's reason says every corner draws its own samples
+     - weaker evidence than the row claims
+     - listed in ``signoff/pending`` as ``kit:spec:mirror_ratio_draws`` with a reason that starts with ``tool:``. 300-sample runs stand in (sigma 0.372 %, 0.443 % and 0.438 % at tt, fast_cold and the cold crossing)
+     - the 300-sample runs in the kit page
+
+The reviewer also worked cases that held. With 400 extracted samples the ratio's sigma was 0.468 % at fast_cold and 0.451 % at the cold crossing, 4.1 and 4.2 sigma to the limit. The sigma that the model predicts from gm/Id matched the measured one within 0.02 % at each corner. The mirror settles to 0.1 % in 0.39 us and has 5.3 MHz of bandwidth at tt, which is enough for a static bias.

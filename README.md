@@ -2,7 +2,7 @@
 
 tuplecolumn is a Python library of gdstk layout primitives for SKY130 and the column readout that is built from them. Each primitive draws its layout and writes its own SPICE subcircuit from the same parameters, so a layout that differs from its schematic shows up in LVS. The column readout follows Chapter 3 of Biomedical CMOS Image Sensor with 4T Architecture and Bootstrap Dynamic Range Improvement: a 4T pixel, correlated double sampling on C_rst and C_sig, and a fully differential folded-cascode op-amp in the switched-capacitor gain stage of its equation 3.6.
 
-The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives take a technology object, and SKY130 is the default.
+The kit draws in nfet_01v8, pfet_01v8 and cap_mim_m3_1. The primitives take a technology object, and SKY130 is the default.
 
 ## Primitives
 
@@ -13,7 +13,7 @@ The kit draws in nfet_01v8, pfet_01v8 and, later, cap_mim_m3_1. The primitives t
 | guard ring | `tuplecolumn.kit.guard_ring`, and `guarded` to put a cell inside one | built |
 | cascode mirror | `tuplecolumn.kit.cascode_mirror` | built |
 | shielded bus | `tuplecolumn.kit.shielded_bus` | built |
-| capacitor array | | not built yet |
+| capacitor array | `tuplecolumn.kit.capacitor_array` | built |
 
 ### Matched pair
 
@@ -51,6 +51,22 @@ The self-biased mirror needs no bias, but its output must stay about one thresho
 | `vss` or `vdd` | rail and bulk |
 
 The inner nodes `x` (input mirror drain) and `y` (output mirror drain) are joined between the rows on met2 lanes at the right of the rows, together with the gate tracks. Illegal parameters raise `ValueError` with a rule such as `mirror.ratio` or `mirror.style`, or the device rule that a size breaks.
+
+### Capacitor array
+
+`capacitor_array(unit, groups, columns, dummy_ring, side_strip)` draws square cap_mim_m3_1 units of side `unit` in a grid `columns` units wide, one or two, with groups given as an ordered mapping of name to unit count, for example `{"A": 4, "B": 4, "C": 2, "D": 2}`. Each row of the grid holds the units of one group, and the rows are placed as a palindrome about the centre, so each group's centroid lies within one grid step of the array's centre. `place_units` gives the placement and `check_centroid` checks it. Units of different groups sit 1.48 um apart side by side (capm.2b with two capm.3 enclosures) and 1.765 um apart between rows, where each unit's bottom-plate tab keeps 1.34 um from the capm below it.
+
+`dummy_ring` rings of dummy units surround the array. With `side_strip` given, the dummy units at the two sides are replaced by dummy strips of that width, at most 1.5 um, so that two arrays at the 25 um column pitch keep 1.2 um between their bottom plates. Dummies have both plates on `vss`.
+
+The top plates are the array's low-parasitic side, because in the column they sit on the op-amp's virtual grounds. Each row has one met4 lane across its own units only, the rows of a group are joined by trunks over the left side strip behind a met4 shield on `vss`, and every lane runs out to the right edge. The bottom plates drop through via2 onto met2 lines under the units, which are joined above the array.
+
+| port | function |
+|---|---|
+| `top_a`, `top_b`, ... | top plate of each group, on met4 at the right edge |
+| `bot_a`, `bot_b`, ... | bottom plate of each group, on met2 above the array |
+| `vss` | the dummies' plates, on met4 |
+
+The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, with the unit's W and L and `m` set to the unit count, and then the dummies. Illegal parameters raise `ValueError` with a rule such as `array.groups`, `array.strip`, `array.columns` or `capm.1`. Some group sets cannot be drawn with one group to a row: an odd unit count in a two-wide array (`array.rows`), two groups with an odd number of rows of 3 or more (`array.routing`), too many one-row groups (`array.centroid`), or more trunks than the side strip holds (`array.trunks`; the reference groups need the 1.5 um strip).
 
 ### Shielded bus
 
@@ -122,7 +138,7 @@ The cell checked is the single top cell of the file, or the cell that `--top` na
 | 3 | the cell holds no gate and `--no-devices` was not given |
 | 4 | `--no-devices` was given and the cell holds gates |
 
-`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (`ring_p` and `ring_n`), and they are checked with `--no-devices`. When you add a cell without transistors, such as a capacitor array, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
+`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (the lone rings, the capacitor arrays and the buses), and they are checked with `--no-devices`. When you add a cell without transistors, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
 
 The rule looks at these layers only. It does not check that a ring is contacted or tied to its rail, or that its spacing and width meet the design rules, which DRC and LVS cover.
 
@@ -135,6 +151,7 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | bench | cell | prints |
 |---|---|---|
 | `pair_ac` | `pair_ref` | the drain and gate capacitance of each half, and `balance_pct`, the larger mismatch by magnitude with its sign |
+| `cap_ac` | `cap_array_ref` | each group's capacitance from top plate to bottom plate at 1 MHz, `cross_ff`, and from `cap_ratio.py` `ratio_error_pct` (A over C against 2) |
 | `bus_ac` | `bus_ref` | the aggressor and victim voltages at 10 MHz, and from `bus_isolation.py` `isolation_db` |
 | `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct` and `rout_mohm` |
 

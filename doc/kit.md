@@ -25,6 +25,35 @@ The bench's method was checked once against known capacitors: `tests/test_pair_b
 
 These figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `a7f0c69`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote.
 
+## mirror_ref
+
+`mirror_ref` is a self-biased nfet cascode mirror at 1:1. The mirror devices have 4 fingers of 4 um at L = 12 um and the cascodes 2 fingers of 4 um at L = 1 um, each row with one dummy at each end, inside a p+ guard ring. The mirror row holds its units in the order A B B A (input, output, output, input) with a common source on `vss`. The cascode row has one unit a side, which cannot share a centroid, and its two sources are parted by dummies on a rail strip. The cell is extracted with wire resistance (`parasitics = "rc"`).
+
+| figure | value |
+|---|---|
+| area, from LVS | 2062.7 um2 |
+| wiring capacitance, from extraction | 97.83 fF |
+
+`mirror_dc` feeds 5 uA from an ideal source into `in` and holds `out` at half the supply. It prints the output current, the input voltage and the rise of the output current from half the supply less 50 mV to half the supply plus 50 mV. `mirror_figures.py` turns these into `ratio_error_pct` (100 (I_out / I_in - 1)), `rout_mohm` (100 mV over the rise) and `headroom_mv`, the room between the input node and `vdd` that a real current source feeding the mirror needs. The rows ask for a ratio within 2 % in every one of 20 samples at each corner and for at least 10 Mohm.
+
+| corner | ratio, nominal | ratio, sigma of 20 | ratio, worst of 20 | `rout_mohm` | `headroom_mv` |
+|---|---|---|---|---|---|
+| tt | -0.080 % | 0.371 % | -0.866 % | 421.9 | 325.9 |
+| slow_hot | -0.080 % | 0.328 % | -0.776 % | 68.59 | 163.4 |
+| fast_cold | -0.093 % | 0.442 % | -1.029 % | 626.3 | 470.3 |
+| ss, 1.62 V, -40 C (crossing) | -0.115 % | 0.436 % | -1.041 % | 28.01 | 37.5 |
+| ff, 1.62 V, 85 C (crossing) | -0.075 % | 0.332 % | -0.779 % | 150.3 | 237.6 |
+
+The ratio's spread follows from the kit's mismatch model. Each finger's threshold varies by 3.356 mV um / sqrt(W L), about 0.50 mV for a 4 um x 12 um finger with the model's size terms, so one 4-finger device varies by 0.25 mV and the difference of two by 0.35 mV. At tt the mirror device runs at gm/Id = 10.96 /V (from the operating point), which gives 0.39 % against the 0.37 % measured.
+
+The architecture first gave the mirror devices L = 8 um. The extracted cell then spread its ratio by 0.64 % at tt and 0.75 % at fast_cold, and sample 18 at fast_cold read -2.27 %, so `mirror_ratio` failed. Eight fingers at L = 8 um gave 0.54 % to 0.73 % and the same failing sample, because the devices sit near weak inversion, where more width buys little. At a fixed current in strong inversion the spread falls as 1 / L, so L = 12 um was chosen, which keeps 4.1 sigma to the limit. The cost is headroom, since the mirror's gate voltage rises with L. L = 16 um spread 0.24 % to 0.32 % but left 40.6 Mohm at slow_hot. The change and its review are findings 25 to 30 of `doc/design_review.rst`.
+
+signoff draws the 20 samples of each corner with the same seeds 1 to 20, so the 60 values are 20 draws of the mismatch seen at three corners. Runs of 300 samples with `signoff sim signoff/primitives.toml mirror_dc --samples 300` gave a sigma of 0.372 % at tt, 0.443 % at fast_cold and 0.438 % at ss, 1.62 V, -40 C, with the worst sample at -1.09 %.
+
+At ss, 1.62 V, -40 C the self-biased mirror has little room at both ends. Its input sits 37.5 mV below `vdd`, so a pfet mirror feeding it delivered 23 % less than its 5 uA in the review, and its output resistance falls below 10 Mohm when the output drops below about 0.75 V. A block that needs a mirror over the whole range uses the wide-swing style with its own cascode bias. The extracted wiring is the same at every corner, so the crossing of passives against transistors does not apply to this cell. The review found that the wire resistance moves the ratio by -0.06 % to -0.08 %.
+
+The bench's method was checked once against a known circuit: `tests/test_mirror.py` runs the deck on a stand-in of a current-controlled source of gain 1.01 beside 50 Mohm, and reads the ratio and the output resistance within 0.1 %.
+
 ## cap_array_ref
 
 `cap_array_ref` is a cap_mim_m3_1 array of 8 um x 8 um units, two units wide, with groups A and B of 4 units and C and D of 2 units. It has one row of dummy units above and below and dummy strips of 1.5 um at the sides. Each row holds the two units of one group, and the rows run A B C D B A from the bottom, so A and B are centred exactly and C and D lie half a row below and above the centre. Under a vertical gradient the errors of C and D are equal and opposite, so they cancel in the differential gain, where A is weighed against C and B against D.
