@@ -23,7 +23,7 @@ The dummies' gate ties are contacted below the row at one end and above it at th
 
 The bench's method was checked once against known capacitors: `tests/test_pair_balance.py` runs the deck on a stand-in of four capacitors (10, 10.3, 40 and 40.2 fF) and reads each within 0.1 %.
 
-These figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `a7f0c69`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote.
+The pair's figures were made by `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `a7f0c69`, on 2026-12-23, from Magic's extraction of the GDS that `make` wrote. A run on commit `7b19db8` gave the same figures for the pair.
 
 ## mirror_ref
 
@@ -90,6 +90,10 @@ The kit's cap_mim_m3_1 model has no perimeter term, so the ratio of the extracte
 `bus_ac` drives `b1` with 1 V at 10 MHz and holds the victim `b2`, across one shield, by 10 kohm to ground. The quiet lines `b0` and `b3` are held by 10 kohm at half the supply, as a block's drivers would hold them. `isolation_db` is 20 log10 of the aggressor's voltage over the victim's, and the row `bus_isolation` asks for at least 60 dB.
 
 The run reads 332.45 dB at every corner, but this figure says nothing about the shields. Magic writes no capacitance between two lines across a shield, and signoff 1.6c extracts no wire resistance in a cell that holds no device even with `parasitics = "rc"`, so the victim's 2.4e-17 V comes only from each line's 0.025 fF to the substrate and signoff's own 1 mohm tie of the substrate node. The real path is the aggressor's return current through the resistance of the shields and planes. A hand model of that path (about 1 ohm of ground from end to end, tied at one end) gives 144.9 dB, and without the shield Magic finds 10.7 fF between two met3 lines 0.98 um apart under the same planes, about 43 dB. The open item `kit:pex:bus_ref_rc` in `signoff/pending` carries this. `tests/test_bus_isolation.py` runs the bench's method on three stand-in netlists (1.5 fF of direct coupling, the extracted netlist, and the path through the shields) and each agrees with its closed-form value within 0.01 dB.
+
+## Runs
+
+The figures of `mirror_ref`, `cap_array_ref` and `bus_ref` at tt, slow_hot and fast_cold, and the areas below, come from `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `7b19db8`, on 2026-12-23. The crossing rows and the 300-sample figures of `mirror_ref` come from `signoff sim signoff/primitives.toml mirror_dc` on the same sources, with `--corner slow_hot --at temp=-40`, `--corner fast_cold --at vdd=1.62 --at temp=85` and `--samples 300`.
 
 ## Other signed-off sizes
 
