@@ -55,10 +55,9 @@ def arrangement(first, second):
     half = []
     placed = {"a": 0, "b": 0}
 
-    # Spread the half counts evenly, the device with fewer units in the middle of each run
+    # Spread each device's half of the units evenly over the half row
     wanted = {"a": counts["a"] // 2, "b": counts["b"] // 2}
-    total = wanted["a"] + wanted["b"]
-    for index in range(total):
+    for _ in range(wanted["a"] + wanted["b"]):
         score = {device: (placed[device] + 0.5) / wanted[device] if wanted[device] else 2.0
                  for device in ("a", "b")}
         device = min(("a", "b"), key=lambda name: (score[name], name))
