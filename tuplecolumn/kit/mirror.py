@@ -4,9 +4,9 @@ from ..layout import Canvas, Gate, Island, bbox, snap
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
+from .dummies import OTHER, dummy_gates, dummy_lines
 
 STYLES = ("self", "wide")
-OTHER = {"top": "bottom", "bottom": "top"}
 LANE_CLEAR = 0.8          # from the rows' tracks to the first met2 lane
 LANE_SPACE = 0.3          # between met2 lanes
 ROW_GAP = 0.6             # met1 clearance between the two rows' outer tracks
@@ -86,14 +86,6 @@ def _unit_strips(size, source, drain, previous):
     return [source, drain]
 
 
-def _dummies(rail, count, side, tie):
-    gates = []
-    for _ in range(count):
-        gates.append(Gate(rail, side, tie=tie))
-        side = OTHER[side]
-    return gates
-
-
 def row_islands(order, size, sources, drains, gate, side, rail, dummies):
     """Islands of one row: units in `order`, their gates on net `gate` contacted on `side`."""
     islands = []
@@ -107,30 +99,18 @@ def row_islands(order, size, sources, drains, gate, side, rail, dummies):
         elif islands and dummies:
             island = islands[-1]
             island.strips += [rail] * (2 * dummies - 1) + strips
-            island.gates += (_dummies(rail, dummies, OTHER[side], "right")
-                             + _dummies(rail, dummies, OTHER[side], "left")[::-1] + gates)
+            island.gates += (dummy_gates(rail, dummies, OTHER[side], "right")
+                             + dummy_gates(rail, dummies, OTHER[side], "left")[::-1] + gates)
         else:
             islands.append(Island(list(strips), gates))
 
     # End dummies, contacted on opposite sides at the two ends
     first, last = islands[0], islands[-1]
     first.strips[:0] = [rail] * dummies
-    first.gates[:0] = _dummies(rail, dummies, OTHER[side], "left")[::-1]
+    first.gates[:0] = dummy_gates(rail, dummies, OTHER[side], "left")[::-1]
     last.strips += [rail] * dummies
-    last.gates += _dummies(rail, dummies, side, "right")
+    last.gates += dummy_gates(rail, dummies, side, "right")
     return islands
-
-
-def _dummy_lines(islands, rail, model, width, length, start):
-    lines = []
-    for island in islands:
-        for index, gate in enumerate(island.gates):
-            if gate.tie:
-                start += 1
-                left, right = island.strips[index], island.strips[index + 1]
-                lines.append(mos(f"D{start}", right if gate.tie == "left" else left, rail, rail, rail,
-                                 model, width, length))
-    return lines, start
 
 
 def cascode_mirror(kind="nfet", mirror=(4.0, 8.0, 4), cascode=(4.0, 1.0, 2), ratio=1, style="self",
@@ -223,7 +203,7 @@ def cascode_mirror(kind="nfet", mirror=(4.0, 8.0, 4), cascode=(4.0, 1.0, 2), rat
                              rail, model, plan["width"], plan["length"], fingers))
     count = 0
     for part, plan in plans.items():
-        extra, count = _dummy_lines(islands[part], rail, model, plan["width"], plan["length"], count)
+        extra, count = dummy_lines(islands[part], rail, model, plan["width"], plan["length"], count)
         lines += extra
     return KitCell(name, canvas.cell, tech.layers, ports, {port: ("met1", box) for port, box in pins.items()},
                    lines, rails=rails, kind=kind)

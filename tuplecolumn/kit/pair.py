@@ -4,10 +4,10 @@ from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
+from .dummies import OTHER, dummy_gates, dummy_lines
 
 PATTERNS = ("ABBA", "ABAB")
 SIDE = {"a": "top", "b": "bottom"}
-OTHER = {"top": "bottom", "bottom": "top"}
 
 
 def validate(kind, width, length, fingers, dummies, pattern, tech=None):
@@ -42,15 +42,6 @@ def _units(fingers, pattern):
     return ["ab"[index % 2] for index in range(fingers)], 2
 
 
-def _dummies(rail, count, side, tie):
-    """`count` dummy gates tied to the rail, contacted on alternate sides starting with `side`."""
-    gates = []
-    for _ in range(count):
-        gates.append(Gate(rail, side, tie=tie))
-        side = OTHER[side]
-    return gates
-
-
 def _islands(units, size, source, rail, dummies):
     """Islands of strips and gates.
 
@@ -72,8 +63,8 @@ def _islands(units, size, source, rail, dummies):
             islands[-1].gates += [gate] * size
         elif islands and dummies:
             island = islands[-1]
-            before = _dummies(rail, dummies, OTHER[island.gates[-1].side], "right")
-            after = _dummies(rail, dummies, OTHER[gate.side], "left")[::-1]
+            before = dummy_gates(rail, dummies, OTHER[island.gates[-1].side], "right")
+            after = dummy_gates(rail, dummies, OTHER[gate.side], "left")[::-1]
             island.strips += [rail] * (2 * dummies - 1) + strips
             island.gates += before + after + [gate] * size
         else:
@@ -82,8 +73,8 @@ def _islands(units, size, source, rail, dummies):
     # Dummies at both ends. The two ends are contacted on opposite sides, so that the ties
     # load the top and the bottom buses alike.
     first, last = islands[0], islands[-1]
-    left = _dummies(rail, dummies, OTHER[first.gates[0].side], "left")
-    right = _dummies(rail, dummies, first.gates[0].side, "right")
+    left = dummy_gates(rail, dummies, OTHER[first.gates[0].side], "left")
+    right = dummy_gates(rail, dummies, first.gates[0].side, "right")
     first.strips[:0] = [rail] * dummies
     first.gates[:0] = left[::-1]
     last.strips += [rail] * dummies
@@ -121,13 +112,6 @@ def matched_pair(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, patte
     model = tech.devices[kind]["model"]
     lines = [mos("A", "d1", "g1", source["a"], rail, model, width, length, fingers),
              mos("B", "d2", "g2", source["b"], rail, model, width, length, fingers)]
-    count = 0
-    for island in islands:
-        for index, gate in enumerate(island.gates):
-            if gate.tie:
-                count += 1
-                left, right = island.strips[index], island.strips[index + 1]
-                lines.append(mos(f"D{count}", right if gate.tie == "left" else left, rail, rail, rail,
-                                 model, width, length))
+    lines += dummy_lines(islands, rail, model, width, length)[0]
     return KitCell(name, canvas.cell, tech.layers, ports, {port: ("met1", box) for port, box in pins.items()}, lines,
                    rails=[row.buses[(side, rail)] for side in ("top", "bottom") if dummies], kind=kind)
