@@ -8,6 +8,7 @@ from ..layout import Canvas, snap
 from ..technology import default
 from .capacitor_array import capacitor_array
 from .cell import KitCell
+from .device import mos_device
 from .guard_ring import guard_ring, guarded
 from .mirror import cascode_mirror
 from .pair import matched_pair
@@ -33,6 +34,10 @@ def _cells():
         "pair_pfet_long": lambda: guarded(matched_pair("pfet", 1.0, 2.0, 4, 1, "ABBA", True), "pair_pfet_long"),
         "pair_pfet_abab": lambda: guarded(matched_pair("pfet", 2.0, 0.15, 2, 1, "ABAB", False), "pair_pfet_abab"),
         "pair_nfet_wide": lambda: guarded(matched_pair("nfet", 4.0, 0.5, 8, 2, "ABBA", False), "pair_nfet_wide"),
+        "mos_nfet_min": lambda: guarded(mos_device("nfet", 0.42, 0.15, 1, 1), "mos_nfet_min"),
+        "mos_nfet_tail": lambda: guarded(mos_device("nfet", 4.0, 1.0, 4, 1), "mos_nfet_tail"),
+        "mos_pfet_long": lambda: guarded(mos_device("pfet", 2.0, 4.0, 2, 2), "mos_pfet_long"),
+        "mos_pfet_wide": lambda: guarded(mos_device("pfet", 5.0, 0.5, 6, 0), "mos_pfet_wide"),
         "mirror_ref": lambda: guarded(cascode_mirror(**MIRROR_REF), "mirror_ref"),
         "mirror_pfet_wide": lambda: guarded(cascode_mirror("pfet", (2.0, 2.0, 2), (2.0, 0.5, 2), 2, "wide"),
                                             "mirror_pfet_wide"),
