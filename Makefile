@@ -19,7 +19,7 @@ $(VENV)/.installed: pyproject.toml
 
 # Every GDS and netlist the configurations list
 gds: $(VENV)/.installed
-	$(PY) -m tuplecolumn.build signoff/primitives.toml
+	$(PY) -m tuplecolumn.build $(CONFIGS)
 
 test: gds
 	$(PY) -m pytest -q

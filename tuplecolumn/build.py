@@ -1,11 +1,17 @@
-"""Write the GDS and SPICE of every cell a sign-off configuration lists."""
+"""Write the GDS and SPICE of every cell the sign-off configurations list."""
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
 
+from .kit.names import from_name
 from .kit.reference import CELLS, build
+from .spice import subckt
+
+# Subcircuits that the PDK's own libraries define
+KIT_DEVICES = ("sky130_fd_pr__",)
 
 
 def listed_cells(config):
@@ -19,31 +25,115 @@ def listed_cells(config):
         raise SystemExit(f"build: configuration {config} cannot be read: {error}")
     names = list(data.get("library", {}).get("cells", []))
     names += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
-    names = list(dict.fromkeys(names))
-    if not names:
-        raise SystemExit(f"build: configuration {config} lists no cells")
-    return names
+    return list(dict.fromkeys(names))
+
+
+def statements(text):
+    """SPICE statements with their continuation lines joined, without comments."""
+    joined = []
+    for line in text.splitlines():
+        line = re.sub(r"(^|\s)[$;].*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError("the first statement is a continuation line")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def instances(text):
+    """Names of the subcircuits a schematic defines and, in order, of those its X lines instantiate."""
+    defined, named = set(), []
+    for statement in statements(text):
+        words = re.sub(r"\s*=\s*", "=", statement).split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            defined.add(words[1].lower())
+        elif head == ".end":
+            raise ValueError("it ends with .end, so the subcircuits written after it would be ignored")
+        elif head.startswith("x"):
+            words = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+            if not words:
+                raise ValueError(f"{statement!r} names no subcircuit")
+            named.append(words[-1].lower())
+    return defined, named
+
+
+def subcircuits(cells, defined=()):
+    """Subcircuits of several cells, each once and children first, leaving out those in `defined`."""
+    seen, text = set(defined), []
+
+    def walk(node):
+        for child in node.children:
+            walk(child)
+        if node.name not in seen:
+            seen.add(node.name)
+            text.append(subckt(node.name, node.ports, node.lines))
+
+    for cell in cells:
+        walk(cell)
+    return "\n".join(text)
+
+
+def block_spice(name, blocks):
+    """A block's schematic followed by the subcircuits of the primitives it names."""
+    path = Path(blocks) / name / f"{name}.spice"
+    schematic = path.read_text()
+    try:
+        defined, named = instances(schematic)
+    except ValueError as error:
+        raise SystemExit(f"build: {path}: {error}")
+    if name.lower() not in defined:
+        raise SystemExit(f"build: {path} defines no subcircuit {name}")
+
+    # Rebuild each primitive from its name
+    cells = []
+    for wanted in dict.fromkeys(named):
+        if wanted in defined or wanted.startswith(KIT_DEVICES):
+            continue
+        try:
+            cells.append(from_name(wanted))
+        except ValueError as error:
+            raise SystemExit(f"build: {path} instantiates {wanted}, which the kit cannot build: {error}")
+
+    text = f"* {name}, written by tuplecolumn.build from {path}\n" + schematic.rstrip("\n") + "\n"
+    primitives = subcircuits(cells, defined)
+    return text + ("\n" + primitives if primitives else "")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config", help="sign-off configuration that lists the cells")
+    parser.add_argument("configs", nargs="+", metavar="config", help="sign-off configuration that lists the cells")
     parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--blocks", default="blocks", help="folder of the blocks' schematics")
     args = parser.parse_args(argv)
 
-    # Build only what the configuration names, and every name must be known
-    names = listed_cells(args.config)
-    unknown = [name for name in names if name not in CELLS]
+    # Build only what the configurations name, and every name must be known
+    names = list(dict.fromkeys(name for config in args.configs for name in listed_cells(config)))
+    blocks = [name for name in names if name not in CELLS and (Path(args.blocks) / name / f"{name}.spice").is_file()]
+    unknown = [name for name in names if name not in CELLS and name not in blocks]
     if unknown:
-        raise SystemExit(f"build: {args.config} names cells the kit cannot draw: {', '.join(unknown)}")
+        raise SystemExit(f"build: {', '.join(args.configs)} name cells that are neither kit cells nor blocks "
+                         f"in {args.blocks}: {', '.join(unknown)}")
     gds, spice = Path(args.out) / "gds", Path(args.out) / "spice"
     gds.mkdir(parents=True, exist_ok=True)
     spice.mkdir(parents=True, exist_ok=True)
+
+    # Kit cells get a layout, blocks only their netlist
     for name in names:
+        if name in blocks:
+            (spice / f"{name}.spice").write_text(block_spice(name, args.blocks))
+            print(f"build: {name} (block, netlist only)")
+            continue
         cell = build(name)
         cell.write_gds(gds / f"{name}.gds")
         (spice / f"{name}.spice").write_text(f"* {name}, written by tuplecolumn.build\n" + cell.spice())
         print(f"build: {name}")
+    if not names:
+        print(f"build: {', '.join(args.configs)} list no cells")
     return 0
 
 

@@ -9,11 +9,34 @@ The kit draws in nfet_01v8, pfet_01v8 and cap_mim_m3_1. The primitives take a te
 | primitive | function | status |
 |---|---|---|
 | MOS row | `tuplecolumn.sky130.mos.draw_row` | built |
+| MOS device | `tuplecolumn.kit.device.mos_device` | built |
 | matched pair | `tuplecolumn.kit.matched_pair` | built |
 | guard ring | `tuplecolumn.kit.guard_ring`, and `guarded` to put a cell inside one | built |
 | cascode mirror | `tuplecolumn.kit.cascode_mirror` | built |
 | shielded bus | `tuplecolumn.kit.shielded_bus` | built |
 | capacitor array | `tuplecolumn.kit.capacitor_array` | built |
+
+### MOS device
+
+`mos_device(kind, width, length, fingers, dummies)` draws one nfet_01v8 or pfet_01v8 of `fingers` fingers in one row. Neighbouring fingers share their diffusion strip, so the strips run source, drain, source and so on, and a device with an odd finger count ends in a drain strip on the right. The gates are joined by one poly bar above the row and contacted on the innermost met1 track, with the drain bus beyond it. The source bus and the rail bus run below the row. The `dummies` dummy fingers at each end have their gate and outer strip tied to the rail, as in the matched pair. The rail bus is drawn even without dummies, so that every port is on met1 and `guarded` can join the rail to the ring.
+
+| port | function |
+|---|---|
+| `d` | drain |
+| `g` | gate |
+| `s` | source |
+| `vss` or `vdd` | rail and bulk |
+
+The subcircuit holds one device line with W = width per finger x fingers and nf = fingers, followed by a line for each dummy. The name holds every parameter, with `p` for a decimal point, for example `mos_nfet_w4_l1_f4_d1` for 4 fingers of 4 um at L 1 um with one dummy at each end. Illegal parameters raise `ValueError` with the rule they break: `device.kind`, `device.width`, `device.length`, `device.fingers` or `device.dummies` for a value of the wrong type or range, and `difftap.2`, `poly.1a` or `x.1b` for a size below the rules or off the 0.005 um grid.
+
+These sizes are signed off, each in its guard ring:
+
+| cell | parameters |
+|---|---|
+| `mos_nfet_min` | nfet, 0.42 um, L 0.15 um, 1 finger, 1 dummy at each end |
+| `mos_nfet_tail` | nfet, 4 um per finger, L 1 um, 4 fingers, 1 dummy at each end |
+| `mos_pfet_long` | pfet, 2 um per finger, L 4 um, 2 fingers, 2 dummies at each end |
+| `mos_pfet_wide` | pfet, 5 um per finger, L 0.5 um, 6 fingers, no dummies |
 
 ### Matched pair
 
@@ -87,6 +110,27 @@ A bus holds no device, and its subcircuit has ports only. signoff's LVS refuses 
 
 `guard_ring(box, kind, width)` draws a closed tap ring whose hole is `box`: p+ in the substrate (`kind="p"`, port `vss`) or n+ in an n-well (`kind="n"`, port `vdd`). `guarded(cell, name)` places a cell inside the ring its devices need and joins the cell's rail buses to the ring.
 
+## Blocks
+
+A block is a circuit built from the kit's primitives, such as the op-amp. Its schematic `blocks/NAME/NAME.spice` is written by hand and defines the subcircuit `NAME`. It instantiates each primitive by its cell name, with the ports in the primitive's order, and the PDK's devices by their own names:
+
+```
+Xtail tail vbn vss vss mos_nfet_w8_l4_f20_d1
+Xpair fn fp inp inn tail vss pair_nfet_w10_l1_f4_d1_abba_cs
+Xcore_r rs vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=33
+```
+
+When a configuration lists a cell that is not a kit cell but has such a schematic, `make gds` writes `build/spice/NAME.spice`. It holds a comment line that names the schematic, the schematic itself, and the subcircuit of every primitive that the schematic instantiates and does not define, each once and children first. Instance lines may be continued on `+` lines. No GDS is written for a block until it has a layout, so its configuration entry leaves the layout empty:
+
+```toml
+[[cell]]
+name = "opamp"
+layout = ""
+schematic = "build/spice/opamp.spice"
+```
+
+Each primitive is rebuilt from its name by `tuplecolumn.kit.names.from_name`. It reads the names of the MOS device, the matched pair, the cascode mirror and the guard ring, a primitive's name after `guarded_` (the primitive inside a guard ring of the default width), and the names of the reference cells. Names that begin with `sky130_fd_pr__` are left to the PDK. The build stops with an error that names the cause when a name is none of these, when it is spelled otherwise than the primitive writes it (`w4p0` for `w4`), when its parameters are illegal, when the schematic does not define `NAME`, or when the schematic ends with `.end`, which would hide the subcircuits after it.
+
 ## Example
 
 The following draws a pfet pair in its ring and writes its GDS and SPICE.
@@ -107,7 +151,7 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 
 | command | does |
 |---|---|
-| `make` | installs the pinned Python dependencies in `.venv` and writes `build/gds/*.gds` and `build/spice/*.spice` for every cell in `signoff/primitives.toml` |
+| `make` | installs the pinned Python dependencies in `.venv` and writes `build/gds/*.gds` and `build/spice/*.spice` for every cell in `signoff/primitives.toml` and `signoff/column.toml`, and only the netlist of a block |
 | `make test` | the pytest suite |
 | `make rules` | the guard-ring rule on every GDS in `build/gds` |
 | `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `make rules`, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
