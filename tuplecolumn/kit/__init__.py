@@ -1,10 +1,11 @@
 """The kit's primitives."""
 
 from .capacitor_array import capacitor_array, check_centroid, place_units
+from .device import mos_device
 from .guard_ring import guard_ring, guarded
 from .mirror import cascode_mirror
 from .pair import matched_pair
 from .shielded_bus import shielded_bus
 
 __all__ = ["capacitor_array", "cascode_mirror", "check_centroid", "guard_ring", "guarded", "matched_pair",
-           "place_units", "shielded_bus"]
+           "mos_device", "place_units", "shielded_bus"]
