@@ -1,4 +1,4 @@
-opamp_bias: current of the op-amp's bias core, schematic only
+opamp_bias: bias core current and inner headroom of the op-amp, schematic only
 
 * The core's diode device is probed by its schematic name, so this runs with --schematic
 Xdut inp inn inn inp vcm vbn vdd vss opamp
@@ -9,6 +9,12 @@ Vcm vcm 0 {vdd/2}
 .control
 op
 let core = @m.xdut.xcore_n1.xm.msky130_fd_pr__nfet_01v8[id] * 1e6
+let tail = v(xdut.tail)
+let fold = v(vdd) - v(xdut.fn)
+let sink = v(xdut.sn)
 echo "core_ua = $&core"
+echo "tail_v = $&tail"
+echo "fold_sd_v = $&fold"
+echo "sink_v = $&sink"
 .endc
 .end

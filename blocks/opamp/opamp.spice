@@ -18,7 +18,7 @@ Xstart_kick vbp st vss vss mos_nfet_w1_l1_f1_d1
 * cascode and folding-source biases
 Xbias_pc vbpc vbpc vdd vdd mos_pfet_w1_l8_f1_d1
 Xbias_pc_sink vbpc vbn vss vss mos_nfet_w4_l4_f1_d1
-Xbias_nc vbnc vbnc vss vss mos_nfet_w1_l8_f1_d1
+Xbias_nc vbnc vbnc vss vss mos_nfet_w1_l16_f1_d1
 Xbias_nc_source vbnc vbp vdd vdd mos_pfet_w4_l16_f2_d1
 Xbias_f vbpf vbpf vdd vdd mos_pfet_w4_l4_f1_d1
 Xbias_f_sink vbpf vbn vss vss mos_nfet_w8_l4_f1_d1
