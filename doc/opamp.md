@@ -12,7 +12,7 @@ The op-amp of the column is a fully differential folded cascode with an NMOS inp
 
 ## Design
 
-The input pair (`Xpair`, 4 fingers of 10 um at L = 1 um a side, ABBA) runs at about 10 uA a side in weak inversion, which gives 225 uS at tt. Its drains fold into PMOS sources of 14 fingers of 4 um at L = 4 um (`Xfold`), about 13.5 uA each, so about 3.3 uA a side flows down through the PMOS cascodes (`Xcascode_p`, L = 0.5 um) to the outputs. The NMOS cascodes (`Xcascode_n`, L = 1 um) and sinks (`Xsink`, 6 fingers of 4 um at L = 2 um) carry the same current to `vss`. The tail is 20 fingers of 8 um at L = 4 um, a copy of the bias core's diode at 20 times its current, and keeps about 0.15 V across it at ss, 1.62 V, -40 C with the inputs at 0.81 V.
+The input pair (`Xpair`, 4 fingers of 10 um at L = 1 um a side, ABBA) runs at about 10 uA a side in weak inversion, which gives 225 uS at tt. Its drains fold into PMOS sources of 14 fingers of 4 um at L = 4 um (`Xfold`), about 13.5 uA each, so about 3.3 uA a side flows down through the PMOS cascodes (`Xcascode_p`, L = 0.5 um) to the outputs. The NMOS cascodes (`Xcascode_n`, L = 1 um) and sinks (`Xsink`, 6 fingers of 4 um at L = 2 um) carry the same current to `vss`. The tail is 20 fingers of 8 um at L = 4 um, a copy of the bias core's diode at 20 times its current, and keeps 0.2 V across it at ss, 1.62 V, -40 C (table below).
 
 The bias core is a constant-gm (beta-multiplier) cell in weak inversion. An NMOS diode of one 8 um finger and a device of four such fingers over a res_xhigh_po of 2.85 um x 66 um share the current of a PMOS pair at L = 16 um, so the core current is n kT/q ln 4 / R, about 1.1 uA. The pair's gm is its current over n kT/q, so it follows 1 / R and not the process. The resistor is wide and long because its mismatch coefficient (4.64 % um) dominated the spread of a narrow one. A start-up device pulls the PMOS gate line low while the core is off. A sense device on `vbn` turns it off once the core runs, and two series PMOS of 0.5 um x 20 um hold its gate up with about 0.2 uA.
 
@@ -24,20 +24,27 @@ The common-mode feedback uses two NMOS pairs, each comparing one output with `vc
 
 `opamp_ac` closes the DC loop through 1 MH inductors from each output to the opposite input, so the operating point is the autozero one, and brings in the AC drive through 1 F capacitors. Each output carries 1 pF. It prints the gain between the two inputs and the two outputs, and a failed measure leaves a figure unprinted, which voids the run. `ibias_ua` is the current of one unit of the core's diode (8 um x 4 um) on `vbn` with half the supply on its drain, as the column current source will copy it, and `idd_ua` is the op-amp's supply current.
 
-All figures below come from `signoff sim signoff/column.toml BENCH --schematic` on the sources of commit `5df401f`, on 2026-12-23, with 20 mismatch samples for `opamp_ac` and `opamp_bias`. The crossings were run with `--corner slow_hot --at temp=-40` and `--corner fast_cold --at vdd=1.62 --at temp=85` (and `--at vdd=1.8`).
+All figures below come from `signoff sim signoff/column.toml BENCH --schematic` on the sources of commit `60e2ec5`, on 2026-12-23, with 20 mismatch samples for `opamp_ac` and `opamp_bias`. The crossings were run with `--corner slow_hot --at temp=-40` and `--corner fast_cold --at vdd=1.62 --at temp=85` (and `--at vdd=1.8`).
 
 | condition | DC gain, dB | UGBW, MHz | phase margin, deg | supply, uA |
 |---|---|---|---|---|
-| tt | 69.8 to 72.7 | 32.6 to 34.9 | 69.8 to 71.1 | 35.3 to 38.3 |
-| slow_hot | 70.0 to 72.4 | 29.1 to 30.8 | 71.5 to 72.6 | 35.4 to 38.0 |
-| fast_cold | 68.0 to 71.4 | 35.9 to 38.9 | 66.8 to 68.5 | 34.5 to 38.1 |
-| ss, 1.62 V, -40 C (crossing) | 67.3 to 71.0 | 24.7 to 27.1 | 64.0 to 66.0 | 23.1 to 25.7 |
-| ff, 1.62 V, 85 C, low R (crossing) | 70.5 to 72.9 | 39.3 to 41.6 | 73.2 to 74.1 | 49.0 to 52.5 |
-| ff, 1.8 V, 85 C, low R | 71.2 to 73.5 | 40.3 to 42.6 | 73.3 to 74.2 | 50.2 to 53.7 |
+| tt | 73.6 to 76.0 | 32.6 to 34.8 | 69.8 to 71.1 | 35.3 to 38.3 |
+| slow_hot | 72.7 to 74.8 | 29.1 to 30.8 | 71.6 to 72.6 | 35.4 to 38.0 |
+| fast_cold | 72.8 to 75.9 | 35.8 to 38.9 | 66.8 to 68.5 | 34.5 to 38.0 |
+| ss, 1.62 V, -40 C (crossing) | 70.3 to 73.7 | 24.7 to 27.1 | 64.1 to 66.1 | 23.1 to 25.7 |
+| ff, 1.62 V, 85 C, low R (crossing) | 74.5 to 76.2 | 39.3 to 41.6 | 73.2 to 74.1 | 48.9 to 52.4 |
+| ff, 1.8 V, 85 C, low R | 75.4 to 77.1 | 40.3 to 42.6 | 73.3 to 74.2 | 50.2 to 53.7 |
 
 Every sample meets the three rows (at least 60 dB, 20 MHz and 60 deg). The lowest UGBW of the three corners is 29.1 MHz at slow_hot, where the high resistor takes gm to 0.88 of tt, and the lowest phase margin is 66.8 deg at fast_cold. The supply current is highest at ff, 85 C with the low resistor, where the core runs at 1.4 times tt (n kT/q over a resistor 15 % low on a hot die). With about 5 uA for the `vcm` divider and the pixel's current source, the column would draw about 55 uA to 59 uA there at 1.8 V, under the 60 uA row but with little to spare.
 
-`opamp_bias` reads the core's diode current on the schematic (it probes the device by name). Its spread over 20 samples is 1.54 % at tt, 1.39 % at slow_hot and 1.82 % at fast_cold (one sigma), against the 3 % that the UGBW margin allows.
+`opamp_bias` reads the core's diode current on the schematic (it probes the device by name). Its spread over 20 samples is 1.54 % at tt, 1.37 % at slow_hot and 1.83 % at fast_cold (one sigma), against the 3 % that the UGBW margin allows. The same bench prints the headroom inside the op-amp with its inputs at its own output level.
+
+| condition | tail node | folding source, source to drain | sink drain |
+|---|---|---|---|
+| tt | 0.313 V | 0.237 V | 0.169 V |
+| slow_hot | 0.254 V | 0.264 V | 0.201 V |
+| fast_cold | 0.372 V | 0.198 V | 0.134 V |
+| ss, 1.62 V, -40 C | 0.198 V | 0.168 V | 0.129 V |
 
 ## Power-up
 
@@ -45,13 +52,13 @@ Every sample meets the three rows (at least 60 dB, 20 MHz and 60 deg). The lowes
 
 | condition | `vbn` at 5 us | unit current at 1.5 us | unit current at 5 us | settled by |
 |---|---|---|---|---|
-| tt | 0.584 V | 4.41 uA | 1.19 uA | 3.95 us |
-| slow_hot | 0.564 V | 3.25 uA | 1.18 uA | 4.34 us |
-| fast_cold | 0.613 V | 3.49 uA | 1.19 uA | 3.18 us |
-| ss, 1.62 V, -40 C | 0.629 V | 3.29 uA | 0.83 uA | 4.18 us |
-| ff, 1.62 V, 85 C, low R | 0.552 V | 3.69 uA | 1.61 uA | 4.01 us |
+| tt | 0.584 V | 4.54 uA | 1.19 uA | 4.01 us |
+| slow_hot | 0.564 V | 3.33 uA | 1.18 uA | 4.37 us |
+| fast_cold | 0.613 V | 3.36 uA | 1.19 uA | 3.50 us |
+| ss, 1.62 V, -40 C | 0.629 V | 3.32 uA | 0.83 uA | 4.27 us |
+| ff, 1.62 V, 85 C, low R | 0.552 V | 3.76 uA | 1.61 uA | 4.04 us |
 
-The start-up overshoots while its device still pulls the gate line down, and the core settles within about 4.3 us. The same decks with the start-up device (`Xstart_kick`) commented out of the netlist, run with ngspice on copies of the tt, slow_hot and fast_cold runs, left `vbn` at 23 mV and the unit current at 2 pA to 13 pA: the core stays off without it, although `.op` finds its conducting state. The `startup_removed` fault will hold this on the column.
+The start-up overshoots while its device still pulls the gate line down, and `vbn` settles within 1 mV by 4.4 us. The same decks with the start-up device (`Xstart_kick`) commented out of the netlist, run with ngspice on copies of the tt, slow_hot and fast_cold runs, left `vbn` at 19 mV to 20 mV and the unit current at 2 pA to 12 pA: the core stays off without it, although `.op` finds its conducting state. The `startup_removed` fault will hold this on the column.
 
 ## Checks of the benches
 
