@@ -59,7 +59,7 @@ Findings on the plan
      - the high resistor at slow_hot takes gm to 0.87 of tt, and a 9 % current spread in a small bias core left 2 of 20 samples below 20 MHz
      - blocks ``opamp_ugbw``
      - pair designed for 225 uS at tt, bias core sized for at most 3 % spread
-     - the ``opamp_ugbw`` row and the 20-sample bias spread printed by ``opamp_ac`` (not written yet)
+     - the ``opamp_ugbw`` row, met on the schematic (worst 29.05 MHz at slow_hot over 20 samples), and the core's spread from ``opamp_bias`` over 20 samples (1.37 % to 1.83 %), both in ``doc/opamp.md``; ``opamp_ac`` prints ``ibias_ua`` for every sample. The rows on the layout wait for the op-amp's layout
    * - 8
      - CI on 2 cores took about 89 minutes
      - 5 minutes of the 8-core estimate are serial and the rest scales by 4
@@ -83,7 +83,7 @@ Findings on the plan
      - ``.op`` finds the conducting state of a beta multiplier without any start-up, while the same circuit ramped from 0 V under ``uic`` stayed off at tt, slow_hot and slow_cold
      - blocks sign-off of a claimed function
      - every column transient ramps both supplies from 0 V under ``uic``, and the ``startup_removed`` fault must fail ``sc_gain_error``
-     - the ``startup_removed`` fault entry (column not built yet)
+     - the power-up runs of ``opamp_powerup`` in ``doc/opamp.md`` at the three corners and two crossings, and the same decks without the start-up device, which stayed off; the ``startup_removed`` fault entry comes with the column (not built yet)
    * - 12
      - The autozero did not settle at slow_cold
      - a 2 um switch is 651 kohm at 0.9 V there, and the autozero loop with 1 pF on the output rang and kept about 6 % of the ``shs`` kick, about 5 % of gain
@@ -101,7 +101,7 @@ Findings on the plan
      - the resistor corner cancels, but temperature and mismatch do not. It read 1.03 V at slow_hot (worst of 20 samples 1.12 V, so the 300 pA output top reached 1.37 V against a 1.32 V swing) and 0.76 V at fast_cold (worst sample 0.63 V, tail Vds 0.04 V)
      - blocks ``sc_gain_error`` at slow_hot and column rows at fast_cold, fails the slow_cold crossing
      - ``vcm`` is half of ``vddpix`` from two matched res_xhigh_po halves of about 1.8 Mohm in all, decoupled to ``vss``. ``opamp_ac`` drives ``vcm`` at half the corner's supply, and the tail is sized for 0.1 V at ss, 1.62 V, -40 C with the input at 0.81 V
-     - ``opamp_ac`` at every corner with the corner's ``vcm``, and ``column_tran``, which prints ``vcm`` at the ``shr`` edge (neither written yet)
+     - ``opamp_ac``, which drives ``vcm`` at half the corner's supply, met on the schematic at every corner; ``opamp_bias`` reads 0.198 V on the tail at ss, 1.62 V, -40 C (``doc/opamp.md``); ``column_tran``, which prints ``vcm`` at the ``shr`` edge, is not written yet
    * - 15
      - A 26 um crowbar couples ``vdd`` onto the floating plate of C_rst
      - its PMOS well and inverter-held gate put 7.6 fF of ``vdd`` on a plate that floats for about 3 us. 20 mV at 1 MHz gave 0.29 mV of output error, 42.8 dB at tt, and one finger gave 0.41 mV, 39.7 dB
