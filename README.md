@@ -117,7 +117,7 @@ A block is a circuit built from the kit's primitives, such as the op-amp. Its sc
 ```
 Xtail tail vbn vss vss mos_nfet_w8_l4_f20_d1
 Xpair fn fp inp inn tail vss pair_nfet_w10_l1_f4_d1_abba_cs
-Xcore_r rs vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=33
+Xcore_r rs vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=66
 ```
 
 When a configuration lists a cell that is not a kit cell but has such a schematic, `make gds` writes `build/spice/NAME.spice`. It holds a comment line that names the schematic, the schematic itself, and the subcircuit of every primitive that the schematic instantiates and does not define, each once and children first. Instance lines may be continued on `+` lines. No GDS is written for a block until it has a layout, so its configuration entry leaves the layout empty:
@@ -197,6 +197,20 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | `pair_ac` | `pair_ref` | the drain and gate capacitance of each half, and `balance_pct`, the larger mismatch by magnitude with its sign |
 | `cap_ac` | `cap_array_ref` | each group's capacitance from top plate to bottom plate at 1 MHz, `cross_ff`, and from `cap_ratio.py` `ratio_error_pct` (A over C against 2) |
 | `bus_ac` | `bus_ref` | the aggressor and victim voltages at 10 MHz, and from `bus_isolation.py` `isolation_db` |
-| `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct` and `rout_mohm` |
+| `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct`, `rout_mohm` and `headroom_mv` |
+| `opamp_ac` | `opamp` | `dc_gain_db`, `ugbw_mhz` and `phase_margin_deg` of the open-loop differential gain with 1 pF on each output, the bias unit's current `ibias_ua` and the supply current `idd_ua` |
+| `opamp_powerup` | `opamp` | the bias line and its unit current 5 us after both supplies ramp up from 0 V under `uic`, and when it settled; no row reads it |
+| `opamp_bias` | `opamp` | the bias core's current and the op-amp's inner headroom, on the schematic only; no row reads it |
 
-The figures of the reference cells are in `doc/kit.md`, and the design review table is in `doc/design_review.rst`.
+The op-amp has no layout yet, so `signoff run signoff/column.toml` holds its rows on the schematic. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples.
+
+## Analysis
+
+| script | does |
+|---|---|
+| `analysis/equation_3_6.py` | derives the gain of the C_rst, C_sig and C2 stage from charge conservation in sympy, with finite op-amp gain and an input parasitic, shows that it reduces to the thesis' equation 3.6, and compares it with an ngspice run of the stage around a controlled source |
+| `analysis/opamp_budget.py` | the op-amp's hand calculation from its sizes and measured device figures, compared with `opamp_ac` at tt |
+
+Both exit non-zero when a check fails, and pytest runs them.
+
+The figures of the reference cells are in `doc/kit.md`, the op-amp's in `doc/opamp.md`, and the design review table is in `doc/design_review.rst`.

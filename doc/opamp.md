@@ -46,6 +46,21 @@ Every sample meets the three rows (at least 60 dB, 20 MHz and 60 deg). The lowes
 | fast_cold | 0.372 V | 0.198 V | 0.134 V |
 | ss, 1.62 V, -40 C | 0.198 V | 0.168 V | 0.129 V |
 
+The common-mode feedback holds the outputs 16 mV above `vcm` at tt, 21 mV at slow_hot and 13 mV at fast_cold (`opamp_bias` at commit `f855e51`, with the inputs' level printed from its run decks), because the sinks' reference is not exactly a sixth of the cascode current. This comes out of the swing's margin at the top.
+
+## Hand calculation
+
+`analysis/opamp_budget.py` recomputes the op-amp by hand from the sizes in the schematic's cell names and from device figures that it measures with short ngspice runs of single devices at their branch currents. It prints the branch currents, gm1, the unity-gain frequency, the DC gain, the folding node's pole, the phase margin and the headroom at tt, slow_hot and ss, 1.62 V, -40 C, and compares the tt figures with `opamp_ac`. It exits non-zero when a figure falls outside its band.
+
+| figure at tt | hand | `opamp_ac` | band |
+|---|---|---|---|
+| unity-gain frequency | 37.07 MHz | 33.20 MHz | ratio 0.7 to 1.4 |
+| DC gain | 75.38 dB | 74.92 dB | 6 dB |
+| phase margin | 71.1 deg | 70.3 deg | 10 deg |
+| supply current | 37.49 uA | 36.33 uA | ratio 0.7 to 1.4 |
+
+The hand unity-gain frequency runs 12 % high at tt and about 19 % high at ss, 1.62 V, -40 C, because it leaves out the gain that the folding node's pole takes away at the unity-gain frequency, and its mirror ratios ignore the drain voltages. The core current n kT/q ln 4 / R agrees within 1 %. The figures are from the script's run on the sources after commit `60e2ec5`.
+
 ## Power-up
 
 `opamp_powerup` ramps `vdd` and `vcm` from 0 V over 1 us under `uic`, with the op-amp in unity feedback as in autozero, and reads the bias until 5 us, when the column benches start the row cycle. `settle_us` is the last time `vbn` was more than 1 mV from its value at 5 us.
