@@ -1,10 +1,10 @@
-"""Stand-in for LVS of a lone ring, which signoff cannot compare: the ring is one net carrying its port."""
+"""A lone ring, which signoff cannot compare as it holds no device, is one net carrying its port."""
 
 import gdstk
 import pytest
 
 from layout import connectivity, top_circuit
-from tuplecolumn.kit.reference import build
+from tuplecolumn.kit import guard_ring
 from tuplecolumn.sky130 import TECH
 
 CONDUCTORS = ["tap", "licon", "li1", "mcon", "met1"]
@@ -15,13 +15,13 @@ def nets(kitcell):
     return [net.expanded_name() for net in top_circuit(l2n).each_net()]
 
 
-@pytest.mark.parametrize("name, port", [("ring_p", "vss"), ("ring_n", "vdd")])
-def test_ring_is_one_net_with_its_port(name, port):
-    assert nets(build(name)) == [port]
+@pytest.mark.parametrize("kind, port", [("p", "vss"), ("n", "vdd")])
+def test_ring_is_one_net_with_its_port(kind, port):
+    assert nets(guard_ring((0.0, 0.0, 3.0, 2.0), kind)) == [port]
 
 
 def test_a_ring_cut_twice_is_two_nets():
-    ring = build("ring_p")
+    ring = guard_ring((0.0, 0.0, 3.0, 2.0), "p")
     band = gdstk.rectangle((2.4, -1.0), (2.6, 3.0))
     for name in CONDUCTORS:
         number, purpose = TECH.layers[name]

@@ -149,11 +149,10 @@ def test_reference_cell_passes(name, tmp_path):
     assert f"{name} passes" in output
 
 
-@pytest.mark.parametrize("name", ["ring_p", "ring_n"])
-def test_lone_ring_fails_when_devices_are_expected(name, tmp_path):
-    assert name in no_device_cells()
-    path = tmp_path / f"{name}.gds"
-    build(name).write_gds(str(path))
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_lone_ring_fails_when_devices_are_expected(kind, tmp_path):
+    path = tmp_path / f"lone_{kind}.gds"
+    guard_ring((0.0, 0.0, 3.0, 2.0), kind, name=f"lone_{kind}").write_gds(str(path))
     code, output = rule(path)
     assert code == 3, output
     assert "no MOS gate found" in output

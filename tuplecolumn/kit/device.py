@@ -1,27 +1,14 @@
 """Single MOS device."""
 
-import math
-
 from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
+from .checks import size, whole
 from .dummies import dummy_gates, dummy_lines
 
 GATE_SIDE = "top"
 DUMMY_SIDE = "bottom"
-
-
-def _size(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{name} must be a number in um, not {value!r} (device.{name})")
-
-
-def _integer(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{name} must be a whole number, not {value!r} (device.{name})")
-    if value < least:
-        raise ValueError(f"{name} must be at least {least}, not {value} (device.{name})")
 
 
 def validate(kind, width, length, fingers, dummies, tech=None):
@@ -29,10 +16,10 @@ def validate(kind, width, length, fingers, dummies, tech=None):
     if not isinstance(kind, str) or kind not in tech.devices:
         raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(tech.devices))} "
                          f"(device.kind)")
-    _size("width", width)
-    _size("length", length)
-    _integer("fingers", fingers, 1)
-    _integer("dummies", dummies, 0)
+    size("device", "width", width)
+    size("device", "length", length)
+    whole("device", "fingers", fingers, 1)
+    whole("device", "dummies", dummies, 0)
     tech.validate_device(kind, width, length)
 
 

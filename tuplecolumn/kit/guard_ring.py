@@ -4,6 +4,7 @@ from ..layout import Canvas, grow, snap
 from ..spice import number
 from ..technology import default
 from .cell import KitCell
+from .checks import size
 
 RAIL = {"p": "vss", "n": "vdd"}
 RING_FOR = {"nfet": "p", "pfet": "n"}
@@ -16,9 +17,23 @@ def ring_name(kind, box, width):
     return f"ring_{kind}_{size}_w{number(width).replace('.', 'p')}"
 
 
+def validate(box, width, tech):
+    """Box and width as numbers on the grid; anything else raises ValueError naming the parameter."""
+    if isinstance(box, (str, bytes)) or not hasattr(box, "__len__") or len(box) != 4:
+        raise ValueError(f"box must be four numbers (x0, y0, x1, y1) in um, not {box!r} (ring.box)")
+    for value in box:
+        size("ring", "box", value)
+    size("ring", "width", width)
+    grid = tech.rules["grid"]
+    for name, value in [("box corner", value) for value in box] + [("width", width)]:
+        if abs(round(value / grid) * grid - value) > 1e-9:
+            raise ValueError(f"ring {name} {value} um is off the {grid} um grid ({tech.grid_rule})")
+
+
 def guard_ring(box, kind="p", width=WIDTH, tech=None, name=None):
     """A closed tap ring around `box`, contacted to a met1 strap that is its one port."""
     tech = tech or default()
+    validate(box, width, tech)
     tech.validate_ring(kind, box, width)
     name = name or ring_name(kind, box, width)
     canvas = Canvas(name, tech.layers)

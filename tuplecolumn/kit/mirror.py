@@ -4,6 +4,7 @@ from ..layout import Canvas, Gate, Island, bbox, snap
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
+from .checks import size, whole
 from .dummies import OTHER, dummy_gates, dummy_lines
 
 STYLES = ("self", "wide")
@@ -12,35 +13,23 @@ LANE_SPACE = 0.3          # between met2 lanes
 ROW_GAP = 0.6             # met1 clearance between the two rows' outer tracks
 
 
-def _integer(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{name} must be a whole number, not {value!r} (mirror.{name})")
-    if value < least:
-        raise ValueError(f"{name} must be at least {least}, not {value} (mirror.{name})")
-
-
-def _size(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{name} must be a number in um, not {value!r} (mirror.{name})")
-
-
 def validate(kind, mirror, cascode, ratio, style, dummies, tech):
     for part, (width, length, fingers) in (("mirror", mirror), ("cascode", cascode)):
-        _size(f"{part} width", width)
-        _size(f"{part} length", length)
-        _integer(f"{part} fingers", fingers, 1)
+        size("mirror", f"{part} width", width)
+        size("mirror", f"{part} length", length)
+        whole("mirror", f"{part} fingers", fingers, 1)
         tech.validate_device(kind, width, length)
-    _integer("ratio", ratio, 1)
-    _integer("dummies", dummies, 0)
+    whole("mirror", "ratio", ratio, 1)
+    whole("mirror", "dummies", dummies, 0)
     if style not in STYLES:
         raise ValueError(f"style {style!r} is unknown: 'self' (stacked diodes) or 'wide' (cascode gate as a port) "
                          f"(mirror.style)")
 
 
 def mirror_name(kind, mirror, cascode, ratio, style, dummies):
-    def size(width, length, fingers):
+    def part(width, length, fingers):
         return f"w{number(width)}_l{number(length)}_f{fingers}".replace(".", "p")
-    return f"mirror_{kind}_{size(*mirror)}_c{size(*cascode)}_r{ratio}_{style}_d{dummies}"
+    return f"mirror_{kind}_{part(*mirror)}_c{part(*cascode)}_r{ratio}_{style}_d{dummies}"
 
 
 def arrangement(first, second):
@@ -104,12 +93,12 @@ def row_islands(order, size, sources, drains, gate, side, rail, dummies):
         else:
             islands.append(Island(list(strips), gates))
 
-    # End dummies, contacted on opposite sides at the two ends
+    # End dummies, contacted on the side away from the gates, where a short pad has room
     first, last = islands[0], islands[-1]
     first.strips[:0] = [rail] * dummies
     first.gates[:0] = dummy_gates(rail, dummies, OTHER[side], "left")[::-1]
     last.strips += [rail] * dummies
-    last.gates += dummy_gates(rail, dummies, side, "right")
+    last.gates += dummy_gates(rail, dummies, OTHER[side], "right")
     return islands
 
 

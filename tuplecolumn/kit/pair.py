@@ -4,6 +4,7 @@ from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
+from .checks import size, whole
 from .dummies import OTHER, dummy_gates, dummy_lines
 
 PATTERNS = ("ABBA", "ABAB")
@@ -12,25 +13,28 @@ SIDE = {"a": "top", "b": "bottom"}
 
 def validate(kind, width, length, fingers, dummies, pattern, tech=None):
     tech = tech or default()
+    if not isinstance(kind, str) or kind not in tech.devices:
+        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(tech.devices))} "
+                         f"(pair.kind)")
+    size("pair", "width", width)
+    size("pair", "length", length)
+    whole("pair", "fingers", fingers, 1)
+    whole("pair", "dummies", dummies, 0)
     tech.validate_device(kind, width, length)
     if pattern not in PATTERNS:
-        raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB")
-    if fingers < 1:
-        raise ValueError("a pair needs at least one finger a side (pair.fingers)")
+        raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB (pair.pattern)")
     if pattern == "ABBA" and fingers % 4:
         raise ValueError(f"ABBA is drawn in two-finger units and needs a multiple of 4 fingers a side "
                          f"for a common centroid, not {fingers} (pair.abba)")
     if pattern == "ABAB" and fingers > 1 and fingers % 2:
         raise ValueError(f"ABAB is drawn in two-finger units and needs 1 or an even number of fingers a side, "
                          f"not {fingers} (pair.abab)")
-    if dummies < 0:
-        raise ValueError("the dummy count cannot be negative (pair.dummies)")
 
 
 def pair_name(kind, width, length, fingers, dummies, pattern, common_source):
-    size = f"w{number(width)}_l{number(length)}".replace(".", "p")
+    dimensions = f"w{number(width)}_l{number(length)}".replace(".", "p")
     source = "cs" if common_source else "ss"
-    return f"pair_{kind}_{size}_f{fingers}_d{dummies}_{pattern.lower()}_{source}"
+    return f"pair_{kind}_{dimensions}_f{fingers}_d{dummies}_{pattern.lower()}_{source}"
 
 
 def _units(fingers, pattern):

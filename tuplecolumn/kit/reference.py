@@ -45,6 +45,8 @@ def _cells():
                                               "mirror_nfet_ratio3"),
         "mirror_nfet_short": lambda: guarded(cascode_mirror("nfet", (0.42, 0.5, 1), (0.42, 0.15, 1), 1, "wide", 0),
                                              "mirror_nfet_short"),
+        "pair_draw_a": lambda: guarded(matched_pair("nfet", 1.055, 0.255, 8, 2, "ABAB", True), "pair_draw_a"),
+        "pair_draw_b": lambda: guarded(matched_pair("nfet", 3.065, 0.275, 12, 2, "ABBA", True), "pair_draw_b"),
         "ring_p": lambda: _ring("ring_p", "p"),
         "ring_n": lambda: _ring("ring_n", "n"),
         "bus_ref": lambda: shielded_bus(**BUS_REF, name="bus_ref"),
@@ -63,8 +65,31 @@ def _cells():
     }
 
 
+# Gate lengths of the short-gate sweep, including ones whose half length is off the grid
+SWEEP_LENGTHS = (0.15, 0.18, 0.215, 0.255, 0.275, 0.35, 0.5)
+
+
+def _sweep():
+    """Devices and pairs of one and of several fingers at each length of the sweep."""
+    cells = {}
+    for length in SWEEP_LENGTHS:
+        tag = f"l{length:g}".replace(".", "p")
+        shapes = {
+            f"len_nfet_f1_{tag}": lambda length=length: mos_device("nfet", 0.42, length, 1, 1),
+            f"len_pfet_f1_{tag}": lambda length=length: mos_device("pfet", 0.55, length, 1, 1),
+            f"len_nfet_f8_{tag}": lambda length=length: matched_pair("nfet", 1.0, length, 4, 2, "ABBA", False),
+            f"len_pfet_f5_{tag}": lambda length=length: mos_device("pfet", 1.0, length, 5, 2),
+        }
+        for name, make in shapes.items():
+            cells[name] = lambda name=name, make=make: guarded(make(), name)
+    cells["len_mirror_l0p15"] = lambda: guarded(
+        cascode_mirror("nfet", (0.42, 0.5, 2), (0.42, 0.15, 1), 2, "wide", 1), "len_mirror_l0p15")
+    return cells
+
+
 def _ring(name, kind):
-    return guard_ring((0, 0, 3.0, 2.0), kind, name=name)
+    """A ring around one small device whose body it ties, so that LVS has a device to compare."""
+    return guarded(mos_device("nfet" if kind == "p" else "pfet", 0.42, 0.15, 1, 0), name)
 
 
 def _pitch(name):
@@ -111,7 +136,7 @@ def _pitch(name):
     return KitCell(name, canvas.cell, tech.layers, ports + ["vss"], pins, lines, children=[array])
 
 
-CELLS = _cells()
+CELLS = {**_cells(), **_sweep()}
 
 
 def build(name):

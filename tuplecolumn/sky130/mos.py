@@ -1,6 +1,6 @@
 """Routed rows of nfet_01v8 and pfet_01v8 fingers."""
 
-from ..layout import Row, bbox, cut_positions, grow, snap
+from ..layout import Row, bbox, cut_positions, grow, snap, snap_down, snap_up
 from . import via
 from .rules import DEVICES, RULES as R
 
@@ -71,24 +71,31 @@ def draw_row(canvas, kind, width, length, islands, buses):
             canvas.rect("licon", sx - LICON / 2, y, sx + LICON / 2, y + LICON)
         strap_span = via.column(canvas, sx, *li_strap, "li1", "met2")
 
-    # Gate contacts: runs of neighbouring fingers on one net share a poly bar
+    # Gate contacts: runs of neighbouring fingers on one net share a poly bar, and so do two
+    # dummies on one side that tie to the strip between them, whose own pads would be too close
     runs = []
     for finger in fingers:
         fx, gate, strip = finger
         last = runs[-1] if runs else None
-        if (last and not gate.tie and not last[-1][1].tie and last[-1][1].net == gate.net
-                and last[-1][1].side == gate.side and last[-1][2] + 1 == strip):
-            last.append(finger)
-        else:
-            runs.append([finger])
+        if last and last[-1][1].net == gate.net and last[-1][1].side == gate.side and last[-1][2] + 1 == strip:
+            before = last[-1][1]
+            if not gate.tie and not before.tie:
+                last.append(finger)
+                continue
+            if len(last) == 1 and before.tie == "right" and gate.tie == "left":
+                last.append(finger)
+                continue
+        runs.append([finger])
     gate_nets = {"top": set(), "bottom": set()}
     npc = {"top": [], "bottom": []}
     for run in runs:
         gate = run[0][1]
         x0, x1 = run[0][0], run[-1][0] + length
+        # Widen a short run's pad outward onto the grid, so that the contacts placed from its
+        # edges keep licon.8a after the canvas snaps them
         if x1 - x0 < PAD_WIDTH:
             middle = (x0 + x1) / 2
-            x0, x1 = middle - PAD_WIDTH / 2, middle + PAD_WIDTH / 2
+            x0, x1 = snap_down(middle - PAD_WIDTH / 2), snap_up(middle + PAD_WIDTH / 2)
         bottom = width + GATE_CONTACT if gate.side == "top" else -GATE_CONTACT - LICON
         canvas.rect("poly", x0, bottom - R["licon.8"], x1, bottom + LICON + R["licon.8"])
         licons = cut_positions(x0, x1, LICON, R["licon.2"], R["licon.8a"])

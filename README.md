@@ -168,7 +168,7 @@ You run it on one GDS at a time, with the Python of `.venv` or any other Python 
 
 ```
 .venv/bin/python rules/guard_ring.py build/gds/pair_ref.gds
-.venv/bin/python rules/guard_ring.py --no-devices build/gds/ring_p.gds
+.venv/bin/python rules/guard_ring.py --no-devices build/gds/bus_ref.gds
 .venv/bin/python rules/guard_ring.py --top my_pair chip.gds
 ```
 
@@ -182,7 +182,7 @@ The cell checked is the single top cell of the file, or the cell that `--top` na
 | 3 | the cell holds no gate and `--no-devices` was not given |
 | 4 | `--no-devices` was given and the cell holds gates |
 
-`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (the lone rings, the capacitor arrays and the buses), and they are checked with `--no-devices`. When you add a cell without transistors, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
+`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (the capacitor arrays and the buses), and they are checked with `--no-devices`. When you add a cell without transistors, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
 
 The rule looks at these layers only. It does not check that a ring is contacted or tied to its rail, or that its spacing and width meet the design rules, which DRC and LVS cover.
 
