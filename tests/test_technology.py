@@ -32,3 +32,13 @@ def test_bus_needs_the_technology_to_name_its_metals():
     bare = dataclasses.replace(TECH, name="nokit", metals=None)
     with pytest.raises(ValueError, match=r"bus\.layer"):
         shielded_bus(2, 10.0, tech=bare)
+
+
+def test_technology_module_never_names_a_kit():
+    source = (KIT.parent / "technology.py").read_text()
+    assert "sky130" not in source
+
+
+def test_default_is_the_registered_technology():
+    from tuplecolumn.technology import default
+    assert default() is TECH

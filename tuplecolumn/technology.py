@@ -37,7 +37,16 @@ class Technology:
     validate_mim: Callable = None
 
 
+_registered = []
+
+
+def register_default(tech):
+    """Make `tech` the technology a primitive draws in when it is given none."""
+    _registered[:] = [tech]
+
+
 def default():
-    """SKY130, the technology a primitive draws in when it is given none."""
-    from .sky130 import TECH
-    return TECH
+    """The registered default technology; the package registers SKY130 when it is imported."""
+    if not _registered:
+        raise ValueError("no default technology is registered: pass tech= or import tuplecolumn")
+    return _registered[0]

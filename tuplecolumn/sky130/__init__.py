@@ -1,6 +1,6 @@
 """SKY130: layers, rule table and device drawing."""
 
-from ..technology import Metal, Technology
+from ..technology import Metal, Technology, register_default
 from . import mim, mos, tap, via
 from .rules import DEVICES, LAYERS, METAL_RULES, RULES, WIDE
 
@@ -32,3 +32,5 @@ TECH = Technology(
     draw_mim=mim.draw,
     validate_mim=mim.validate,
 )
+
+register_default(TECH)
