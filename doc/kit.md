@@ -119,10 +119,23 @@ DRC, LVS and extraction also run on these cells, so that the range the column wi
 | `bus_wide` | 2 signals, 30 um, met3, lines 1.0 um, gaps 0.8 um, shields 1.0 um | 246.0 |
 | `bus_broad` | 2 signals, 20 um, met3, lines 3.5 um (wide metal), gaps 0.4 um | 194.8 |
 | `bus_short` | 2 signals, 1 um, met3 | 2.94 |
-| `ring_p` | p+ ring around a 3 um x 2 um box, 0.34 um wide | 11.58 |
-| `ring_n` | n+ ring in an n-well around a 3 um x 2 um box, 0.34 um wide | 12.28 |
+| `ring_p` | p+ ring, 0.34 um wide, around one nfet of 0.42 um at L 0.15 um whose body it ties | 12.83 |
+| `ring_n` | n+ ring in an n-well, 0.34 um wide, around one pfet of 0.42 um at L 0.15 um whose body it ties | 14.05 |
 
-Every pair and mirror cell is drawn inside the guard ring its devices need, and `make rules` checks this with `rules/guard_ring.py`. The lone rings and the buses pass DRC and extraction, but signoff's LVS refuses a schematic that holds no device, so their LVS stays open with a reason that starts with `tool:`. In its place, `tests/test_guard_ring.py` and `tests/test_bus_nets.py` extract each cell with KLayout and check its nets. `cap_array_pitch` shows that arrays placed 0.60 um from the column's edge keep 1.36 um, 1.20 um and 1.28 um between neighbouring bottom plates at the 25 um pitch, translated and mirrored. At 0.55 um from the edge DRC failed on capm.2b and capm.11.
+Every pair, mirror and device cell is drawn inside the guard ring its devices need, and `make rules` checks this with `rules/guard_ring.py`. The rings each hold one small device, so that signoff's LVS has a device to compare and the ring is checked like every other cell. The buses pass DRC and extraction, but signoff's LVS refuses a schematic that holds no device, so their LVS stays open with a reason that starts with `tool:`. In its place, `tests/test_bus_nets.py` extracts each bus with KLayout and checks its nets, and `tests/test_guard_ring.py` does the same for a lone ring. `cap_array_pitch` shows that arrays placed 0.60 um from the column's edge keep 1.36 um, 1.20 um and 1.28 um between neighbouring bottom plates at the 25 um pitch, translated and mirrored. At 0.55 um from the edge DRC failed on capm.2b and capm.11.
+
+## Signed-off sizes
+
+These are the MOS sizes of the cells that `signoff run signoff/primitives.toml` passes through DRC, LVS and extraction, in the run on commit `87aeb4d` on 2026-12-23 (59 cells, every one clean in DRC and extraction, and all but the seven buses clean in LVS). The op-amp's schematic uses sizes outside this range, such as 8 um and 10 um fingers and the 20-finger tail, which its layout will bring into the configuration.
+
+| | widths per finger | lengths | fingers |
+|---|---|---|---|
+| nfet | 0.42, 1, 1.055, 2, 3.065 and 4 um | 0.15 to 12 um | 1 to 6 a device, up to 12 a side in a pair |
+| pfet | 0.42, 0.55, 1, 2 and 5 um | 0.15 to 4 um | 1 to 6 a device, up to 4 a side in a pair |
+
+The short-gate sweep holds four cells at each of the lengths 0.15, 0.18, 0.215, 0.255, 0.275, 0.35 and 0.5 um: an nfet of one finger (0.42 um), a pfet of one finger (0.55 um), an nfet ABBA pair of 4 fingers of 1 um a side with separate sources and 2 dummies, and a pfet of 5 fingers of 1 um with 2 dummies (`len_nfet_f1_l0p15` to `len_pfet_f5_l0p5`). `len_mirror_l0p15` is a wide-swing mirror whose cascodes are single 0.15 um fingers. `pair_draw_a` (nfet, 1.055 um, L 0.255 um, 8 fingers a side, 2 dummies, ABAB, common source) and `pair_draw_b` (nfet, 3.065 um, L 0.275 um, 12 fingers a side, 2 dummies, ABBA, common source) are the two pairs of a random draw that once failed licon.8a.
+
+They failed because a gate run shorter than its contact pad has the pad widened to 0.33 um about the run's centre, and when half the gate length is an odd multiple of 2.5 nm that centre lies half a grid step off. The pad's edges were then rounded onto the 5 nm grid by the canvas, which could take 5 nm from the pad after the contact had been placed from the unrounded edges, leaving 0.075 um of poly beside it against the 0.08 um of licon.8a. The pad is now widened outward onto the grid before its contacts are placed. A sweep of 568 cells outside the configuration (lengths 0.15 um to 0.5 um in 5 nm steps, with devices, pairs and mirrors of one and of several fingers) then showed two more faults of short gates, both of facing dummy pads closer than poly.2: two dummies on one side of the row that tie to the rail strip between them, as pairs with separate sources and mirrors with single-finger units place them, and a mirror's end dummy beside a single-finger gate on its own side. Two such dummies now share one poly bar, and a mirror's end dummies are contacted on the side away from its gates. The sweep then passed DRC and LVS in every cell.
 
 ## Planted fault
 
