@@ -141,3 +141,11 @@ def test_one_missing_configuration_of_several_fails(tmp_path):
     kit = config(tmp_path, '[library]\ncells = ["ring_p"]\n', "kit.toml")
     with pytest.raises(SystemExit, match="missing"):
         build.main([kit, str(tmp_path / "absent.toml"), "--out", str(tmp_path / "out")])
+
+
+def test_block_that_uses_a_block_carries_its_schematic_and_primitives(tmp_path):
+    text = build_block(tmp_path, "two_stage")
+    names = subcircuit_names(text)
+    assert names[:2] == ["two_stage", "amp_stage"]
+    assert sorted(names[2:]) == ["mos_nfet_w4_l1_f4_d1", "pair_nfet_w2_l1_f4_d1_abba_cs"]
+    assert (BLOCKS / "amp_stage" / "amp_stage.spice").read_text() in text

@@ -78,8 +78,9 @@ def subcircuits(cells, defined=()):
     return "\n".join(text)
 
 
-def block_spice(name, blocks):
-    """A block's schematic followed by the subcircuits of the primitives it names."""
+def gather(name, blocks, found=None):
+    """Schematics of a block and of the blocks it instantiates, each once, the block first."""
+    found = {} if found is None else found
     path = Path(blocks) / name / f"{name}.spice"
     schematic = path.read_text()
     try:
@@ -88,18 +89,34 @@ def block_spice(name, blocks):
         raise SystemExit(f"build: {path}: {error}")
     if name.lower() not in defined:
         raise SystemExit(f"build: {path} defines no subcircuit {name}")
+    found[name.lower()] = None
+    for wanted in dict.fromkeys(named):
+        if wanted not in defined and wanted not in found and (Path(blocks) / wanted / f"{wanted}.spice").is_file():
+            gather(wanted, blocks, found)
+    found[name.lower()] = (path, schematic, defined, named)
+    return found
+
+
+def block_spice(name, blocks):
+    """A block's schematic, those of the blocks it uses, and the subcircuits of the primitives they name."""
+    found = gather(name, blocks)
+    schematics = list(found.values())
+    defined = set().union(*(entry[2] for entry in schematics))
 
     # Rebuild each primitive from its name
     cells = []
-    for wanted in dict.fromkeys(named):
-        if wanted in defined or wanted.startswith(KIT_DEVICES):
-            continue
-        try:
-            cells.append(from_name(wanted))
-        except ValueError as error:
-            raise SystemExit(f"build: {path} instantiates {wanted}, which the kit cannot build: {error}")
+    for path, _, _, named in schematics:
+        for wanted in dict.fromkeys(named):
+            if wanted in defined or wanted.startswith(KIT_DEVICES) or any(cell.name == wanted for cell in cells):
+                continue
+            try:
+                cells.append(from_name(wanted))
+            except ValueError as error:
+                raise SystemExit(f"build: {path} instantiates {wanted}, which the kit cannot build: {error}")
 
-    text = f"* {name}, written by tuplecolumn.build from {path}\n" + schematic.rstrip("\n") + "\n"
+    own = Path(blocks) / name / f"{name}.spice"
+    text = f"* {name}, written by tuplecolumn.build from {own}\n"
+    text += "\n".join(schematic.rstrip("\n") + "\n" for _, schematic, _, _ in schematics)
     primitives = subcircuits(cells, defined)
     return text + ("\n" + primitives if primitives else "")
 
