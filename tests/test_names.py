@@ -105,3 +105,13 @@ def test_illegal_parameters_in_a_name_name_their_rule(name, rule):
 def test_name_must_be_a_string():
     with pytest.raises(ValueError, match="string"):
         from_name(None)
+
+
+@pytest.mark.parametrize("unit, groups, columns, dummy_ring, side_strip", [
+    (8.0, {"A": 4, "B": 4, "C": 2, "D": 2}, 2, 1, 1.5),
+    (4.0, {"A": 4, "B": 2}, 2, 1, None),
+    (6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5),
+])
+def test_array_names_round_trip(unit, groups, columns, dummy_ring, side_strip):
+    from tuplecolumn.kit.capacitor_array import array_name
+    round_trip(array_name(unit, groups, columns, dummy_ring, side_strip))

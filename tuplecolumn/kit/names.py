@@ -2,6 +2,7 @@
 
 import re
 
+from .capacitor_array import capacitor_array
 from .device import mos_device
 from .guard_ring import guard_ring, guarded
 from .mirror import cascode_mirror
@@ -46,6 +47,13 @@ def _ring(match, tech):
     return guard_ring((0, 0, _size(box_width), _size(box_height)), kind, _size(width), tech)
 
 
+def _array(match, tech):
+    unit, counts, columns, dummy_ring, side = match.groups()
+    groups = {group.upper(): int(count) for group, count in re.findall(r"([a-z]+)(\d+)", counts)}
+    side_strip = None if side == "units" else _size(side[1:])
+    return capacitor_array(_size(unit), groups, int(columns), int(dummy_ring), side_strip, tech)
+
+
 # One pattern for each primitive's name function
 PARSERS = (
     (re.compile(rf"mos_{KIND}_w{SIZE}_l{SIZE}_f{COUNT}_d{COUNT}"), _device),
@@ -53,6 +61,7 @@ PARSERS = (
     (re.compile(rf"mirror_{KIND}_w{SIZE}_l{SIZE}_f{COUNT}_cw{SIZE}_l{SIZE}_f{COUNT}_r{COUNT}_([a-z]+)_d{COUNT}"),
      _mirror),
     (re.compile(rf"ring_{KIND}_{SIZE}x{SIZE}_w{SIZE}"), _ring),
+    (re.compile(rf"cap_array_u{SIZE}_((?:[a-z]+\d+)+)_c{COUNT}_r{COUNT}_(units|s\d+(?:p\d+)?)"), _array),
 )
 
 
@@ -92,4 +101,4 @@ def from_name(name, tech=None):
     if name in CELLS:
         return CELLS[name]()
     raise ValueError(f"cannot parse the cell name {name!r}: it is no primitive's name "
-                     f"(mos_, pair_, mirror_, ring_ or {GUARDED}) and no reference cell")
+                     f"(mos_, pair_, mirror_, ring_, cap_array_ or {GUARDED}) and no reference cell")
