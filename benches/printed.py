@@ -8,8 +8,11 @@ import sys
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read(text, names, what="value"):
-    """The values of `names` as floats; a missing, repeated or unusable one raises ValueError."""
+def read(text, names, what="value", signed=()):
+    """The values of `names` as floats; a missing, repeated or unusable one raises ValueError.
+
+    A name in `signed` may be zero or negative; every other one must be positive.
+    """
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -22,7 +25,10 @@ def read(text, names, what="value"):
             number = float(value)
         except ValueError:
             raise ValueError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(number) or number <= 0:
+        if name in signed:
+            if not math.isfinite(number):
+                raise ValueError(f"{name} is not a finite {what}: {value!r}")
+        elif not math.isfinite(number) or number <= 0:
             raise ValueError(f"{name} is not a positive {what}: {value!r}")
         found[name] = number
     missing = [name for name in names if name not in found]

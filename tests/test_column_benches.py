@@ -1,0 +1,183 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "column_figures.py"
+sys.path.insert(0, str(ROOT / "benches"))
+import column_figures  # noqa: E402
+import printed  # noqa: E402
+
+PORTS = "vdd vddpix vss pd col sel tx rst_n shr shs az amp outp outn"
+
+
+# Figures of column_tran
+
+def log(reverse=False, **change):
+    values = dict(vin_0_mv=0.2, out_0_mv=-0.3, fd_0_mv=0.5, vcm_shr_v=0.9, vcm_step_uv=-2,
+                  vin_50_mv=40, out_50_mv=80, fd_50_mv=50, vin_300_mv=240, out_300_mv=484.04, fd_300_mv=300)
+    values.update(change)
+    lines = [f"{name} = {value}" for name, value in values.items()]
+    return "\n".join(reversed(lines) if reverse else lines) + "\n"
+
+
+def run(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("out_300, printed_line", [(484.04, "gain_error_pct = 1.0100"),
+                                                   (475.96, "gain_error_pct = -1.0100")])
+def test_gain_just_past_each_limit(tmp_path, reverse, out_300, printed_line):
+    result = run(tmp_path, log(reverse, out_300_mv=out_300))
+    assert result.returncode == 0, result.stderr
+    assert printed_line in result.stdout.splitlines()
+
+
+def test_offset_swing_and_vcm(tmp_path):
+    result = run(tmp_path, log())
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["offset_mv = -0.3000", "gain_error_pct = 1.0100",
+                                          "fd_swing_300_mv = 300.000", "vcm_step_ok = 1"]
+
+
+def test_the_dark_run_and_the_outputs_may_be_zero_or_negative(tmp_path):
+    result = run(tmp_path, log(vin_0_mv=0, fd_0_mv=-0.1, out_0_mv=0, out_50_mv=-10, out_300_mv=394.04, vcm_step_uv=0))
+    assert result.returncode == 0, result.stderr
+    assert "gain_error_pct = 1.0100" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("step, ok", [(99.9, 1), (-99.9, 1), (100, 0), (-150, 0)])
+def test_vcm_step_against_100_uv(tmp_path, step, ok):
+    result = run(tmp_path, log(vcm_step_uv=step))
+    assert result.returncode == 0 and f"vcm_step_ok = {ok}" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    log().replace("out_50_mv = 80\n", ""),
+    log().replace("vcm_step_uv = -2\n", ""),
+    log(out_0_mv="nan"),
+    log(vcm_step_uv="inf"),
+    log(out_300_mv="484.0.4"),
+    log(fd_300_mv=""),
+    log(vin_50_mv=0),
+    log(vcm_shr_v=-0.9),
+    log() + "out_300_mv = 484.04\n",
+], ids=["empty", "missing output", "missing vcm", "nan", "inf", "garbled", "empty value", "zero vin",
+        "negative vcm", "repeated"])
+def test_missing_garbled_or_repeated_fails(tmp_path, text):
+    result = run(tmp_path, text)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("out_300", [70, 80])
+def test_light_that_lowers_the_output_fails(tmp_path, out_300):
+    result = run(tmp_path, log(out_300_mv=out_300))
+    assert result.returncode != 0 and "out_300_mv - out_50_mv" in result.stderr
+
+
+@pytest.mark.parametrize("vin_300", [30, 40])
+def test_input_of_the_wrong_sign_fails(tmp_path, vin_300):
+    result = run(tmp_path, log(vin_300_mv=vin_300, out_300_mv=60))
+    assert result.returncode != 0 and "vin_300_mv - vin_50_mv" in result.stderr
+
+
+def test_missing_log_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "absent")})
+    assert result.returncode != 0
+
+
+def test_printed_keeps_its_positive_check_by_default():
+    with pytest.raises(ValueError, match="not a positive value"):
+        printed.read("first_v = -1\n", ("first_v",))
+    assert printed.read("first_v = -1\n", ("first_v",), signed=("first_v",)) == {"first_v": -1.0}
+
+
+# Decks on stand-in columns
+
+def simulate(tmp_path, deck, stand_in):
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.8", *stand_in, *lines[1:]]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    (tmp_path / "run.log").write_text(result.stdout)
+    return result.stdout
+
+
+def column(*body):
+    """A stand-in column with every port it leaves unused held by a resistor."""
+    return [f".subckt column {PORTS}", *body, ".ends column"]
+
+
+def idd_ua(output):
+    return printed.read(output, ("idd_ua",), "current")["idd_ua"]
+
+
+def test_supply_reads_a_load_on_vdd(tmp_path):
+    output = simulate(tmp_path, "column_supply.sp", column(
+        "Rload vdd vss 36k", "Rpd pd vss 1meg", "Rcol col vss 1meg", "Routp outp vss 1meg", "Routn outn vss 1meg"))
+    assert idd_ua(output) == pytest.approx(50, rel=0.01)
+
+
+def test_supply_adds_vddpix(tmp_path):
+    output = simulate(tmp_path, "column_supply.sp", column(
+        "Rload vdd vss 72k", "Rpixel vddpix vss 72k",
+        "Rpd pd vss 1meg", "Rcol col vss 1meg", "Routp outp vss 1meg", "Routn outn vss 1meg"))
+    assert idd_ua(output) == pytest.approx(50, rel=0.01)
+
+
+def known_column(fd=True):
+    """col drops by 800 V/A x 1 Mohm x the photocurrent once tx and sel are high together, which happens
+    only in step 10; the outputs carry 2.02 times the drop from col's reset level, less 0.3 mV, while amp is
+    high; fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix."""
+    pixel = [".subckt pixel col vss", "Efd fd vss col vss 1.25" if fd else "Efd follower vss col vss 1.25",
+             "Rfd fd vss 1meg" if fd else "Rfd follower vss 1meg", ".ends pixel"]
+    return pixel + column(
+        "Rpd pd vss 1meg",
+        "Bcharge vss latch i = (v(tx) > 0.9 && v(sel) > 0.9) ? 1u : 0", "Clatch latch vss 1p", "Rlatch latch vss 1e12",
+        "Bcol col vss v = 1.2 + 800 * v(pd) * min(v(latch), 1)",
+        "Xpixel col vss pixel",
+        "Bcm vcm vss v = v(vddpix) / 2 + 10 * (time - 5u)",
+        "Boutp outp vss v = v(vcm) + (1.01 * (1.2 - v(col)) - 0.15m) * (v(amp) > 0.9 ? 1 : 0)",
+        "Boutn outn vss v = v(vcm) - (1.01 * (1.2 - v(col)) - 0.15m) * (v(amp) > 0.9 ? 1 : 0)")
+
+
+def test_transient_reads_a_known_column(tmp_path):
+    output = simulate(tmp_path, "column_tran.sp", known_column())
+    values = column_figures.read(output)
+
+    # 50 pA and 300 pA give 40 mV and 240 mV on col, the dark run nothing
+    assert values["vin_0_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["vin_50_mv"] == pytest.approx(40, rel=1e-5)
+    assert values["vin_300_mv"] == pytest.approx(240, rel=1e-5)
+    assert values["out_0_mv"] == pytest.approx(-0.3, abs=1e-5)
+    assert values["out_50_mv"] == pytest.approx(80.5, rel=1e-5)
+    assert values["out_300_mv"] == pytest.approx(484.5, rel=1e-5)
+    assert values["fd_300_mv"] == pytest.approx(300, rel=1e-5)
+
+    # vcm at the end of step 9, and its climb over two steps
+    assert values["vcm_shr_v"] == pytest.approx(0.9 + 10 * 15.625e-6, abs=2e-6)
+    assert values["vcm_step_uv"] == pytest.approx(31.25, abs=0.1)
+
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["offset_mv = -0.3000", "gain_error_pct = 1.0000",
+                                          "fd_swing_300_mv = 300.000", "vcm_step_ok = 1"]
+
+
+def test_a_failed_probe_fails_the_post_script(tmp_path):
+    """A pixel without an fd net leaves the fd measures with nothing to read."""
+    output = simulate(tmp_path, "column_tran.sp", known_column(fd=False))
+    assert any(line.startswith("vin_300_mv = ") for line in output.splitlines())
+    assert not any(line.split("=")[1].strip() for line in output.splitlines() if line.startswith("fd_300_mv"))
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "fd_" in result.stderr
