@@ -27,7 +27,7 @@ Vtx tx 0 pwl(0 0 {start(2) + gap} 0 {start(2) + gap + edge} {vdd} {start(3)} {vd
 Vsel sel 0 pwl(0 0 {start(9) + gap} 0 {start(9) + gap + edge} {vdd} {start(15)} {vdd} {start(15) + edge} 0)
 
 * Readout controls, vdd levels; az is high from power-up
-Vaz az 0 pwl(0 0 {ramp} {vdd} {start(12)} {vdd} {start(12) + edge} 0)
+Vaz az 0 pwl(0 0 {ramp} {vdd} {start(12) + gap} {vdd} {start(12) + gap + edge} 0)
 Vshr shr 0 pwl(0 0 {start(9) + gap} 0 {start(9) + gap + edge} {vdd} {start(10)} {vdd} {start(10) + edge} 0)
 Vshs shs 0 pwl(0 0 {start(11) + gap} 0 {start(11) + gap + edge} {vdd} {start(12)} {vdd} {start(12) + edge} 0)
 Vamp amp 0 pwl(0 0 {start(13) + gap} 0 {start(13) + gap + edge} {vdd} {start(15)} {vdd} {start(15) + edge} 0)
