@@ -33,11 +33,12 @@ Xcascode_p outn outp vbpc vbpc fn fp vdd pair_pfet_w4_l0p5_f2_d1_abab_ss
 
 * cascoded NMOS sinks, their gate from the CMFB
 Xcascode_n outn outp vbnc vbnc sn sp vss pair_nfet_w4_l1_f2_d1_abab_ss
-Xsink sn sp cmfb cmfb vss vss pair_nfet_w4_l2_f6_d1_abab_cs
+Xsink sn sp cmfb cmfb vss vss pair_nfet_w4_l2_f8_d1_abab_cs
 Xsink_ref cmfb cmfb vss vss mos_nfet_w4_l2_f2_d1
 
 * CMFB: output-gated halves of two pairs into a PMOS mirror, then the sink reference; the sinks
-* copy it three to one, so the pairs fully switched give them twice their balanced current
+* copy it four to one, a little above the cascode current, and the pairs fully switched give them
+* twice their balanced current
 Xcm_tail1 ct1 vbn vss vss mos_nfet_w8_l4_f1_d1
 Xcm_tail2 ct2 vbn vss vss mos_nfet_w8_l4_f1_d1
 Xcm_pair1 cd vdd outp vcm ct1 vss pair_nfet_w2_l1_f1_d1_abab_cs
