@@ -1,0 +1,72 @@
+# Column readout
+
+The column turns the charge that light leaves on a 4T pixel into a differential voltage. The pixel drives the column line `col`, two capacitors sample its reset and signal levels (correlated double sampling), and a fully differential folded-cascode op-amp amplifies their difference by C1/C2 = 2, as in equation 3.6 of Biomedical CMOS Image Sensor with 4T Architecture and Bootstrap Dynamic Range Improvement (Section 3.2.5). The column exists as a schematic (`blocks/column/column.spice`, over `blocks/pixel`, `blocks/sc_stage` and `blocks/opamp`) built from the kit's primitives, so its rows are held on the schematic until it is laid out.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `vdd` | supply | readout supply, 1.8 V |
+| `vddpix` | supply | pixel supply, 1.8 V |
+| `vss` | ground | the one ground |
+| `pd` | analog | photodiode cathode, where a testbench injects the photocurrent |
+| `col` | analog | column line |
+| `sel`, `tx` | input | row select and transfer gate, active high, at `vddpix` levels |
+| `rst_n` | input | pixel reset, active low |
+| `shr`, `shs` | input | sample the reset level on C_rst and the signal level on C_sig |
+| `az` | input | autozero: each op-amp output joined to the opposite input, which also clears C2 |
+| `amp` | input | amplify: joins the column-side plates of C_rst and C_sig |
+| `outp`, `outn` | output | differential output, `outp - outn` positive for light |
+
+## Circuit
+
+The pixel has a 5 um x 5 um pw2nd photodiode, an nfet transfer gate, a PMOS reset to `vddpix`, a MIM capacitor of 2.5 um x 2.5 um on the floating diffusion, a source follower and a row-select device, all with 0.5 um gates. The column current source is three 8 um x 4 um fingers on the op-amp's `vbn` (about 3.3 uA), with 10 um x 10 um of MIM from its gate to `vss`.
+
+The SC stage uses one common-centroid array of 8 um units, `cap_array_u8_a4b4c2d2_c2_r1_s1p5`: C_rst (group A) and C_sig (B) of 4 units with their top plates on `inn` and `inp`, and the two C2 (C, D) of 2 units from each input to the opposite output. Each switch is a transmission gate with a local inverter. The `shr` and `shs` gates are 0.5 um wide, the autozero gates 26 um (4 fingers of 6.5 um) and the crowbar 1 um, all at L = 0.15 um. `vcm` is half of `vddpix` from two res_xhigh_po halves of 0.35 um x 122 um (about 1.8 Mohm in all) with 22 um x 22 um of MIM to `vss`.
+
+## Timing
+
+A step is 1.5625 us and a row cycle 16 steps. The benches ramp both supplies from 0 V over 1 us under `uic` and start the cycle at 5 us. Each control rises 20 ns after the start of its first step, with 5 ns edges, and falls at the end of its last step.
+
+| step | event |
+|---|---|
+| 0 to 8 | floating diffusion held in reset; op-amp in autozero; the photodiode is reset through `tx` in step 2 and integrates from the end of step 2 |
+| 9 | reset released, row selected, C_rst samples the reset level |
+| 10 | charge transfer |
+| 11 | C_sig samples the signal level |
+| 12 | autozero released, 20 ns after `shs` opens |
+| 13 and 14 | amplify; the output is read at the end of step 14 |
+| 15 | idle |
+
+The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates while `shs` leaves its charge on C_sig, as `shr` does on C_rst. With both edges at the same instant the dark output of one sample at fast_cold moved by 20 mV with ngspice's thread count alone, so the order is fixed in the benches.
+
+## Figures
+
+All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `ad05b3d`, on 2026-12-23, on the schematic with 20 mismatch samples at each corner.
+
+| row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| `column_offset`, sigma of the dark output | at most 3 mV | 1.43 mV | 1.59 mV | 1.49 mV |
+| `sc_gain_error`, worst sample | within 1 % | +0.115 % | -0.091 % | +0.153 % |
+| `column_current` at 1.8 V, worst sample | at most 60 uA | 41.1 uA | 42.0 uA | 39.3 uA |
+
+| figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| dark output, range of 20 samples | 35.8 to 40.9 mV | 51.0 to 57.1 mV | 27.5 to 32.4 mV |
+| `vin_50_mv` | 34.6 to 38.5 mV | 40.7 to 44.6 mV | 35.6 to 40.3 mV |
+| `vin_300_mv` | 173.2 to 181.0 mV | 149.0 to 156.8 mV | 217.1 to 227.5 mV |
+| floating-diffusion swing at 300 pA | 246.2 to 248.0 mV | 221.8 to 223.5 mV | 293.3 to 295.5 mV |
+| `vcm` at the `shr` edge | 0.889 to 0.905 V | 0.801 to 0.814 V | 0.978 to 0.995 V |
+| change of `vcm` from `shr` to `shs`, dark | -3.2 to -2.6 uV | -6.2 to -5.8 uV | -1.1 to 0.1 uV |
+
+The dark output is not zero. The transfer pulse and the diode's own reset level leave about 20 mV on the column line in the dark, which CDS does not remove because it comes after the reset sample. The row holds the spread of the dark output, not its mean, and a gain calibration removes the mean. The change of `vcm` between the two samples stays below 0.1 mV at every corner.
+
+At ff, 85 C with the low resistor and 1.8 V, a crossing where the bias current is highest, `column_supply` read 54.9 uA to 57.7 uA over 20 samples (`signoff sim signoff/column.toml column_supply --schematic --corner fast_cold --at vdd=1.8 --at temp=85`, same sources). It meets the 60 uA row with 2.3 uA to spare.
+
+One `column_tran` transient at 300 pA took 3.6 s with one ngspice thread on the schematic (tt, sample 1 of the run above), against the 5 s that the CI budget allows. The extracted column will be slower.
+
+## Faults
+
+`startup_removed` deletes the start-up device of the op-amp's bias core. With both supplies ramped from 0 V the core stays off, and `sc_gain_error` fails, so the fault is caught in the run above.
+
+A first version of the op-amp's common-mode feedback had 0.55 uA tails and sinks that copied a one-finger reference six to one. In sample 18 at fast_cold the folding sources ran 16 % high against the tail, the feedback saturated with its sinks at 4.9 uA against 3.1 uA balanced, and the outputs settled 130 mV above `vcm` during autozero. That sample's dark output then depended on ngspice's thread count (5.98 mV with signoff's single thread, 27.65 mV with the default), and the offset row read 5.27 mV. Doubling the tails and copying a two-finger reference brought the row to 1.67 mV, although the outputs still sat 38 mV to 87 mV above `vcm` at fast_cold over its 20 samples. The sinks now copy the reference four to one, a little above the cascode current, which leaves the outputs 14 mV to 39 mV above `vcm` there in the samples that were checked (1, 5, 11 and 18) and the row at 1.49 mV.
