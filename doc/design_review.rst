@@ -23,13 +23,13 @@ Findings on the plan
      - ``tx`` fell at step 0 and again at step 10, so 300 pA put 4.69 fC on 11 fF (426 mV) and each output reached 1.26 V, above the 1.25 V swing at slow_cold
      - gain margin, fails a crossing
      - photodiode reset moved to step 2, floating diffusion at least 12 fF, follower gain taken as 0.74 to 0.78
-     - ``column_tran`` long form, printing the floating-diffusion swing at 300 pA at every corner (not written yet)
+     - ``column_tran``, which prints the floating-diffusion swing at 300 pA at every corner: 221.8 mV to 295.5 mV on the schematic (``doc/column.md``); the long form with its sweep is not written yet
    * - 2
      - Supply current printed negative
      - ngspice reports about -41 uA for ``i(vdd)``, and a negative figure never meets a lone maximum, so every sample of ``column_current`` fails
      - blocks a binding row
      - ``column_supply`` prints the negated mean
-     - the ``column_current`` row, and a bench test on a known resistor load that must print a positive current (not written yet)
+     - the ``column_current`` row, met on the schematic at every corner (worst 42.0 uA), and ``tests/test_column_benches.py``, where a 50 uA resistor load reads +50 uA
    * - 3
      - Width of a multi-finger device written per finger
      - the kit's W is the total width (W 2 um nf 4 drew 18 uA, W 8 um nf 4 drew 100 uA), so ``pair_ref`` would simulate at a quarter of its size and fail LVS
@@ -53,7 +53,7 @@ Findings on the plan
      - 0.5 % array ratio, -0.34 % finite gain and 0.36 % for 1 fF of coupling summed past 1 %, and 2 um sampling gates added 0.3 to 0.54 %
      - blocks ``sc_gain_error``
      - signed budget, array ratio held to 0.15 % by design, 0.5 um sampling gates, at most 0.5 fF from a virtual ground to an output or a column-side plate
-     - the ``sc_gain_error`` and ``cap_ratio`` rows, and a coupling test on the extracted column (not written yet)
+     - the ``cap_ratio`` row (met, 0.0026 % at worst), the ``sc_gain_error`` row, met on the schematic (worst +0.153 %), and a coupling test on the extracted column (not written yet)
    * - 7
      - UGBW margin at slow_hot was 13 %, not 30 %
      - the high resistor at slow_hot takes gm to 0.87 of tt, and a 9 % current spread in a small bias core left 2 of 20 samples below 20 MHz
@@ -83,13 +83,13 @@ Findings on the plan
      - ``.op`` finds the conducting state of a beta multiplier without any start-up, while the same circuit ramped from 0 V under ``uic`` stayed off at tt, slow_hot and slow_cold
      - blocks sign-off of a claimed function
      - every column transient ramps both supplies from 0 V under ``uic``, and the ``startup_removed`` fault must fail ``sc_gain_error``
-     - the power-up runs of ``opamp_powerup`` in ``doc/opamp.md`` at the three corners and two crossings, and the same decks without the start-up device, which stayed off; the ``startup_removed`` fault entry comes with the column (not built yet)
+     - the power-up runs of ``opamp_powerup`` in ``doc/opamp.md`` at the three corners and two crossings, and the ``startup_removed`` fault of ``signoff/column.toml``, which ``sc_gain_error`` catches
    * - 12
      - The autozero did not settle at slow_cold
      - a 2 um switch is 651 kohm at 0.9 V there, and the autozero loop with 1 pF on the output rang and kept about 6 % of the ``shs`` kick, about 5 % of gain
      - blocks ``sc_gain_error`` at a crossing
      - autozero, C2-clear and crowbar switches sized at slow_cold, about 26 um
-     - the crossing runs of case 17 (not run yet)
+     - ``column_tran`` at ss, 1.62 V, -40 C on the schematic with 20 samples: offset spread 1.56 mV, worst gain error -0.129 % (``doc/column.md``); the run on the extracted column waits for its layout
    * - 13
      - The PSRR floor check could not fail
      - a repeated ngspice run gives the same numbers, so the clean run against itself always reads 0
@@ -101,7 +101,7 @@ Findings on the plan
      - the resistor corner cancels, but temperature and mismatch do not. It read 1.03 V at slow_hot (worst of 20 samples 1.12 V, so the 300 pA output top reached 1.37 V against a 1.32 V swing) and 0.76 V at fast_cold (worst sample 0.63 V, tail Vds 0.04 V)
      - blocks ``sc_gain_error`` at slow_hot and column rows at fast_cold, fails the slow_cold crossing
      - ``vcm`` is half of ``vddpix`` from two matched res_xhigh_po halves of about 1.8 Mohm in all, decoupled to ``vss``. ``opamp_ac`` drives ``vcm`` at half the corner's supply, and the tail is sized for 0.1 V at ss, 1.62 V, -40 C with the input at 0.81 V
-     - ``opamp_ac``, which drives ``vcm`` at half the corner's supply, met on the schematic at every corner; ``opamp_bias`` reads 0.198 V on the tail at ss, 1.62 V, -40 C (``doc/opamp.md``); ``column_tran``, which prints ``vcm`` at the ``shr`` edge, is not written yet
+     - ``opamp_ac``, which drives ``vcm`` at half the corner's supply, met on the schematic at every corner; ``opamp_bias`` reads 0.198 V on the tail at ss, 1.62 V, -40 C (``doc/opamp.md``); ``column_tran`` prints ``vcm`` at the ``shr`` edge: 0.801 V to 0.995 V over the corners (``doc/column.md``)
    * - 15
      - A 26 um crowbar couples ``vdd`` onto the floating plate of C_rst
      - its PMOS well and inverter-held gate put 7.6 fF of ``vdd`` on a plate that floats for about 3 us. 20 mV at 1 MHz gave 0.29 mV of output error, 42.8 dB at tt, and one finger gave 0.41 mV, 39.7 dB
@@ -113,7 +113,7 @@ Findings on the plan
      - a 1.4 uA branch into 640 kohm left 2.1 mV of ripple without decoupling (22 dB). 10 pF brings it to 0.05 mV but gives 6.4 us, so after the ramp and the wait ``vcm`` still rises by about 16 mV between ``shr`` and ``shs``, about 33 mV on the first row's output
      - fails a power-up that no row sees, and costs area
      - the ``vddpix`` divider of finding 14 with about 1 pF settles in 0.45 us
-     - ``column_tran``, which prints the change of ``vcm`` between the ``shr`` and ``shs`` edges in the dark run and must keep it below 0.1 mV (not written yet)
+     - ``column_tran``, which prints the change of ``vcm`` between the ``shr`` and ``shs`` edges in the dark run: -6.2 uV to +0.1 uV over the corners, below 0.1 mV (``doc/column.md``)
 
 Cases from a reading of the plan
 --------------------------------

@@ -63,6 +63,8 @@ The dark output is not zero. The transfer pulse and the diode's own reset level 
 
 At ff, 85 C with the low resistor and 1.8 V, a crossing where the bias current is highest, `column_supply` read 54.9 uA to 57.7 uA over 20 samples (`signoff sim signoff/column.toml column_supply --schematic --corner fast_cold --at vdd=1.8 --at temp=85`, same sources). It meets the 60 uA row with 2.3 uA to spare.
 
+At two of the crossings, run with `signoff sim signoff/column.toml column_tran --schematic` and `--corner slow_hot --at temp=-40` or `--corner fast_cold --at vdd=1.62 --at temp=85` on the same sources, the offset's spread was 1.56 mV and 1.43 mV and the worst gain error -0.129 % and +0.110 % over 20 samples. The 26 um autozero switches settle at ss, 1.62 V, -40 C, where 2 um ones would not. The crossing with passives against transistors has not been run.
+
 One `column_tran` transient at 300 pA took 3.6 s with one ngspice thread on the schematic (tt, sample 1 of the run above), against the 5 s that the CI budget allows. The extracted column will be slower.
 
 ## Faults
