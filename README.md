@@ -201,8 +201,10 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | `opamp_ac` | `opamp` | `dc_gain_db`, `ugbw_mhz` and `phase_margin_deg` of the open-loop differential gain with 1 pF on each output, the bias unit's current `ibias_ua` and the supply current `idd_ua` |
 | `opamp_powerup` | `opamp` | the bias line and its unit current 5 us after both supplies ramp up from 0 V under `uic`, and when it settled; no row reads it |
 | `opamp_bias` | `opamp` | the bias core's current and the op-amp's inner headroom, on the schematic only; no row reads it |
+| `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge |
+| `column_supply` | `column` | `idd_ua`, the mean current of `vdd` and `vddpix` over one row cycle in the dark |
 
-The op-amp has no layout yet, so `signoff run signoff/column.toml` holds its rows on the schematic. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples.
+The op-amp and the column have no layout yet, so `signoff run signoff/column.toml` holds their rows on the schematic, and runs the `startup_removed` fault on it. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples.
 
 ## Analysis
 
@@ -213,4 +215,4 @@ The op-amp has no layout yet, so `signoff run signoff/column.toml` holds its row
 
 Both exit non-zero when a check fails, and pytest runs them.
 
-The figures of the reference cells are in `doc/kit.md`, the op-amp's in `doc/opamp.md`, and the design review table is in `doc/design_review.rst`.
+The figures of the reference cells are in `doc/kit.md`, the op-amp's in `doc/opamp.md`, the column's in `doc/column.md`, and the design review table is in `doc/design_review.rst`.
