@@ -213,20 +213,20 @@ def read_column(text):
     if set(blocks) != {"pixel", "sc_stage", "opamp"}:
         raise ValueError(f"the column holds {sorted(blocks)}, not a pixel, an sc_stage and an opamp")
 
-    # the column current source and what else sits on col or vbn, outside the blocks
+    # take the column current source and whatever else sits on col or vbn outside the blocks
     load = tuple(instance_line(instance) for instance in column.values()
                  if instance.cell not in BLOCKS and {"col", "vbn"} & set(instance.nodes))
     if not any(" col " in f" {line} " for line in load):
         raise ValueError("no column current source on col")
 
-    # the stage and op-amp with the nets the input deck drives
+    # check the nets that the input deck drives
     needed = {"col", "inp", "inn", "outp", "outn", "shr", "shs", "az", "amp", "vcm", "vdd", "vss"}
     nets = set(blocks["sc_stage"].nodes) | set(blocks["opamp"].nodes)
     if not needed <= nets:
         raise ValueError(f"the stage and op-amp do not connect {sorted(needed - nets)}")
     stage = (instance_line(blocks["sc_stage"]), instance_line(blocks["opamp"]))
 
-    # an op-amp in autozero for vbn, each output on the opposite input
+    # wire an op-amp in autozero for vbn, each output on the opposite input
     ports, _ = subcircuit(text, "opamp")
     feedback = {"inp": "bias_a", "outn": "bias_a", "inn": "bias_b", "outp": "bias_b"}
     bias = f"Xbias {' '.join(feedback.get(port, port) for port in ports)} opamp"
@@ -421,7 +421,7 @@ def check_pixel(bench, pixel, charge, integration):
     print(f"  simulated vin_50   {simulated:9.3f} mV   column_tran")
     print(f"  difference         {difference:+9.2f} %    band +-{HAND_BAND_PCT:g} %, {verdict(passed)}")
 
-    # what the hand figure leaves out, in column_tran's own figures
+    # print what the hand figure leaves out, from column_tran's own figures
     photo_vin = simulated - bench["vin_0_mv"]
     photo_fd = bench["fd_50_mv"] - bench["fd_0_mv"]
     print("  The hand figure leaves out:")
@@ -468,11 +468,11 @@ def check_gain(bench, unit, input_capacitance, column):
     print(f"  formula gain       {formula:9.5f}      A C1 / (A C2 + C1 + C2 + Cp)")
     print(f"  simulated gain     {simulated:9.5f}      (out_300_mv - out_50_mv) / (vin_300_mv - vin_50_mv)")
     print(f"  difference         {difference:+9.3f} %    band +-{GAIN_BAND_PCT:g} %, {verdict(passed)}")
-    print(f"  The open-loop term is {100 * (formula / (c1 / c2) - 1):+.3f} % of C1/C2, so the band holds C1/C2 and the "
-          f"sign; Cp would have to be")
-    print(f"  {reach * 1e12:.1f} pF off to move the formula by {GAIN_BAND_PCT:g} %. The formula leaves out the "
-          "switches' charge, which follows the column level,")
-    print(f"  and incomplete settling; the simulated gain lies {100 * (simulated / (c1 / c2) - 1):+.3f} % from C1/C2.")
+    print(f"  The formula lies {100 * (formula / (c1 / c2) - 1):+.3f} % from C1/C2 and the simulated gain "
+          f"{100 * (simulated / (c1 / c2) - 1):+.3f} %. The band therefore tests C1/C2 and")
+    print(f"  the sign, not A or Cp: Cp would have to be {reach * 1e12:.1f} pF off to move the formula by "
+          f"{GAIN_BAND_PCT:g} %. The formula leaves out")
+    print("  the switches' charge, which follows the column level, and incomplete settling.")
     return passed
 
 
