@@ -6,9 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .kit.cell import subcircuits
 from .kit.names import from_name
 from .kit.reference import CELLS, build
-from .spice import subckt
 
 # Subcircuits that the PDK's own libraries define
 KIT_DEVICES = ("sky130_fd_pr__",)
@@ -60,22 +60,6 @@ def instances(text):
                 raise ValueError(f"{statement!r} names no subcircuit")
             named.append(words[-1].lower())
     return defined, named
-
-
-def subcircuits(cells, defined=()):
-    """Subcircuits of several cells, each once and children first, leaving out those in `defined`."""
-    seen, text = set(defined), []
-
-    def walk(node):
-        for child in node.children:
-            walk(child)
-        if node.name not in seen:
-            seen.add(node.name)
-            text.append(subckt(node.name, node.ports, node.lines))
-
-    for cell in cells:
-        walk(cell)
-    return "\n".join(text)
 
 
 def gather(name, blocks, found=None):

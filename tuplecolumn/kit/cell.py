@@ -35,17 +35,7 @@ class KitCell:
 
     def spice(self):
         """The subcircuit, after those of its children."""
-        seen, text = set(), []
-
-        def walk(node):
-            for child in node.children:
-                walk(child)
-            if node.name not in seen:
-                seen.add(node.name)
-                text.append(subckt(node.name, node.ports, node.lines))
-
-        walk(self)
-        return "\n".join(text)
+        return subcircuits([self])
 
     def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -57,3 +47,19 @@ class KitCell:
     def box(self):
         (x0, y0), (x1, y1) = self.body.bounding_box()
         return (x0, y0, x1, y1)
+
+
+def subcircuits(cells, defined=()):
+    """Subcircuits of several cells, each once and children first, leaving out those in `defined`."""
+    seen, text = set(defined), []
+
+    def walk(node):
+        for child in node.children:
+            walk(child)
+        if node.name not in seen:
+            seen.add(node.name)
+            text.append(subckt(node.name, node.ports, node.lines))
+
+    for cell in cells:
+        walk(cell)
+    return "\n".join(text)
