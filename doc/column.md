@@ -69,7 +69,7 @@ One `column_tran` transient at 300 pA took 3.6 s with one ngspice thread on the 
 
 ## Checks by hand
 
-`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. The column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is listed as `block:study:pixel_transfer` in `signoff/pending`.
+`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. The column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:column` in `signoff/pending`.
 
 ## Faults
 
