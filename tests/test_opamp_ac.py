@@ -65,19 +65,25 @@ def test_a_gain_that_never_reaches_unity_prints_no_figure(tmp_path):
     assert "ugbw_mhz" not in values and "phase_margin_deg" not in values
 
 
-def test_power_up_bench_reads_a_known_settling(tmp_path):
-    """The power-up deck on a stand-in whose bias line steps to 0.6 V at 2 us."""
+def power_up(tmp_path, bias_line):
+    """The power-up deck on a stand-in op-amp whose bias line is the source `bias_line`."""
     lines = (ROOT / "benches" / "opamp_powerup.sp").read_text().splitlines()
     stand_in = [
         ".param vdd=1.8",
         ".subckt opamp inp inn outp outn vcm vbn vdd vss",
-        "Vbias vbn vss pwl(0 0 2u 0 2.001u 0.6)", "Rinp inp vss 1meg", "Rinn inn vss 1meg",
+        f"Vbias vbn vss {bias_line}", "Rinp inp vss 1meg", "Rinn inn vss 1meg",
         ".ends opamp",
         ".subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1", "Rchannel d s 1meg", ".ends",
     ]
     (tmp_path / "run.sp").write_text("\n".join([lines[0], *stand_in, *lines[1:]]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    values = {parts[0]: float(parts[2]) for parts in (line.split() for line in result.stdout.splitlines())
+    return result.stdout
+
+
+def test_power_up_bench_reads_a_known_settling(tmp_path):
+    """A bias line that steps to 0.6 V at 2 us."""
+    output = power_up(tmp_path, "pwl(0 0 2u 0 2.001u 0.6)")
+    values = {parts[0]: float(parts[2]) for parts in (line.split() for line in output.splitlines())
               if len(parts) == 3 and parts[1] == "=" and parts[0] in ("vbn_v", "ibias_ua", "settle_us")}
     assert values["vbn_v"] == pytest.approx(0.6, abs=1e-6)
     assert values["ibias_ua"] == pytest.approx(1.8, rel=1e-3)
@@ -85,16 +91,6 @@ def test_power_up_bench_reads_a_known_settling(tmp_path):
 
 
 def test_a_failed_measure_prints_no_figure(tmp_path):
-    """A stand-in whose bias line never moves leaves the settling measure with nothing to find."""
-    lines = (ROOT / "benches" / "opamp_powerup.sp").read_text().splitlines()
-    stand_in = [
-        ".param vdd=1.8",
-        ".subckt opamp inp inn outp outn vcm vbn vdd vss",
-        "Vbias vbn vss 0.6", "Rinp inp vss 1meg", "Rinn inn vss 1meg",
-        ".ends opamp",
-        ".subckt sky130_fd_pr__nfet_01v8 d g s b W=1 L=1 nf=1", "Rchannel d s 1meg", ".ends",
-    ]
-    (tmp_path / "run.sp").write_text("\n".join([lines[0], *stand_in, *lines[1:]]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    printed = [line for line in result.stdout.splitlines() if line.startswith("settle_us")]
+    """A bias line that never moves leaves the settling measure with nothing to find."""
+    printed = [line for line in power_up(tmp_path, "0.6").splitlines() if line.startswith("settle_us")]
     assert not any(line.split("=")[1].strip() for line in printed)

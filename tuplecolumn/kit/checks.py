@@ -17,3 +17,11 @@ def whole(primitive, name, value, least):
     if value < least:
         raise ValueError(f"{name} must be at least {least}, not {value} ({primitive}.{name})")
     return value
+
+
+def kind(primitive, value, tech):
+    """A device kind the technology offers; anything else raises ValueError naming the parameter."""
+    if not isinstance(value, str) or value not in tech.devices:
+        raise ValueError(f"device kind {value!r} is unknown: the kit offers {', '.join(sorted(tech.devices))} "
+                         f"({primitive}.kind)")
+    return value

@@ -4,7 +4,7 @@ from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
-from .checks import size, whole
+from .checks import kind as check_kind, size, whole
 from .dummies import dummy_gates, dummy_lines
 
 GATE_SIDE = "top"
@@ -13,9 +13,7 @@ DUMMY_SIDE = "bottom"
 
 def validate(kind, width, length, fingers, dummies, tech=None):
     tech = tech or default()
-    if not isinstance(kind, str) or kind not in tech.devices:
-        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(tech.devices))} "
-                         f"(device.kind)")
+    check_kind("device", kind, tech)
     size("device", "width", width)
     size("device", "length", length)
     whole("device", "fingers", fingers, 1)

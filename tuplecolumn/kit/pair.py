@@ -4,7 +4,7 @@ from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
 from ..technology import default
 from .cell import KitCell
-from .checks import size, whole
+from .checks import kind as check_kind, size, whole
 from .dummies import OTHER, dummy_gates, dummy_lines
 
 PATTERNS = ("ABBA", "ABAB")
@@ -13,9 +13,7 @@ SIDE = {"a": "top", "b": "bottom"}
 
 def validate(kind, width, length, fingers, dummies, pattern, tech=None):
     tech = tech or default()
-    if not isinstance(kind, str) or kind not in tech.devices:
-        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(tech.devices))} "
-                         f"(pair.kind)")
+    check_kind("pair", kind, tech)
     size("pair", "width", width)
     size("pair", "length", length)
     whole("pair", "fingers", fingers, 1)
