@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/column.toml
 # Reference cells that hold no transistor, checked with --no-devices
 NO_DEVICES := cap_array_ref cap_array_small cap_array_units cap_array_odd cap_array_pitch bus_ref bus_single bus_eight bus_met2 bus_wide bus_broad bus_short
 
-.PHONY: all gds check test rules lock signoff clean
+.PHONY: all gds check test rules lock signoff datasheet clean
 
 all: gds
 
@@ -40,6 +40,19 @@ rules: gds
 
 lock:
 	signoff lock
+
+# The column's datasheet from the long forms of its benches, one nominal run per corner; gates nothing
+SIM := build/signoff/column.sim
+datasheet: gds
+	signoff sim signoff/column.toml column_sweep --schematic --samples 0
+	signoff sim signoff/column.toml column_psrr --schematic --corner tt --samples 0
+	signoff sim signoff/column.toml column_psrr_vddpix --schematic --corner tt --samples 0
+	$(PY) benches/datasheet.py --limits signoff/column.limits.toml \
+	  --sweep $(SIM).column_sweep/spec/column_sweep \
+	  --psrr $(SIM).column_psrr/spec/column_psrr \
+	  --psrr-vddpix $(SIM).column_psrr_vddpix/spec/column_psrr_vddpix \
+	  --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), schematic, signoff sim" \
+	  --out doc/datasheet.md --plot doc/datasheet_sweep.png
 
 # Open items first, so they show even when a later step fails
 check: gds

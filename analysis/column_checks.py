@@ -21,7 +21,7 @@ import printed  # noqa: E402
 
 NETLIST = ROOT / "build" / "spice" / "column.spice"
 BLOCKS = ("column", "pixel", "sc_stage", "opamp")
-BENCH = ROOT / "benches" / "column_tran.sp"
+TIMING = ROOT / "benches" / "column_cycle.inc"
 CONFIG = "signoff/column.toml"
 CORNER = "tt"
 BENCH_TIMEOUT = 900
@@ -91,10 +91,10 @@ def read_bench(output, bench, names, signed=()):
 
 
 def integration_time(text):
-    """Eight steps of the row timing in column_tran.sp."""
+    """Eight steps of the row timing that the column benches include."""
     match = re.search(r"^\.param\s+step\s*=\s*([0-9.]+(?:e-?\d+)?)(u|n)?\s*$", text, re.M | re.I)
     if match is None:
-        raise ValueError(f"no .param step in {BENCH.relative_to(ROOT)}")
+        raise ValueError(f"no .param step in {TIMING.relative_to(ROOT)}")
     scale = {"u": 1e-6, "n": 1e-9, None: 1.0}[match.group(2) and match.group(2).lower()]
     return INTEGRATION_STEPS * float(match.group(1)) * scale
 
@@ -481,10 +481,10 @@ def main():
     start = time.monotonic()
 
     # read the netlist and the timing
-    print(f"Reading {NETLIST.relative_to(ROOT)} and {BENCH.relative_to(ROOT)}", flush=True)
+    print(f"Reading {NETLIST.relative_to(ROOT)} and {TIMING.relative_to(ROOT)}", flush=True)
     try:
         column = read_column(NETLIST.read_text())
-        integration = integration_time(BENCH.read_text())
+        integration = integration_time(TIMING.read_text())
     except (OSError, ValueError) as error:
         print(f"FAILED cannot read the column: {error}")
         return 1

@@ -10,9 +10,7 @@ SCRIPT = ROOT / "benches" / "column_figures.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import column_figures  # noqa: E402
 import printed  # noqa: E402
-
-PORTS = "vdd vddpix vss pd col sel tx rst_n shr shs az amp outp outn"
-
+from decks import column, simulate  # noqa: E402
 
 # Figures of column_tran
 
@@ -103,19 +101,6 @@ def test_printed_keeps_its_positive_check_by_default():
 
 # Decks on stand-in columns
 
-def simulate(tmp_path, deck, stand_in):
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.8", *stand_in, *lines[1:]]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    (tmp_path / "run.log").write_text(result.stdout)
-    return result.stdout
-
-
-def column(*body):
-    """A stand-in column with every port it leaves unused held by a resistor."""
-    return [f".subckt column {PORTS}", *body, ".ends column"]
-
-
 def idd_ua(output):
     return printed.read(output, ("idd_ua",), "current")["idd_ua"]
 
@@ -181,3 +166,13 @@ def test_a_failed_probe_fails_the_post_script(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0 and "fd_" in result.stderr
+
+
+def test_long_form_reads_every_current_of_the_sweep(tmp_path):
+    """column_sweep runs the dark run and 50 pA to 300 pA in steps of 50 pA on the same cycle."""
+    output = simulate(tmp_path, "column_sweep.sp", known_column())
+    names = tuple(f"vin_{current}_mv" for current in range(50, 301, 50))
+    values = printed.read(output, names + ("vin_0_mv",), signed=("vin_0_mv",))
+    for current in range(50, 301, 50):
+        assert values[f"vin_{current}_mv"] == pytest.approx(0.8 * current, rel=1e-5)
+    assert values["vin_0_mv"] == pytest.approx(0, abs=1e-6)

@@ -64,7 +64,7 @@ def test_formula_gain():
 
 
 def test_integration_time():
-    assert checks.integration_time(checks.BENCH.read_text()) == pytest.approx(12.5e-6)
+    assert checks.integration_time(checks.TIMING.read_text()) == pytest.approx(12.5e-6)
     assert checks.integration_time(".param step = 1562.5n\n") == pytest.approx(12.5e-6)
     with pytest.raises(ValueError):
         checks.integration_time(".param stepp = 1.5625u\n")

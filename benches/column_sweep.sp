@@ -1,0 +1,15 @@
+column_sweep: the long form of column_tran, one row cycle in the dark and at 50 pA to 300 pA in steps of 50 pA
+
+Xdut vdd vddpix vss pd col sel tx rst_n shr shs az amp outp outn column
+Cloadp outp vss 1p
+Cloadn outn vss 1p
+Iph pd 0 0
+
+.include $ROOT/benches/column_cycle.inc
+
+.options reltol=1e-4
+.control
+set currents = ( 0 50 100 150 200 250 300 )
+.include $ROOT/benches/column_tran.inc
+.endc
+.end

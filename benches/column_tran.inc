@@ -1,0 +1,41 @@
+* Runs and prints of column_tran and its long form, included in their control sections after
+* "set currents = ( ... )" lists the photocurrents in pA; the first must be 0, the dark run.
+* ngspice holds one maximum step for a whole run, and breakpoints every 2 ns in the sample and
+* amplify steps would cost more than a 2 ns step throughout, so the step is held to 5 ns. Every
+* phase falls from the end of its last step, so the levels are read there, before the edge.
+let reset_end = t0 + 10 * step
+let signal_end = t0 + 12 * step
+let read_end = t0 + 15 * step
+let finish = t0 + 16 * step
+save v(col) v(outp) v(outn) v(xdut.vcm) v(xdut.xpixel.fd)
+
+foreach current $currents
+  * Set the photocurrent
+  let amps = $current * 1e-12
+  alter @iph[dc] = $&amps
+  tran 10n $&finish 0 5n uic
+
+  * Read col, fd and vcm as shr and shs open, and the output at the end of step 14
+  meas tran col_reset find v(col) at=$&reset_end
+  meas tran col_signal find v(col) at=$&signal_end
+  meas tran fd_reset find v(xdut.xpixel.fd) at=$&reset_end
+  meas tran fd_signal find v(xdut.xpixel.fd) at=$&signal_end
+  meas tran vcm_reset find v(xdut.vcm) at=$&reset_end
+  meas tran vcm_signal find v(xdut.vcm) at=$&signal_end
+  let differential = v(outp) - v(outn)
+  meas tran output find differential at=$&read_end
+
+  * Print this run
+  let vin = (col_reset - col_signal) * 1e3
+  let out = output * 1e3
+  let fd = (fd_reset - fd_signal) * 1e3
+  echo "vin_{$current}_mv = $&vin"
+  echo "out_{$current}_mv = $&out"
+  echo "fd_{$current}_mv = $&fd"
+  if $current = 0
+    let level = vcm_reset
+    let drift = (vcm_signal - vcm_reset) * 1e6
+    echo "vcm_shr_v = $&level"
+    echo "vcm_step_uv = $&drift"
+  end
+end

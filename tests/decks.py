@@ -1,0 +1,33 @@
+"""Column bench decks run on stand-in cells with ngspice, outside signoff."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+INCLUDE = re.compile(r"^\.include \$ROOT/(\S+)\s*$")
+
+PORTS = "vdd vddpix vss pd col sel tx rst_n shr shs az amp outp outn"
+
+
+def inline(text):
+    """The deck with each `.include $ROOT/...` line replaced by that file's text, as signoff writes its run deck."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        lines.extend(inline((ROOT / match.group(1)).read_text()).splitlines() if match else [line])
+    return "\n".join(lines)
+
+
+def simulate(tmp_path, deck, stand_in, text=None):
+    """Run a bench deck (or `text` in its place) on the stand-in lines at 1.8 V; run.log gets ngspice's output."""
+    lines = inline(text if text is not None else (ROOT / "benches" / deck).read_text()).splitlines()
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.8", *stand_in, *lines[1:]]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    (tmp_path / "run.log").write_text(result.stdout)
+    return result.stdout
+
+
+def column(*body):
+    """A stand-in column subcircuit with the column's ports."""
+    return [f".subckt column {PORTS}", *body, ".ends column"]

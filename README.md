@@ -155,6 +155,7 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 | `make test` | the pytest suite |
 | `make rules` | the guard-ring rule on every GDS in `build/gds` |
 | `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `make rules`, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
+| `make datasheet` | the long forms of the column benches, one nominal run at each corner with `signoff sim`, written by `benches/datasheet.py` to `doc/datasheet.md` and `doc/datasheet_sweep.png`; it gates nothing and CI does not run it |
 
 `.ci/run` calls `make check` on a clean clone.
 
@@ -202,7 +203,12 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | `opamp_powerup` | `opamp` | the bias line and its unit current 5 us after both supplies ramp up from 0 V under `uic`, and when it settled; no row reads it |
 | `opamp_bias` | `opamp` | the bias core's current and the op-amp's inner headroom, on the schematic only; no row reads it |
 | `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge |
+| `column_psrr` | `column` | one row cycle at 100 pA without ripple at 1 ns and 2 ns maximum step, and with 20 mV at 1 MHz on `vdd` at phase 0 and 90 deg; from `psrr_figures.py` `psrr_db`, `error_uv`, the numerical floor `floor_uv` (which must stay below 20 uV, or the run fails) and `vcm_move_uv`, the larger change of `vcm` between the `shr` and `shs` edges of the two ripple runs |
 | `column_supply` | `column` | `idd_ua`, the mean current of `vdd` and `vddpix` over one row cycle in the dark |
+| `column_sweep` | `column` | the long form of `column_tran`: the dark run and 50 pA to 300 pA in steps of 50 pA; no row reads it |
+| `column_psrr_vddpix` | `column` | the long form of `column_psrr`: the same ripple on `vddpix` alone; no row reads it |
+
+The column decks share `benches/column_cycle.inc` (the supplies, the row timing and the control waves) and take their runs from `column_tran.inc` or `column_psrr.inc`, which signoff writes into each run's deck. Each control is a wave of 0 and 1 times the supply of its driver, `vddpix` for `rst_n`, `tx` and `sel` and `vdd` for `az`, `shr`, `shs` and `amp`, so that a control's high level follows its supply's ripple. `column_psrr` sets `reltol=1e-4`, `trtol=1` and `chgtol=1e-16`; why is in the deck.
 
 The op-amp and the column have no layout yet, so `signoff run signoff/column.toml` holds their rows on the schematic, and runs the `startup_removed` fault on it. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples.
 
