@@ -11,7 +11,7 @@ Iph pd 0 0
 * and make it count the charge of femtofarad nodes. With the defaults, the charge that the 5 ns reset
 * edge injects into fd came out 2.4 mV apart at 2 ns and 1 ns maximum step at tt; with trtol=1 alone
 * the clean outputs of 20 mismatch samples still lay up to 259 uV apart at fast_cold, and with both
-* settings those samples lay 2 uV to 4 uV apart, for about 10 % more time.
+* settings four of those samples lay 2 uV to 4 uV apart; one sample timed both ways took 8 % longer.
 .options reltol=1e-4 trtol=1 chgtol=1e-16
 .control
 set supply = vdd

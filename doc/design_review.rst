@@ -248,3 +248,31 @@ The reference mirror of finding 5 missed its ratio row once it was drawn and ext
      - the 300-sample runs in the kit page
 
 The reviewer also worked cases that held. With 400 extracted samples the ratio's sigma was 0.468 % at fast_cold and 0.451 % at the cold crossing, 4.1 and 4.2 sigma to the limit. The sigma that the model predicts from gm/Id matched the measured one within 0.02 % at each corner. The mirror settles to 0.1 % in 0.39 us and has 5.3 MHz of bandwidth at tt, which is enough for a static bias.
+
+Cases from the PSRR bench
+-------------------------
+
+These cases were found while building ``column_psrr``, by runs on the schematic, and not by a reviewer. Neither changes the architecture: the first is the bench's own numerics, and the second is a path that the review of the ``vcm`` change set aside, now measured. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 31
+     - The numerical floor of finding 13 failed with ngspice's default tolerances
+     - with ``reltol=1e-4`` alone the clean outputs at 2 ns and 1 ns maximum step lay 703 uV apart at tt, because the charge that the 5 ns reset edge injects into the floating diffusion came out 2.4 mV apart. With ``trtol=1`` added, 32 of the 60 samples still had a floor above 20 uV (up to 259 uV at fast_cold), and two more runs stopped with a time step too small
+     - voids the PSRR row
+     - the deck sets ``trtol=1`` and ``chgtol=1e-16`` as well; the largest floor of the 60 samples is now 13 uV, and the one sample timed both ways (fast_cold sample 4) took 8 % longer
+     - ``psrr_figures.py`` fails a run whose floor is 20 uV or more (``tests/test_column_psrr.py``), and ``column_psrr`` in ``signoff run signoff/column.toml``
+   * - 32
+     - The op-amp's output common mode follows ``vdd`` during autozero, and the two samples store it
+     - fast_cold sample 11, rippled in parts outside CI: the op-amp alone gives 488 uV of output error (the whole column 365 uV), all of it from ripple during steps 9 to 11. The outputs' common mode carries 274 uV peak of the 20 mV, and C_rst and C_sig keep it 45 deg of the ripple apart. The review of the ``vcm`` change put this path at 4 uV to 11 uV in a half-circuit model
+     - leaves 0.8 dB of margin on ``column_psrr`` at fast_cold on the schematic (40.81 dB)
+     - not mended. The row is met on the schematic at every corner. Wider common-mode sense pairs made it worse, and MIM from the PMOS bias lines to ``vdd`` did not help. The layout must add no coupling from ``vdd`` onto the top plates or the op-amp's outputs, and the extracted column is the first place to check it
+     - ``column_psrr`` at every corner with 20 samples; the path study in the column page

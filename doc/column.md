@@ -67,6 +67,42 @@ At two of the crossings, run with `signoff sim signoff/column.toml column_tran -
 
 One `column_tran` transient at 300 pA took 3.6 s with one ngspice thread on the schematic (tt, sample 1 of the run above), against the 5 s that the CI budget allows. The extracted column will be slower.
 
+## Supply rejection
+
+`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `3b0fe77`, on the schematic with 20 mismatch samples at each corner.
+
+| figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| `column_psrr`, worst sample (at least 40 dB) | 43.79 dB (sample 6) | 45.57 dB (sample 4) | 40.81 dB (sample 11) |
+| output error e of that sample | 258.5 uV | 210.6 uV | 364.5 uV |
+| `column_psrr`, best sample | 45.39 dB | 48.77 dB | 42.25 dB |
+| numerical floor, largest of 20 samples (below 20 uV) | 12 uV | 10 uV | 13 uV |
+| `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.6 uV | 7.9 uV | 17.7 uV |
+
+The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
+
+### Which path dominates
+
+The worst sample, fast_cold sample 11, was run again outside CI on a copy of signoff's deck and netlist in which each part of the column took its supply from its own tie, either to the rippled `vdd` or to a quiet copy. The parts were the op-amp, the inverters of the switches, the n-wells of the PMOS switches and the four readout controls. The errors add as vectors within a few microvolts:
+
+| ripple reaches | e0 | e90 | e |
+|---|---|---|---|
+| everything (the bench) | -335 uV | 145 uV | 365 uV |
+| the op-amp alone | -488 uV | -11 uV | 488 uV |
+| the readout controls alone (`shr`, `shs`, `az`, `amp`) | 131 uV | 128 uV | 183 uV |
+| the PMOS switch wells alone | 24 uV | 34 uV | 42 uV |
+| the switch inverters alone | 3 uV | 2 uV | 4 uV |
+
+The op-amp's path dominates. With the ripple on the op-amp's supply only during steps 9 to 11, the error was 500 uV. In the steps before, after autozero opened, and during amplify, it was 17 uV, 1 uV and 5 uV. In autozero each output is tied to the opposite input. The outputs' common mode then follows `vdd`: 274 uV peak in the quiet steps 4 to 8, against 23 uV on `vcm`. C_rst keeps the top plate's level at the `shr` edge and C_sig at the `shs` edge, 45 deg of the ripple later. The difference, up to 2 sin(22.5 deg) x 274 uV = 210 uV, is stored like a signal and comes out times C1/C2, about 420 uV. The simulation gave 488 uV with the op-amp alone rippled. The design review's fourth suspect of the `vcm` change, common-mode ripple from the CMFB, is this path. There it came to 4 uV to 11 uV in a half-circuit model.
+
+The folding sources are the largest single source of it. With their sources alone on the rippled supply the outputs moved 1383 uV peak. In the bench their gate line comes from a bias diode on the same supply, and it follows `vdd` to within 153 uV of the 20 mV, which cancels most of that. Two changes were tried on the same sample outside CI, and neither is in the design. A 10 um x 10 um MIM from each PMOS bias line to `vdd` left the common-mode ripple between 268 uV and 318 uV, against 274 uV. Common-mode sense pairs four times wider made e worse, 468 uV. The margin at fast_cold is 0.8 dB on the schematic. Any coupling that the layout adds from `vdd` onto the top plates or the op-amp's outputs comes out of it. It is the first figure to check on the extracted column.
+
+With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), the column rejects it poorly: 8.6 dB at tt. Half of `vddpix` reaches `vcm` through the divider's 1.8 Mohm and 22 um x 22 um of MIM, a pole near 0.35 MHz. The hand figure for `vcm` is then about 3.3 mV peak and at most 2.6 mV between the two samples. The run printed 2.57 mV, which alone gives about 5.1 mV of the 14.9 mV output error. The rest was not split by path. The row does not cover `vddpix`, and the sensor needs a quiet pixel supply.
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and `doc/datasheet_sweep.png` from one nominal run per corner of the long forms, `column_sweep` (0 pA and 50 pA to 300 pA in steps of 50 pA) and `column_psrr_vddpix`. The output does not rise in proportion to the photocurrent, because the input difference on `col` does not: above the dark run's 20.1 mV it is 16.9 mV at 50 pA and 157.7 mV at 300 pA at tt, 9.3 times as much for 6 times the current. That comes from the pixel, whose incomplete transfer is described under Checks by hand; its dependence on the charge was not studied here. The stage is linear in the input difference: at every corner the outputs from 50 pA to 300 pA lie within 0.004 % of their span from a straight line, and the gain from the dark run lies within 0.03 % of C1/C2.
+
 ## Checks by hand
 
 `analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. The column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:column` in `signoff/pending`.
