@@ -42,34 +42,34 @@ The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates w
 
 ## Figures
 
-All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `ad05b3d`, on 2026-12-23, on the schematic with 20 mismatch samples at each corner.
+All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `a1b1914`, on 2026-12-23, on the schematic with 20 mismatch samples at each corner. That commit tightened the truncation tolerances of `column_tran`, which moved the offset's spread by up to 0.03 mV and the worst gain error by up to 0.024 % against the run on `ad05b3d`.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| `column_offset`, sigma of the dark output | at most 3 mV | 1.43 mV | 1.59 mV | 1.49 mV |
-| `sc_gain_error`, worst sample | within 1 % | +0.115 % | -0.091 % | +0.153 % |
+| `column_offset`, sigma of the dark output | at most 3 mV | 1.46 mV | 1.60 mV | 1.52 mV |
+| `sc_gain_error`, worst sample | within 1 % | +0.103 % | -0.095 % | +0.129 % |
 | `column_current` at 1.8 V, worst sample | at most 60 uA | 41.1 uA | 42.0 uA | 39.3 uA |
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| dark output, range of 20 samples | 35.8 to 40.9 mV | 51.0 to 57.1 mV | 27.5 to 32.4 mV |
-| `vin_50_mv` | 34.6 to 38.5 mV | 40.7 to 44.6 mV | 35.6 to 40.3 mV |
-| `vin_300_mv` | 173.2 to 181.0 mV | 149.0 to 156.8 mV | 217.1 to 227.5 mV |
-| floating-diffusion swing at 300 pA | 246.2 to 248.0 mV | 221.8 to 223.5 mV | 293.3 to 295.5 mV |
+| dark output, range of 20 samples | 35.5 to 40.7 mV | 50.9 to 57.0 mV | 26.9 to 32.0 mV |
+| `vin_50_mv` | 34.4 to 38.4 mV | 40.5 to 44.5 mV | 35.0 to 39.9 mV |
+| `vin_300_mv` | 172.4 to 181.0 mV | 148.7 to 156.4 mV | 217.4 to 227.0 mV |
+| floating-diffusion swing at 300 pA | 246.2 to 248.1 mV | 221.8 to 223.5 mV | 293.3 to 295.6 mV |
 | `vcm` at the `shr` edge | 0.889 to 0.905 V | 0.801 to 0.814 V | 0.978 to 0.995 V |
-| change of `vcm` from `shr` to `shs`, dark | -3.2 to -2.6 uV | -6.2 to -5.8 uV | -1.1 to 0.1 uV |
+| change of `vcm` from `shr` to `shs`, dark | -3.2 to -2.6 uV | -6.2 to -5.7 uV | -1.1 to 0.1 uV |
 
 The dark output is not zero. The transfer pulse and the diode's own reset level leave about 20 mV on the column line in the dark, which CDS does not remove because it comes after the reset sample. The row holds the spread of the dark output, not its mean, and a gain calibration removes the mean. The change of `vcm` between the two samples stays below 0.1 mV at every corner.
 
-At ff, 85 C with the low resistor and 1.8 V, a crossing where the bias current is highest, `column_supply` read 54.9 uA to 57.7 uA over 20 samples (`signoff sim signoff/column.toml column_supply --schematic --corner fast_cold --at vdd=1.8 --at temp=85`, same sources). It meets the 60 uA row with 2.3 uA to spare.
+At ff, 85 C with the low resistor and 1.8 V, a crossing where the bias current is highest, `column_supply` read 54.9 uA to 57.7 uA over 20 samples (`signoff sim signoff/column.toml column_supply --schematic --corner fast_cold --at vdd=1.8 --at temp=85`, on `ad05b3d`). It meets the 60 uA row with 2.3 uA to spare.
 
-At two of the crossings, run with `signoff sim signoff/column.toml column_tran --schematic` and `--corner slow_hot --at temp=-40` or `--corner fast_cold --at vdd=1.62 --at temp=85` on the same sources, the offset's spread was 1.56 mV and 1.43 mV and the worst gain error -0.129 % and +0.110 % over 20 samples. The 26 um autozero switches settle at ss, 1.62 V, -40 C, where 2 um ones would not. The crossing with passives against transistors has not been run.
+At two of the crossings, run with `signoff sim signoff/column.toml column_tran --schematic` and `--corner slow_hot --at temp=-40` or `--corner fast_cold --at vdd=1.62 --at temp=85` on the sources of `ad05b3d` (before the tolerances were tightened), the offset's spread was 1.56 mV and 1.43 mV and the worst gain error -0.129 % and +0.110 % over 20 samples. The 26 um autozero switches settle at ss, 1.62 V, -40 C, where 2 um ones would not. The crossing with passives against transistors has not been run.
 
-One `column_tran` transient at 300 pA took 3.6 s with one ngspice thread on the schematic (tt, sample 1 of the run above), against the 5 s that the CI budget allows. The extracted column will be slower.
+One `column_tran` transient took 3.6 s with one ngspice thread on the schematic (tt, sample 1, on `ad05b3d`). With the tighter tolerances of `a1b1914` the three transients of that sample took 12.7 s, about 4.2 s each, against the 5 s that the CI budget allows for the extracted column, which will be slower. Should it be, the architecture's remedy comes first: fewer steps in the short form and a larger maximum step outside the sample and amplify windows.
 
 ## Supply rejection
 
-`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `3b0fe77`, on the schematic with 20 mismatch samples at each corner.
+`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `3b0fe77`, on the schematic with 20 mismatch samples at each corner; the run on `a1b1914` gave the same worst samples.
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -105,7 +105,7 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Checks by hand
 
-`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. The column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:column` in `signoff/pending`.
+`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. On `ad05b3d`, before `column_tran`'s tolerances were tightened, the column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:column` in `signoff/pending`.
 
 ## Faults
 
