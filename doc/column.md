@@ -101,7 +101,7 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Datasheet
 
-`make datasheet` writes `doc/datasheet.md` and `doc/datasheet_sweep.png` from one nominal run per corner of the long forms, `column_sweep` (0 pA and 50 pA to 300 pA in steps of 50 pA) and `column_psrr_vddpix`. The output does not rise in proportion to the photocurrent, because the input difference on `col` does not: above the dark run's 20.1 mV it is 16.9 mV at 50 pA and 157.7 mV at 300 pA at tt, 9.3 times as much for 6 times the current. That comes from the pixel, whose incomplete transfer is described under Checks by hand; its dependence on the charge was not studied here. The stage is linear in the input difference: at every corner the outputs from 50 pA to 300 pA lie within 0.004 % of their span from a straight line, and the gain from the dark run lies within 0.03 % of C1/C2.
+`make datasheet` writes `doc/datasheet.md` and `doc/datasheet_sweep.png` from one nominal run per corner of the long forms, `column_sweep` (0 pA and 50 pA to 300 pA in steps of 50 pA) and `column_psrr_vddpix`. The output does not rise in proportion to the photocurrent, because the input difference on `col` does not: above the dark run's 20.0 mV it is 16.6 mV at 50 pA and 157.1 mV at 300 pA at tt, 9.5 times as much for 6 times the current. That comes from the pixel, whose incomplete transfer is described under Checks by hand; its dependence on the charge was not studied here. The stage is linear in the input difference: at every corner the outputs from 50 pA to 300 pA lie within 0.002 % of their span from a straight line, and the gain from the dark run lies within 0.03 % of C1/C2 (`make datasheet` on `2e3672d`).
 
 ## Checks by hand
 
