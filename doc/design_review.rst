@@ -268,7 +268,7 @@ These cases were found while building ``column_psrr``, by runs on the schematic,
      - The numerical floor of finding 13 failed with ngspice's default tolerances
      - with ``reltol=1e-4`` alone the clean outputs at 2 ns and 1 ns maximum step lay 703 uV apart at tt, because the charge that the 5 ns reset edge injects into the floating diffusion came out 2.4 mV apart. With ``trtol=1`` added, 32 of the 60 samples still had a floor above 20 uV (up to 259 uV at fast_cold), and two more runs stopped with a time step too small
      - voids the PSRR row
-     - the deck sets ``trtol=1`` and ``chgtol=1e-16`` as well; the largest floor of the 60 samples is now 13 uV, and the one sample timed both ways (fast_cold sample 4) took 8 % longer
+     - the deck sets ``trtol=1`` and ``chgtol=1e-16`` as well; the largest floor of the 60 samples is now 13 uV, and the one sample timed both ways (fast_cold sample 4) took 8 % longer. ``column_tran`` and ``column_sweep`` take the same settings since ``a1b1914``: with the defaults their outputs lay 0.43 mV to 2.0 mV from the same run at 1 ns maximum step in fast_cold sample 11, and with them within 17 uV at 5 ns
      - ``psrr_figures.py`` fails a run whose floor is 20 uV or more (``tests/test_column_psrr.py``), and ``column_psrr`` in ``signoff run signoff/column.toml``
    * - 32
      - The op-amp's output common mode follows ``vdd`` during autozero, and the two samples store it
