@@ -1,7 +1,9 @@
 """Column bench decks run on stand-in cells with ngspice, outside signoff."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,3 +33,17 @@ def simulate(tmp_path, deck, stand_in, text=None):
 def column(*body):
     """A stand-in column subcircuit with the column's ports."""
     return [f".subckt column {PORTS}", *body, ".ends column"]
+
+
+def printed_log(values, reverse=False):
+    """A run.log holding `values` as `name = value` lines, in order or reversed."""
+    lines = [f"{name} = {value}" for name, value in values.items()]
+    return "\n".join(reversed(lines) if reverse else lines) + "\n"
+
+
+def post(script, folder, text=None):
+    """Run a bench's post script on run.log in `folder`, writing `text` there first when given."""
+    if text is not None:
+        (folder / "run.log").write_text(text)
+    return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})

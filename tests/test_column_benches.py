@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ SCRIPT = ROOT / "benches" / "column_figures.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import column_figures  # noqa: E402
 import printed  # noqa: E402
-from decks import column, simulate  # noqa: E402
+from decks import column, post, printed_log, simulate  # noqa: E402
 
 # Figures of column_tran
 
@@ -18,14 +16,11 @@ def log(reverse=False, **change):
     values = dict(vin_0_mv=0.2, out_0_mv=-0.3, fd_0_mv=0.5, vcm_shr_v=0.9, vcm_step_uv=-2,
                   vin_50_mv=40, out_50_mv=80, fd_50_mv=50, vin_300_mv=240, out_300_mv=484.04, fd_300_mv=300)
     values.update(change)
-    lines = [f"{name} = {value}" for name, value in values.items()]
-    return "\n".join(reversed(lines) if reverse else lines) + "\n"
+    return printed_log(values, reverse)
 
 
 def run(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    return post(SCRIPT, tmp_path, text)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -88,8 +83,7 @@ def test_input_of_the_wrong_sign_fails(tmp_path, vin_300):
 
 
 def test_missing_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "absent")})
+    result = post(SCRIPT, tmp_path / "absent")
     assert result.returncode != 0
 
 
@@ -151,8 +145,7 @@ def test_transient_reads_a_known_column(tmp_path):
     assert values["vcm_shr_v"] == pytest.approx(0.9 + 10 * 15.625e-6, abs=2e-6)
     assert values["vcm_step_uv"] == pytest.approx(31.25, abs=0.1)
 
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = post(SCRIPT, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["offset_mv = -0.3000", "gain_error_pct = 1.0000",
                                           "fd_swing_300_mv = 300.000", "vcm_step_ok = 1"]
@@ -163,8 +156,7 @@ def test_a_failed_probe_fails_the_post_script(tmp_path):
     output = simulate(tmp_path, "column_tran.sp", known_column(fd=False))
     assert any(line.startswith("vin_300_mv = ") for line in output.splitlines())
     assert not any(line.split("=")[1].strip() for line in output.splitlines() if line.startswith("fd_300_mv"))
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = post(SCRIPT, tmp_path)
     assert result.returncode != 0 and "fd_" in result.stderr
 
 

@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ SCRIPT = ROOT / "benches" / "psrr_figures.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import printed  # noqa: E402
 import psrr_figures  # noqa: E402
-from decks import column, simulate  # noqa: E402
+from decks import column, post, printed_log, simulate  # noqa: E402
 
 
 # Figures of column_psrr from printed values
@@ -20,14 +18,11 @@ def log(reverse=False, **change):
     values = dict(out_fine_uv=100005, out_clean_uv=100000, out_0_uv=100300, vcm_move_0_uv=-30, ripple_0_mv=20,
                   out_90_uv=99600, vcm_move_90_uv=12, ripple_90_mv=20)
     values.update(change)
-    lines = [f"{name} = {value}" for name, value in values.items()]
-    return "\n".join(reversed(lines) if reverse else lines) + "\n"
+    return printed_log(values, reverse)
 
 
 def run(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    return post(SCRIPT, tmp_path, text)
 
 
 def printed_figures(result):
@@ -106,8 +101,7 @@ def test_missing_garbled_or_repeated_fails(tmp_path, text):
 
 
 def test_missing_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "absent")})
+    result = post(SCRIPT, tmp_path / "absent")
     assert result.returncode != 0
 
 
@@ -140,8 +134,7 @@ def linear_column(vdd_coupling, vddpix_coupling, lag=False):
 def deck_figures(tmp_path, deck, stand_in):
     output = simulate(tmp_path, deck, stand_in)
     values = psrr_figures.read(output)
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = post(SCRIPT, tmp_path)
     return values, printed_figures(result)
 
 
