@@ -32,8 +32,13 @@ def gain(values):
     return swing / rise
 
 
+def error_pct(gain_value):
+    """A gain's error against C1/C2, in percent."""
+    return 100.0 * (gain_value / RATIO - 1.0)
+
+
 def gain_error_pct(values):
-    return 100.0 * (gain(values) / RATIO - 1.0)
+    return error_pct(gain(values))
 
 
 def vcm_step_ok(values):

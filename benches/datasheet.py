@@ -63,7 +63,7 @@ def rows(values):
         if rise <= 0:
             raise ValueError(f"vin_{current}_mv does not lie above the dark run's input")
         gain = (out - values["out_0_mv"]) / rise
-        table.append((current, vin, out, gain, 100.0 * (gain / column_figures.RATIO - 1.0)))
+        table.append((current, vin, out, gain, column_figures.error_pct(gain)))
     return table
 
 
@@ -82,12 +82,9 @@ def linearity_pct(values):
 
 def psrr(folder):
     try:
-        values = psrr_figures.read(run_log(folder, PSRR_CORNER))
-        floor = psrr_figures.floor_uv(values)
-        error = psrr_figures.worst_error_uv(*psrr_figures.errors(values))
+        return psrr_figures.measure(psrr_figures.read(run_log(folder, PSRR_CORNER)))
     except ValueError as error:
         raise ValueError(f"{Path(folder).name} at {PSRR_CORNER}: {error}") from None
-    return psrr_figures.psrr_db(error), error, floor, psrr_figures.vcm_move_uv(values)
 
 
 def describe(corner):

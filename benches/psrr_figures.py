@@ -63,11 +63,16 @@ def vcm_move_uv(values):
     return max((values[f"vcm_move_{phase}_uv"] for phase in PHASES), key=abs)
 
 
-def figures(values):
+def measure(values):
+    """PSRR in dB, the worst-phase error and the floor in uV, and the movement of vcm in uV."""
     floor = floor_uv(values)
     error = worst_error_uv(*errors(values))
-    return [f"psrr_db = {psrr_db(error):.3f}", f"error_uv = {error:.2f}", f"floor_uv = {floor:.2f}",
-            f"vcm_move_uv = {vcm_move_uv(values):.2f}"]
+    return psrr_db(error), error, floor, vcm_move_uv(values)
+
+
+def figures(values):
+    db, error, floor, move = measure(values)
+    return [f"psrr_db = {db:.3f}", f"error_uv = {error:.2f}", f"floor_uv = {floor:.2f}", f"vcm_move_uv = {move:.2f}"]
 
 
 if __name__ == "__main__":
