@@ -32,7 +32,7 @@ class Canvas:
         number, purpose = self.layers[layer]
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
         if box[2] <= box[0] or box[3] <= box[1]:
-            raise ValueError(f"empty rectangle on {layer}: {box}")
+            raise ValueError(f"empty rectangle on {layer}: {box} (canvas.rect)")
         self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=purpose))
         return box
 

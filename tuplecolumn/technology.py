@@ -51,5 +51,14 @@ def register_default(tech):
 def default():
     """The registered default technology; the package registers SKY130 when it is imported."""
     if not _registered:
-        raise ValueError("no default technology is registered: pass tech= or import tuplecolumn")
+        raise ValueError("no default technology is registered: pass tech= or import tuplecolumn (tech.default)")
     return _registered[0]
+
+
+def given(primitive, tech):
+    """`tech`, or the default when it is None; anything but a Technology raises ValueError naming the parameter."""
+    if tech is None:
+        return default()
+    if not isinstance(tech, Technology):
+        raise ValueError(f"tech must be a Technology, not {tech!r} ({primitive}.tech)")
+    return tech

@@ -4,10 +4,11 @@ import math
 import re
 from dataclasses import dataclass
 
-from ..layout import Canvas, snap
+from ..layout import Canvas, snap, snap_up
 from ..spice import number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
+from .checks import LARGEST_COUNT, cell_name
 
 STRIP_LIMIT = 1.5           # widest side strip: two arrays at a 25 um pitch keep capm.2b between them
 COLUMN_LIMIT = 2            # the bottom-plate lines of two columns join above the array without crossing
@@ -59,6 +60,8 @@ def check_groups(groups):
             raise ValueError(f"group name {name!r} is given twice, ports ignore case (array.groups)")
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ValueError(f"group {name} needs a whole number of units, at least 1, not {count!r} (array.groups)")
+        if count > LARGEST_COUNT:
+            raise ValueError(f"group {name} may hold at most {LARGEST_COUNT} units, not {count} (array.groups)")
         seen.add(name.lower())
         checked[name] = count
     return checked
@@ -67,6 +70,8 @@ def check_groups(groups):
 def _check_count(value, what, rule, least=1):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise ValueError(f"{what} must be a whole number of at least {least}, not {value!r} ({rule})")
+    if value > LARGEST_COUNT:
+        raise ValueError(f"{what} must be at most {LARGEST_COUNT}, not {value} ({rule})")
 
 
 def place_units(groups, columns):
@@ -168,10 +173,25 @@ def _check_size(value, what, rule):
         raise ValueError(f"the {what} must be a number in um, not {value!r} ({rule})")
 
 
+def least_unit(tech):
+    """Smallest unit whose side dummies hold a top-plate contact above and below their row's lane.
+
+    The lane breaks the side shield, which keeps the wide-metal spacing from it, and each piece
+    left over the dummy must hold a via3 array inside the capm.
+    """
+    mim = tech.mim
+    return snap_up(LANE + 2 * (mim["wide_space"] + mim["inset"] + mim["lane_least"]))
+
+
 def validate(unit, groups, columns, dummy_ring, side_strip, tech):
     """The checked group mapping, or ValueError naming the broken rule."""
     _check_size(unit, "unit side", "array.unit")
     tech.validate_mim(unit, "unit side")
+    least = least_unit(tech)
+    if side_strip is None and unit < least - 1e-9:
+        raise ValueError(f"a unit of {number(unit)} um is below the {number(least)} um that leaves its side dummies "
+                         f"room for a top-plate contact beside each row's lane, and a smaller unit needs a side "
+                         f"strip (array.dummies)")
     groups = check_groups(groups)
     _check_count(columns, "columns", "array.columns")
     if columns > COLUMN_LIMIT:
@@ -204,8 +224,9 @@ def _overlap(first, second):
 
 def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=None, tech=None, name=None):
     """MIM units in a common-centroid grid inside a ring of dummies, one capacitor per group."""
-    tech = tech or default()
+    tech = given("array", tech)
     groups = validate(unit, groups, columns, dummy_ring, side_strip, tech)
+    cell_name("array", name)
     placement = place_units(groups, columns)
     check_centroid(placement)
     row_groups = placement.row_groups()

@@ -2,7 +2,7 @@
 
 from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
 from .checks import kind as check_kind, size, whole
 from .dummies import dummy_gates, dummy_lines
@@ -12,7 +12,7 @@ DUMMY_SIDE = "bottom"
 
 
 def validate(kind, width, length, fingers, dummies, tech=None):
-    tech = tech or default()
+    tech = given("device", tech)
     check_kind("device", kind, tech)
     size("device", "width", width)
     size("device", "length", length)
@@ -41,7 +41,7 @@ def device_islands(fingers, dummies, rail):
 
 def mos_device(kind="nfet", width=2.0, length=1.0, fingers=1, dummies=1, tech=None):
     """One device of `fingers` fingers in a row, with `dummies` tied dummy fingers at each end."""
-    tech = tech or default()
+    tech = given("device", tech)
     validate(kind, width, length, fingers, dummies, tech)
     name = device_name(kind, width, length, fingers, dummies)
     rail = tech.devices[kind]["rail"]

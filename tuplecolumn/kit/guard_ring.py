@@ -2,9 +2,9 @@
 
 from ..layout import Canvas, grow, snap
 from ..spice import number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
-from .checks import size
+from .checks import cell_name, size
 
 RAIL = {"p": "vss", "n": "vdd"}
 RING_FOR = {"nfet": "p", "pfet": "n", "xhigh_po": "p"}
@@ -17,13 +17,20 @@ def ring_name(kind, box, width):
     return f"ring_{kind}_{size}_w{number(width).replace('.', 'p')}"
 
 
-def validate(box, width, tech):
-    """Box and width as numbers on the grid; anything else raises ValueError naming the parameter."""
-    if isinstance(box, (str, bytes)) or not hasattr(box, "__len__") or len(box) != 4:
+def validate(box, kind, width, tech):
+    """Box, kind and width; anything else raises ValueError naming the parameter."""
+    if not isinstance(box, (tuple, list)) or len(box) != 4:
         raise ValueError(f"box must be four numbers (x0, y0, x1, y1) in um, not {box!r} (ring.box)")
     for value in box:
         size("ring", "box", value)
     size("ring", "width", width)
+    x0, y0, x1, y1 = box
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"the ring's inner box {tuple(box)} is empty or inverted: it needs x0 < x1 and y0 < y1 "
+                         f"(ring.box)")
+    if not isinstance(kind, str) or kind not in RAIL:
+        raise ValueError(f"ring kind {kind!r} is unknown: 'p' (p+ in the substrate) or 'n' (n+ in an n-well) "
+                         f"(ring.kind)")
     grid = tech.rules["grid"]
     for name, value in [("box corner", value) for value in box] + [("width", width)]:
         if abs(round(value / grid) * grid - value) > 1e-9:
@@ -32,8 +39,10 @@ def validate(box, width, tech):
 
 def guard_ring(box, kind="p", width=WIDTH, tech=None, name=None):
     """A closed tap ring around `box`, contacted to a met1 strap that is its one port."""
-    tech = tech or default()
-    validate(box, width, tech)
+    tech = given("ring", tech)
+    validate(box, kind, width, tech)
+    cell_name("ring", name)
+    box = tuple(box)
     tech.validate_ring(kind, box, width)
     name = name or ring_name(kind, box, width)
     canvas = Canvas(name, tech.layers)
@@ -45,7 +54,15 @@ def guard_ring(box, kind="p", width=WIDTH, tech=None, name=None):
 
 def guarded(inner, name, width=WIDTH, tech=None):
     """`inner` inside a guard ring of the kind its devices need, its rails joined to the ring."""
-    tech = tech or default()
+    tech = given("ring", tech)
+    if not isinstance(inner, KitCell) or inner.kind not in RING_FOR:
+        kinds = sorted(RING_FOR)
+        held = f"{inner.name}, which holds none" if isinstance(inner, KitCell) else repr(inner)
+        raise ValueError(f"a guard ring goes around a kit cell that holds {', '.join(kinds[:-1])} or {kinds[-1]} "
+                         f"devices, not {held} (ring.inner)")
+    if name is None:
+        raise ValueError("a guarded cell needs a name of its own, not None (ring.name)")
+    cell_name("ring", name)
     kind = RING_FOR[inner.kind]
     rail = RAIL[kind]
     box = tuple(snap(value) for value in grow(inner.box, MARGIN))

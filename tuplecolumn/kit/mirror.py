@@ -2,9 +2,9 @@
 
 from ..layout import Canvas, Gate, Island, bbox, snap
 from ..spice import mos, number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
-from .checks import size, whole
+from .checks import device_sizes, kind as check_kind, whole
 from .dummies import OTHER, dummy_gates, dummy_lines
 
 STYLES = ("self", "wide")
@@ -14,14 +14,13 @@ ROW_GAP = 0.6             # met1 clearance between the two rows' outer tracks
 
 
 def validate(kind, mirror, cascode, ratio, style, dummies, tech):
-    for part, (width, length, fingers) in (("mirror", mirror), ("cascode", cascode)):
-        size("mirror", f"{part} width", width)
-        size("mirror", f"{part} length", length)
-        whole("mirror", f"{part} fingers", fingers, 1)
+    check_kind("mirror", kind, tech)
+    for part, sizes in (("mirror", mirror), ("cascode", cascode)):
+        width, length, _ = device_sizes("mirror", part, sizes)
         tech.validate_device(kind, width, length)
     whole("mirror", "ratio", ratio, 1)
     whole("mirror", "dummies", dummies, 0)
-    if style not in STYLES:
+    if not isinstance(style, str) or style not in STYLES:
         raise ValueError(f"style {style!r} is unknown: 'self' (stacked diodes) or 'wide' (cascode gate as a port) "
                          f"(mirror.style)")
 
@@ -110,8 +109,9 @@ def cascode_mirror(kind="nfet", mirror=(4.0, 8.0, 4), cascode=(4.0, 1.0, 2), rat
     output side has `ratio` times the fingers. Style "self" stacks two diodes at the input, and
     "wide" takes the cascode gate from the port `vcas`.
     """
-    tech = tech or default()
+    tech = given("mirror", tech)
     validate(kind, mirror, cascode, ratio, style, dummies, tech)
+    mirror, cascode = tuple(mirror), tuple(cascode)
     name = mirror_name(kind, mirror, cascode, ratio, style, dummies)
     rail = tech.devices[kind]["rail"]
     model = tech.devices[kind]["model"]

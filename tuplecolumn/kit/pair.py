@@ -2,22 +2,23 @@
 
 from ..layout import Canvas, Gate, Island
 from ..spice import mos, number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
-from .checks import kind as check_kind, size, whole
+from .checks import flag, kind as check_kind, size, whole
 from .dummies import OTHER, dummy_gates, dummy_lines
 
 PATTERNS = ("ABBA", "ABAB")
 SIDE = {"a": "top", "b": "bottom"}
 
 
-def validate(kind, width, length, fingers, dummies, pattern, tech=None):
-    tech = tech or default()
+def validate(kind, width, length, fingers, dummies, pattern, tech=None, common_source=True):
+    tech = given("pair", tech)
     check_kind("pair", kind, tech)
     size("pair", "width", width)
     size("pair", "length", length)
     whole("pair", "fingers", fingers, 1)
     whole("pair", "dummies", dummies, 0)
+    flag("pair", "common_source", common_source)
     tech.validate_device(kind, width, length)
     if pattern not in PATTERNS:
         raise ValueError(f"pattern {pattern!r} is unknown: ABBA or ABAB (pair.pattern)")
@@ -87,8 +88,8 @@ def _islands(units, size, source, rail, dummies):
 def matched_pair(kind="nfet", width=2.0, length=1.0, fingers=4, dummies=1, pattern="ABBA",
                  common_source=True, tech=None):
     """Two matched devices A and B, interdigitated in a row with dummies at both ends."""
-    tech = tech or default()
-    validate(kind, width, length, fingers, dummies, pattern, tech)
+    tech = given("pair", tech)
+    validate(kind, width, length, fingers, dummies, pattern, tech, common_source)
     name = pair_name(kind, width, length, fingers, dummies, pattern, common_source)
     rail = tech.devices[kind]["rail"]
     source = {"a": "s", "b": "s"} if common_source else {"a": "s1", "b": "s2"}

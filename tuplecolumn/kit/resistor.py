@@ -2,7 +2,7 @@
 
 from ..layout import Canvas
 from ..spice import number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
 from .checks import size, whole
 
@@ -11,7 +11,7 @@ KIND = "xhigh_po"
 
 
 def validate(width, length, segments, kind=KIND, tech=None):
-    tech = tech or default()
+    tech = given("resistor", tech)
     offered = tech.resistors or {}
     if not isinstance(kind, str) or kind not in offered:
         raise ValueError(f"resistor kind {kind!r} is unknown: {tech.name} offers "
@@ -39,7 +39,7 @@ def poly_resistor(width=2.85, length=16.5, segments=4, tech=None, kind=KIND):
     Both ends are met1 pins and the primitive holds no met2. Its `vss` is the substrate under
     the bodies, so it has a pin only inside a guard ring (see guarded()).
     """
-    tech = tech or default()
+    tech = given("resistor", tech)
     validate(width, length, segments, kind, tech)
     name = resistor_name(width, length, segments, kind)
     canvas = Canvas(name, tech.layers)

@@ -1,12 +1,12 @@
 """Shielded bus."""
 
 import math
-from numbers import Real
 
 from ..layout import Canvas, snap
 from ..spice import number
-from ..technology import default
+from ..technology import given
 from .cell import KitCell
+from .checks import cell_name, size, whole
 
 RAIL = "vss"
 
@@ -23,8 +23,7 @@ def _metals(layer, tech):
 
 
 def _real(name, value):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise ValueError(f"{name} must be a number of um, not {value!r} (bus.{name})")
+    size("bus", name, value)
     if value <= 0:
         raise ValueError(f"{name} must be positive, not {value} um (bus.{name})")
     return float(value)
@@ -32,14 +31,13 @@ def _real(name, value):
 
 def _at_least(name, value, least, rule):
     if value < least - 1e-9:
-        raise ValueError(f"{name} {number(value)} um is below the {number(least)} um of {rule}")
+        raise ValueError(f"{name} {number(value)} um is below the {number(least)} um the rules allow ({rule})")
 
 
 def validate(signals, length, layer="met3", width=None, space=None, shield=None, tech=None):
     """The bus's sizes with every default filled in; an illegal one raises ValueError naming its rule."""
-    tech = tech or default()
-    if isinstance(signals, bool) or not isinstance(signals, int) or signals < 1:
-        raise ValueError(f"a bus needs a whole number of signals, at least 1, not {signals!r} (bus.signals)")
+    tech = given("bus", tech)
+    whole("bus", "signals", signals, 1)
     below, metal, above = _metals(layer, tech)
     rules = tech.rules
 
@@ -86,8 +84,9 @@ def shielded_bus(signals, length, layer="met3", width=None, space=None, shield=N
     either end, which `ends` gives, because the planes leave no room for a cut inside the bus.
     Metal of a block on the plane metals keeps the spacing to wide metal from the planes.
     """
-    tech = tech or default()
+    tech = given("bus", tech)
     signals, below, metal, above, sizes = validate(signals, length, layer, width, space, shield, tech)
+    cell_name("bus", name)
     length, width, space, shield = (sizes[key] for key in ("length", "width", "space", "shield"))
     name = name or bus_name(signals, layer, sizes)
     canvas = Canvas(name, tech.layers)

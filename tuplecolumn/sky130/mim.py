@@ -2,6 +2,7 @@
 
 import math
 
+from ..kit.checks import LARGEST_SIZE
 from ..layout import snap
 from . import via
 from .rules import RULES as R
@@ -36,12 +37,18 @@ MIM = {
 }
 
 
+TAGS = {"unit side": "array.unit", "side strip": "array.strip"}
+
+
 def validate(side, what="unit side"):
-    """A capm side: a number in um, at least capm.1 wide and on the grid."""
+    """A capm side: a number in um, at least capm.1 wide, within a die and on the grid."""
     if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side):
         raise ValueError(f"the {what} must be a number in um, not {side!r} (capm.1)")
     if side < R["capm.1"] - 1e-9:
         raise ValueError(f"the {what} of {side} um is below the capm width of {R['capm.1']} um (capm.1)")
+    if side > LARGEST_SIZE + 1e-9:
+        raise ValueError(f"the {what} of {side} um is wider than the {LARGEST_SIZE:g} um of a die "
+                         f"({TAGS.get(what, 'array.unit')})")
     if abs(snap(side) - side) > 1e-9:
         raise ValueError(f"the {what} of {side} um is off the {R['grid']} um grid (x.1b)")
 

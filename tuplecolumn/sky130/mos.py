@@ -17,8 +17,9 @@ WELL = R["difftap.8"]
 
 
 def validate(kind, width, length, rules=R):
-    if kind not in DEVICES:
-        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(DEVICES))}")
+    if not isinstance(kind, str) or kind not in DEVICES:
+        raise ValueError(f"device kind {kind!r} is unknown: the kit offers {', '.join(sorted(DEVICES))} "
+                         f"(device.kind)")
     if width < rules["difftap.2"] - 1e-9:
         raise ValueError(f"width {width} um is below the transistor width of {rules['difftap.2']} um (difftap.2)")
     if length < rules["poly.1a"] - 1e-9:
@@ -49,7 +50,7 @@ def draw_row(canvas, kind, width, length, islands, buses):
     fingers = []
     for number, island in enumerate(islands):
         if len(island.strips) != len(island.gates) + 1:
-            raise ValueError("an island needs one strip more than its fingers")
+            raise ValueError("an island needs one strip more than its fingers (row.islands)")
         if number:
             x += R["difftap.3"]
         start = x
@@ -128,7 +129,7 @@ def draw_row(canvas, kind, width, length, islands, buses):
     left, right = row.strip_x[0] - 0.16, row.strip_x[-1] + 0.16
     for side in ("top", "bottom"):
         if len(gate_nets[side]) > 1:
-            raise ValueError(f"only one gate net can be contacted on the {side} side")
+            raise ValueError(f"only one gate net can be contacted on the {side} side (row.gates)")
         tracks = [(0, net) for net in gate_nets[side]]
         tracks += [(index + 1, net) for index, net in enumerate(buses.get(side, []))]
         for index, net in tracks:
@@ -149,7 +150,7 @@ def draw_row(canvas, kind, width, length, islands, buses):
                 reach = [min(reach[0], y - 0.16), max(reach[1], y + 0.16)]
                 routed = True
         if not routed:
-            raise ValueError(f"strip net {net!r} has no bus on either side")
+            raise ValueError(f"strip net {net!r} has no bus on either side (row.buses)")
         box = canvas.rect("met2", sx - STRAP_WIDTH / 2, reach[0], sx + STRAP_WIDTH / 2, reach[1])
         row.straps.append((net, box))
 

@@ -30,7 +30,7 @@ MARKER = 0.22
 
 
 def validate(kind, width, length, rules=R):
-    if kind not in RESISTORS:
+    if not isinstance(kind, str) or kind not in RESISTORS:
         raise ValueError(f"resistor kind {kind!r} is unknown: the kit offers {', '.join(sorted(RESISTORS))} "
                          f"(resistor.kind)")
     resistor = RESISTORS[kind]

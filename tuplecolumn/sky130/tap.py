@@ -1,5 +1,6 @@
 """Tap rings of p+ in the substrate and n+ in an n-well."""
 
+from ..kit.checks import LARGEST_SIZE
 from ..layout import cut_positions, snap
 from .rules import RULES as R
 
@@ -10,13 +11,16 @@ LEAST_WIDTH = snap(LICON + 2 * R["licon.5c"])
 
 
 def validate(kind, box, width):
-    if kind not in KINDS:
-        raise ValueError(f"ring kind {kind!r} is unknown: 'p' (p+ in the substrate) or 'n' (n+ in an n-well)")
+    if not isinstance(kind, str) or kind not in KINDS:
+        raise ValueError(f"ring kind {kind!r} is unknown: 'p' (p+ in the substrate) or 'n' (n+ in an n-well) "
+                         f"(ring.kind)")
     x0, y0, x1, y1 = box
     if x1 - x0 <= 0 or y1 - y0 <= 0:
-        raise ValueError(f"the ring's inner box {box} is empty")
+        raise ValueError(f"the ring's inner box {box} is empty or inverted (ring.box)")
     if min(x1 - x0, y1 - y0) < R["difftap.3"] - 1e-9:
         raise ValueError(f"the ring's inner box must be at least {R['difftap.3']} um across (difftap.3)")
+    if max(x1 - x0, y1 - y0) > LARGEST_SIZE + 1e-9:
+        raise ValueError(f"the ring's inner box {box} is more than {LARGEST_SIZE:g} um across, the size of a die (ring.box)")
     if width < LEAST_WIDTH - 1e-9:
         raise ValueError(f"ring width {width} um is below {LEAST_WIDTH} um, a licon with its enclosure (licon.5c)")
 

@@ -41,7 +41,7 @@ def array(canvas, box, lower):
     columns = cut_positions(x0, x1, size, space, margin)
     rows = cut_positions(y0, y1, size, space, margin)
     if not columns or not rows:
-        raise ValueError(f"no {cut} fits in {box} with {margin} um of enclosure")
+        raise ValueError(f"no {cut} fits in {box} with {margin} um of enclosure (via.array)")
     return [canvas.rect(cut, x, y, x + size, y + size) for x in columns for y in rows]
 
 
@@ -63,7 +63,7 @@ def stack(canvas, box, bottom, top):
     """`box` on every metal from `bottom` to `top`, joined by cut arrays."""
     first, last = STACK.index(bottom), STACK.index(top)
     if first >= last:
-        raise ValueError(f"a via stack needs a metal above {bottom}, not {top}")
+        raise ValueError(f"a via stack needs a metal above {bottom}, not {top} (via.stack)")
     for metal in STACK[first:last + 1]:
         canvas.rect(metal, *box)
     for metal in STACK[first:last]:
@@ -78,14 +78,14 @@ def column(canvas, x, y0, y1, bottom="li1", top="met2"):
     """
     first, last = METALS.index(bottom), METALS.index(top)
     if first >= last:
-        raise ValueError(f"a via column needs a metal above {bottom}, not {top}")
+        raise ValueError(f"a via column needs a metal above {bottom}, not {top} (via.column)")
     span = (y0, y1)
     canvas.rect(bottom, x - WIDTH[bottom] / 2, y0, x + WIDTH[bottom] / 2, y1)
     for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
         cut, size, space, margin, along = CUTS[lower]
         positions = cut_positions(*span, size, space, margin)
         if not positions:
-            raise ValueError(f"no {cut} fits between {span[0]} and {span[1]} um on {lower}")
+            raise ValueError(f"no {cut} fits between {span[0]} and {span[1]} um on {lower} (via.column)")
         for position in positions:
             canvas.rect(cut, x - size / 2, position, x + size / 2, position + size)
         span = (min(span[0], positions[0] - along), max(span[1], positions[-1] + size + along))

@@ -18,6 +18,8 @@ The kit draws in nfet_01v8, pfet_01v8 and cap_mim_m3_1. The primitives take a te
 | poly resistor | `tuplecolumn.kit.resistor.poly_resistor` | built |
 | block placement and routing | `tuplecolumn.block.Block` | built |
 
+A primitive refuses an illegal parameter with a `ValueError` whose message ends with the rule it breaks in parentheses, such as `(pair.fingers)` or `(m3.1)`. The kit takes 10000 um as the size of a die, and a length, width or coordinate beyond it is refused with the tag of its parameter. So is a count of fingers, dummy fingers, resistor segments or bus signals above 1000, and a mirror ratio above 1000. The capacitor array refuses more than 1000 units in a group or more than 1000 dummy rings. A `tech` that is not a `Technology` gives the primitive's own tag, such as `device.tech`, `ring.tech` or `bus.tech`.
+
 ### MOS device
 
 `mos_device(kind, width, length, fingers, dummies)` draws one nfet_01v8 or pfet_01v8 of `fingers` fingers in one row. Neighbouring fingers share their diffusion strip, so the strips run source, drain, source and so on, and a device with an odd finger count ends in a drain strip on the right. The gates are joined by one poly bar above the row and contacted on the innermost met1 track, with the drain bus beyond it. The source bus and the rail bus run below the row. The `dummies` dummy fingers at each end have their gate and outer strip tied to the rail, as in the matched pair. The rail bus is drawn even without dummies, so that every port is on met1 and `guarded` can join the rail to the ring.
@@ -55,7 +57,7 @@ With separate sources, neighbouring units do not share a source strip. They are 
 | `s` (or `s1`, `s2`) | common source (or the two sources) |
 | `vss` or `vdd` | rail and bulk |
 
-Illegal parameters raise `ValueError` with the rule they break, for example `difftap.2` for a width below 0.42 um, `poly.1a` for a length below 0.15 um and `pair.abba` for an ABBA pair whose finger count is not a multiple of 4.
+Illegal parameters raise `ValueError` with the rule they break, for example `difftap.2` for a width below 0.42 um, `poly.1a` for a length below 0.15 um and `pair.abba` for an ABBA pair whose finger count is not a multiple of 4. A `common_source` other than `True` or `False` gives `pair.common_source`.
 
 ### Cascode mirror
 
@@ -75,7 +77,9 @@ The self-biased mirror needs no bias, but its output must stay about one thresho
 | `vcas` | cascode gate bias, wide-swing style only |
 | `vss` or `vdd` | rail and bulk |
 
-The inner nodes `x` (input mirror drain) and `y` (output mirror drain) are joined between the rows on met2 lanes at the right of the rows, together with the gate tracks. Illegal parameters raise `ValueError` with a rule such as `mirror.ratio` or `mirror.style`, or the device rule that a size breaks.
+The inner nodes `x` (input mirror drain) and `y` (output mirror drain) are joined between the rows on met2 lanes at the right of the rows, together with the gate tracks.
+
+Illegal parameters raise `ValueError`, and the message ends with the rule they break in parentheses. A kind the kit does not offer gives `mirror.kind`, as it does for the device and the pair. `mirror` or `cascode` given as anything but a tuple or list of three values gives `mirror.mirror` or `mirror.cascode`, and a value of the wrong type inside it gives `mirror.mirror width`, `mirror.cascode fingers` and so on. A wrong ratio, style or dummy count gives `mirror.ratio`, `mirror.style` or `mirror.dummies`, and a size below the rules or off the grid gives the device rule it breaks, such as `difftap.2`, `poly.1a` or `x.1b`.
 
 ### Capacitor array
 
@@ -91,7 +95,11 @@ The top plates are the array's low-parasitic side, because in the column they si
 | `bot_a`, `bot_b`, ... | bottom plate of each group, on met2 above the array |
 | `vss` | the dummies' plates, on met4 |
 
-The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, with the unit's W and L and `m` set to the unit count, and then the dummies. Illegal parameters raise `ValueError` with a rule such as `array.groups`, `array.strip`, `array.columns` or `capm.1`. Some group sets cannot be drawn with one group to a row: an odd unit count in a two-wide array (`array.rows`), two groups with an odd number of rows of 3 or more (`array.routing`), too many one-row groups (`array.centroid`), or more trunks than the side strip holds (`array.trunks`; the reference groups need the 1.5 um strip).
+The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, with the unit's W and L and `m` set to the unit count, and then the dummies.
+
+With a side strip, the smallest unit is 1 um, the least capm width (capm.1). Without one, it is 2.66 um. The side dummies of each active row then take their top-plate contact from the met4 shield beside them, and the shield is broken where the row's 1 um lane passes. On each side of the lane, the unit needs 0.4 um of spacing to the lane (m4.5ab), a via3 cut of 0.2 um (via3.1) with 0.09 um of met4 beyond it (via3.5), and 0.14 um from the cut to the capm edge (capm.4), which makes 0.83 um. A smaller unit without a side strip is refused with `array.dummies`.
+
+Illegal parameters raise `ValueError` with a rule such as `array.groups`, `array.strip`, `array.columns`, `array.dummies`, `array.name` or `capm.1`. Some group sets cannot be drawn with one group to a row: an odd unit count in a two-wide array (`array.rows`), two groups with an odd number of rows of 3 or more (`array.routing`), too many one-row groups (`array.centroid`), or more trunks than the side strip holds (`array.trunks`; the reference groups need the 1.5 um strip).
 
 ### Shielded bus
 
@@ -104,7 +112,7 @@ The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, wi
 | `b0` to `bN-1` | signal lines, `b0` lowest, each labelled on its own metal at x = 0 |
 | `vss` | shields and planes |
 
-The lines are open at both ends, and `ends` gives a square of each line at either end. A block joins a line by continuing it on the bus metal past an end, because the planes leave no room for a cut inside the bus, and its metal on the plane layers must keep the wide-metal spacing from the planes. Illegal parameters raise `ValueError` with a rule such as `bus.signals`, `bus.layer`, `m3.1`, `m3.2`, `m3.3cd`, `via3.5` or `m3.6`.
+The lines are open at both ends, and `ends` gives a square of each line at either end. A block joins a line by continuing it on the bus metal past an end, because the planes leave no room for a cut inside the bus, and its metal on the plane layers must keep the wide-metal spacing from the planes. Illegal parameters raise `ValueError` with a rule such as `bus.signals`, `bus.layer`, `m3.1`, `m3.2`, `m3.3cd`, `via3.5` or `m3.6`, and a name that is not a string without spaces gives `bus.name`.
 
 A bus holds no device, and its subcircuit has ports only. signoff's LVS refuses such a schematic, so `tests/test_bus_nets.py` stands in for it: it extracts each bus cell with KLayout and checks that each signal is one net carrying its label at both ends, that no signal joins another or `vss`, and that the shields and planes are one net.
 
@@ -112,9 +120,13 @@ A bus holds no device, and its subcircuit has ports only. signoff's LVS refuses 
 
 `guard_ring(box, kind, width)` draws a closed tap ring whose hole is `box`: p+ in the substrate (`kind="p"`, port `vss`) or n+ in an n-well (`kind="n"`, port `vdd`). `guarded(cell, name)` places a cell inside the ring its devices need and joins the cell's rail buses to the ring.
 
+Illegal parameters raise `ValueError` with the rule they break. A box that is not four numbers, or whose x1 is not above x0 or y1 not above y0, gives `ring.box`. A kind other than `p` or `n` gives `ring.kind`, and a width that is not a number gives `ring.width`. A box narrower than 0.27 um gives `difftap.3`, a width below 0.29 um gives `licon.5c`, and a corner or width off the 0.005 um grid gives `x.1b`. `guarded` refuses a cell that holds no device with `ring.inner`, and a name that is missing, blank or holds a space with `ring.name`.
+
 ### Poly resistor
 
 `poly_resistor(width, length, segments)` draws `segments` straight res_xhigh_po bodies side by side, joined in series at alternate ends, with the ports `a` and `b` on met1 and the substrate terminal `vss`. `length` is each body's length between its contact slots, which Magic extracts as l, and `width` must be one of the kit's fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um). The cell holds no met2, so a block may drop a via anywhere on a pin. The subcircuit holds one sky130_fd_pr__res_xhigh_po per segment. `guarded()` puts it in a p+ ring, and `res_ref` and its size cells are in `doc/kit.md`.
+
+Illegal parameters raise `ValueError` with the rule they break. A kind the kit does not offer gives `resistor.kind`, and a width that is none of the fixed widths gives `resistor.width`. A length below 0.5 um gives `resistor.length`, a length off the 0.005 um grid gives `x.1b`, and a segment count that is not a whole number of at least 1 gives `resistor.segments`.
 
 ## Blocks
 
