@@ -48,7 +48,7 @@ The ratio's spread follows from the kit's mismatch model. Each finger's threshol
 
 The architecture first gave the mirror devices L = 8 um. The extracted cell then spread its ratio by 0.64 % at tt and 0.75 % at fast_cold, and sample 18 at fast_cold read -2.27 %, so `mirror_ratio` failed. Eight fingers at L = 8 um gave 0.54 % to 0.73 % and the same failing sample, because the devices sit near weak inversion, where more width buys little. At a fixed current in strong inversion the spread falls as 1 / L, so L = 12 um was chosen, which keeps 4.1 sigma to the limit. The cost is headroom, since the mirror's gate voltage rises with L. L = 16 um spread 0.24 % to 0.32 % but left 40.6 Mohm at slow_hot. The change and its review are findings 25 to 30 of `doc/design_review.rst`.
 
-signoff draws the 20 samples of each corner with the same seeds 1 to 20, so the 60 values are 20 draws of the mismatch seen at three corners. Runs of 300 samples with `signoff sim signoff/primitives.toml mirror_dc --samples 300` gave a sigma of 0.372 % at tt, 0.443 % at fast_cold and 0.438 % at ss, 1.62 V, -40 C, with the farthest sample at +1.21 % (fast_cold).
+The row runs the same 20 fixed-seed samples at every corner (seeds 1 to 20), so sample k is the same die at each corner and the 60 values hold 20 draws of the mismatch. As a figure of its own, the wider spread comes from runs of 300 samples with `signoff sim signoff/primitives.toml mirror_dc --samples 300` gave a sigma of 0.372 % at tt, 0.443 % at fast_cold and 0.438 % at ss, 1.62 V, -40 C, with the farthest sample at +1.21 % (fast_cold).
 
 At ss, 1.62 V, -40 C the self-biased mirror has little room at both ends. Its input sits 37.5 mV below `vdd`, so a pfet mirror feeding it delivered 23 % less than its 5 uA in the review, and its output resistance falls below 10 Mohm when the output drops below about 0.75 V. A block that needs a mirror over the whole range uses the wide-swing style with its own cascode bias. The extracted wiring is the same at every corner, so the crossing of passives against transistors does not apply to this cell. The review found that the wire resistance moves the ratio by -0.06 % to -0.08 %.
 
