@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/column.toml
 # Reference cells that hold no transistor, checked with --no-devices
 NO_DEVICES := cap_array_ref cap_array_small cap_array_units cap_array_odd cap_array_pitch bus_ref bus_single bus_eight bus_met2 bus_wide bus_broad bus_short
 
-.PHONY: all gds check test rules lock signoff datasheet pictures clean
+.PHONY: all gds check test rules lock signoff datasheet crossings pictures clean
 
 all: gds
 
@@ -57,6 +57,11 @@ datasheet: gds
 	  --psrr-vddpix $(SIM).column_psrr_vddpix/spec/column_psrr_vddpix \
 	  --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), schematic, signoff sim" \
 	  --out doc/datasheet.md --plot doc/datasheet_sweep.png
+
+# The benches at the corner crossings, 20 samples each; gates nothing
+crossings: gds
+	$(PY) benches/crossings.py --out doc/crossings.md \
+	  --run "on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"
 
 # Open items first, so they show even when a later step fails
 check: gds

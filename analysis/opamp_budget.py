@@ -75,6 +75,7 @@ BANDS = {
     "phase": Band(-10, 10, difference=True),
     "current": Band(0.7, 1.4),
     "pole": Band(0.7, 1.4),
+    "common": Band(0.55, 1.8),
 }
 
 
@@ -228,6 +229,7 @@ TOPOLOGY = {
     "Xcm_pair1": ("pair_nfet", "cd vdd outp vcm ct1 vss"),
     "Xcm_pair2": ("pair_nfet", "cd vdd outn vcm ct2 vss"),
     "Xcm_mirror": ("pair_pfet", "cd cmfb cd cd vdd vdd"),
+    "Xcm_mirror2": ("mos_pfet", "cmfb cd vdd vdd"),
 }
 
 
@@ -572,6 +574,13 @@ def currents(sizes, core, start_up):
     return branches
 
 
+def common_mode_copy(sizes):
+    """Sink current per unit of sense current: the PMOS mirror's gain times the sinks' copy of their reference."""
+    mirror = sizes["Xcm_mirror"].aspect
+    gain = (mirror + sizes["Xcm_mirror2"].aspect) / mirror
+    return gain * sizes["Xsink"].aspect / sizes["Xsink_ref"].aspect
+
+
 @dataclass
 class Budget:
     corner: Corner
@@ -579,6 +588,7 @@ class Budget:
     resistance: float
     ratio: float
     branches: dict
+    cm_copy: float
     voltages: dict
     points: dict
     fold_node: list
@@ -599,6 +609,11 @@ class Budget:
     @property
     def ugbw(self):
         return unity_gain(self.gm1, LOAD + self.output_capacitance)
+
+    @property
+    def cm_ugbw(self):
+        """Common-mode loop: the sense devices' gm times the mirror gain and the sink copy ratio, over an output."""
+        return unity_gain(self.points["Xcm_pair2"].gm * self.cm_copy, LOAD + self.output_capacitance)
 
     def resistances(self, body=False):
         """Rup and Rdown, with the cascodes' body transconductance when `body` is set."""
@@ -714,7 +729,8 @@ def measure(sizes, corner, folder, fold_terminals, output_terminals, progress):
     fold_parts = node("fn", fold_terminals, fold_node)
     output_parts = node("outn", output_terminals, common)
     progress(f"  {corner.name}: {runs} runs done")
-    return Budget(corner, slope, resistance, ratio, branches, voltages, points, fold_parts, output_parts)
+    return Budget(corner, slope, resistance, ratio, branches, common_mode_copy(sizes), voltages, points, fold_parts,
+                  output_parts)
 
 
 # Bench
@@ -723,11 +739,14 @@ BENCH_FIGURES = ("dc_gain_db", "ugbw_mhz", "phase_margin_deg", "pole2_mhz", "idd
 POSITIVE = ("ugbw_mhz", "pole2_mhz", "idd_ua", "ibias_ua")
 
 
-def read_bench(output, corner="tt"):
-    """The figures of the `opamp_ac <corner>:` line that signoff sim prints."""
-    lines = [line for line in output.splitlines() if line.startswith(f"opamp_ac {corner}:")]
+CM_FIGURES = ("cm_ugbw_mhz", "cm_phase_margin_deg")
+
+
+def read_bench(output, corner="tt", bench="opamp_ac", names=BENCH_FIGURES, positive=POSITIVE):
+    """The figures of the `BENCH <corner>:` line that signoff sim prints."""
+    lines = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")]
     if len(lines) != 1:
-        raise ValueError(f"expected one opamp_ac {corner} line, found {len(lines)}")
+        raise ValueError(f"expected one {bench} {corner} line, found {len(lines)}")
     found = {}
     for item in lines[0].split(":", 1)[1].split(","):
         name, separator, text = item.strip().partition("=")
@@ -737,21 +756,21 @@ def read_bench(output, corner="tt"):
             raise ValueError(f"{name} is printed twice")
         found[name] = text
     figures = {}
-    for name in BENCH_FIGURES:
+    for name in names:
         if name not in found:
             raise ValueError(f"the bench did not print {name}")
         try:
             number = float(found[name])
         except ValueError:
             raise ValueError(f"{name} is not a number: {found[name]!r}") from None
-        if not math.isfinite(number) or (name in POSITIVE and number <= 0):
+        if not math.isfinite(number) or (name in positive and number <= 0):
             raise ValueError(f"{name} is not usable: {found[name]!r}")
         figures[name] = number
     return figures
 
 
-def run_bench(folder, netlist="schematic"):
-    command = ["signoff", "sim", CONFIG, "opamp_ac", "--corner", "tt", "--samples", "0", "-j", "1",
+def run_bench(folder, netlist="schematic", bench="opamp_ac"):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "-j", "1",
                "--out", str(folder)] + (["--schematic"] if netlist == "schematic" else [])
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -761,6 +780,8 @@ def run_bench(folder, netlist="schematic"):
     if result.returncode != 0:
         last = output.strip().splitlines()[-1:] or ["no output"]
         raise RuntimeError(f"signoff sim exited with {result.returncode}: {last[0][:160]}")
+    if bench == "opamp_cm":
+        return read_bench(output, bench=bench, names=CM_FIGURES, positive=CM_FIGURES)
     return read_bench(output)
 
 
@@ -889,6 +910,8 @@ def print_budget(budget):
         ("DC gain = gm1 (Rup || Rdown)", f"{gain:.0f} V/V, {decibels(gain):.1f} dB"),
         ("p2 = gm_pc / 2 pi C_fn", f"{budget.second_pole() / 1e6:.1f} MHz"),
         ("phase margin = 90 - atan(UGBW / p2)", f"{budget.phase_margin():.1f} deg"),
+        ("gm of one CMFB sense device", f"{budget.points['Xcm_pair2'].gm * 1e6:.2f} uS"),
+        (f"common-mode UGBW = gm x {budget.cm_copy:g} / 2 pi ({load})", f"{budget.cm_ugbw / 1e6:.2f} MHz"),
     ]
     for label, value in rows:
         print(f"  {label:40} {value}")
@@ -927,7 +950,7 @@ def with_wiring(budget, fold, output):
                    output_node=budget.output_node + [("wiring", output * 1e-15)])
 
 
-def compare(budget, bench, unit, netlist="schematic"):
+def compare(budget, bench, unit, netlist="schematic", common=None):
     """Print hand against bench at tt; True when every figure lies in its band."""
     gain = budget.gain()
     rows = [
@@ -938,6 +961,8 @@ def compare(budget, bench, unit, netlist="schematic"):
         ("supply current, uA", budget.branches["total supply"] * 1e6, bench["idd_ua"], BANDS["current"]),
         ("bias unit current, uA", budget.branches["core"] * unit * 1e6, bench["ibias_ua"], BANDS["current"]),
     ]
+    if common is not None:
+        rows.append(("common-mode UGBW, MHz", budget.cm_ugbw / 1e6, common["cm_ugbw_mhz"], BANDS["common"]))
     print()
     print(f"== Hand against opamp_ac at tt (signoff sim, {netlist})")
     print(f"  {'figure':22} {'hand':>9} {'simulated':>10} {'ratio':>7} {'difference':>11}  {'band':24} result")
@@ -993,6 +1018,7 @@ def main(argv=None):
         jobs = {name: pool.submit(measure, sizes, CORNERS[name], folder / name, fold_terminals, output_terminals,
                                   lambda line: print(line, flush=True)) for name in names}
         bench_job = pool.submit(run_bench, folder / "bench", arguments.netlist) if comparing else None
+        cm_job = pool.submit(run_bench, folder / "cm", arguments.netlist, "opamp_cm") if comparing else None
         budgets = {}
         for name, job in jobs.items():
             try:
@@ -1006,6 +1032,14 @@ def main(argv=None):
                 print("  opamp_ac tt done", flush=True)
             except (RuntimeError, ValueError, OSError) as error:
                 failures.append(f"opamp_ac tt: {error}")
+        common = None
+        if cm_job is not None:
+            try:
+                common = cm_job.result()
+                print("  opamp_cm tt done", flush=True)
+            except (RuntimeError, ValueError, OSError) as error:
+                failures.append(f"opamp_cm tt: {error}")
+                bench = None
 
     for name in names:
         if name in budgets:
@@ -1026,7 +1060,7 @@ def main(argv=None):
             budgets["tt"] = with_wiring(budgets["tt"], found["fn"], found["outn"])
             print_budget(budgets["tt"])
     if comparing and "tt" in budgets and bench is not None:
-        if not compare(budgets["tt"], bench, unit, arguments.netlist):
+        if not compare(budgets["tt"], bench, unit, arguments.netlist, common):
             failures.append("a hand figure lies outside its band")
     elif comparing:
         failures.append("no comparison with the bench, because a run failed")

@@ -25,6 +25,14 @@ foreach current $currents
   let differential = v(outp) - v(outn)
   meas tran output find differential at=$&read_end
 
+  * Output common mode against vcm, and the higher output, over amplify
+  let amplify_start = t0 + 13 * step
+  let common = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
+  meas tran common_high max common from=$&amplify_start to=$&read_end
+  meas tran common_low min common from=$&amplify_start to=$&read_end
+  meas tran top_p max v(outp) from=$&amplify_start to=$&read_end
+  meas tran top_n max v(outn) from=$&amplify_start to=$&read_end
+
   * Print this run
   let vin = (col_reset - col_signal) * 1e3
   let out = output * 1e3
@@ -32,6 +40,16 @@ foreach current $currents
   echo "vin_{$current}_mv = $&vin"
   echo "out_{$current}_mv = $&out"
   echo "fd_{$current}_mv = $&fd"
+  let common_far = common_high * 1e3
+  if abs(common_low) > abs(common_high)
+    let common_far = common_low * 1e3
+  end
+  let top = top_p
+  if top_n > top_p
+    let top = top_n
+  end
+  echo "cm_{$current}_mv = $&common_far"
+  echo "top_{$current}_v = $&top"
   if $current = 0
     let level = vcm_reset
     let drift = (vcm_signal - vcm_reset) * 1e6

@@ -112,7 +112,7 @@ def test_supply_adds_vddpix(tmp_path):
     assert idd_ua(output) == pytest.approx(50, rel=0.01)
 
 
-def known_column(fd=True):
+def known_column(fd=True, common=0.0, sign=1):
     """col drops by 800 V/A x 1 Mohm x the photocurrent once tx and sel are high together, which happens
     only in step 10; the outputs carry 2.02 times the drop from col's reset level, less 0.3 mV, while amp is
     high; fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix."""
@@ -124,8 +124,8 @@ def known_column(fd=True):
         "Bcol col vss v = 1.2 + 800 * v(pd) * min(v(latch), 1)",
         "Xpixel col vss pixel",
         "Bcm vcm vss v = v(vddpix) / 2 + 10 * (time - 5u)",
-        "Boutp outp vss v = v(vcm) + (1.01 * (1.2 - v(col)) - 0.15m) * (v(amp) > 0.9 ? 1 : 0)",
-        "Boutn outn vss v = v(vcm) - (1.01 * (1.2 - v(col)) - 0.15m) * (v(amp) > 0.9 ? 1 : 0)")
+        f"Boutp outp vss v = v(vcm) + ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) + {common}) * (v(amp) > 0.9 ? 1 : 0)",
+        f"Boutn outn vss v = v(vcm) - ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) - {common}) * (v(amp) > 0.9 ? 1 : 0)")
 
 
 def test_transient_reads_a_known_column(tmp_path):
@@ -149,6 +149,21 @@ def test_transient_reads_a_known_column(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["offset_mv = -0.3000", "gain_error_pct = 1.0000",
                                           "fd_swing_300_mv = 300.000", "vcm_step_ok = 1"]
+
+
+@pytest.mark.parametrize("common, sign", [(0.004, 1), (-0.004, 1), (0.004, -1)],
+                         ids=["above, outp high", "below, outp high", "above, outn high"])
+def test_common_mode_and_top_during_amplify(tmp_path, common, sign):
+    """The outputs sit `common` off vcm during amplify and 242.25 mV apart at 300 pA, either way round."""
+    output = simulate(tmp_path, "column_tran.sp", known_column(common=common, sign=sign))
+    values = printed.read(output, ("cm_0_mv", "cm_300_mv", "top_300_v", "vcm_shr_v"),
+                          signed=("cm_0_mv", "cm_300_mv"))
+    assert values["cm_300_mv"] == pytest.approx(common * 1e3, abs=1e-3)
+    assert values["cm_0_mv"] == pytest.approx(common * 1e3, abs=1e-3)
+
+    # the higher output at the end of amplify, with vcm still climbing 10 uV/us
+    half = 1.01 * 0.240 - 0.15e-3
+    assert values["top_300_v"] == pytest.approx(0.9 + 10 * 15 * 1.5625e-6 + half + common, abs=5e-5)
 
 
 def test_a_failed_probe_fails_the_post_script(tmp_path):

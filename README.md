@@ -176,6 +176,7 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 | `make rules` | the guard-ring rule on every GDS in `build/gds` |
 | `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `make rules`, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
 | `make pictures` | `doc/opamp_layout.png`, the op-amp's layout drawn by `klayout -zz` with `doc/layout_picture.py`; CI does not run it |
+| `make crossings` | `benches/crossings.py`: `opamp_ac` and `opamp_cm` on the extracted op-amp and `column_tran` on the schematic, with 20 samples at each corner crossing of `signoff/crossings.toml`, written to `doc/crossings.md`; it fails when the configuration lacks a crossing or defines it otherwise, gates nothing, and CI does not run it |
 | `make datasheet` | the long forms of the column benches, one nominal run at each corner with `signoff sim`, written by `benches/datasheet.py` to `doc/datasheet.md` and `doc/datasheet_sweep.png`; it gates nothing and CI does not run it |
 
 `.ci/run` calls `make check` on a clean clone.
@@ -221,9 +222,10 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | `bus_ac` | `bus_ref` | the aggressor and victim voltages at 10 MHz, and from `bus_isolation.py` `isolation_db` |
 | `mirror_dc` | `mirror_ref` | the output current at half the supply with 5 uA in, its rise over 100 mV, and from `mirror_figures.py` `ratio_error_pct`, `rout_mohm` and `headroom_mv` |
 | `opamp_ac` | `opamp` | `dc_gain_db`, `ugbw_mhz` and `phase_margin_deg` of the open-loop differential gain with 1 pF on each output, `pole2_mhz` where its phase passes -135 deg (near the non-dominant pole), the bias unit's current `ibias_ua` and the supply current `idd_ua` |
+| `opamp_cm` | `opamp` | the loop gain of the common-mode feedback, opened at the sinks' gate: `cm_ugbw_mhz`, `cm_phase_margin_deg` and `cm_gain_1mhz_db`, the loop gain at 1 MHz. It is a script bench (`benches/opamp_cm.py`) that copies the netlist under test as `opamp_open`, moves the sinks' gates onto a net of their own and joins the two sides through a source in `benches/opamp_cm.sp`, so both sides keep their loading. Two AC runs, one with a voltage and one with a current injected there, give the loop gain by Middlebrook's method. The run fails when the netlist has no `opamp`, no `cmfb` or no sink to open, or when the loop is not a negative feedback at 100 Hz |
 | `opamp_powerup` | `opamp` | the bias line and its unit current 5 us after both supplies ramp up from 0 V under `uic`, and when it settled; no row reads it |
 | `opamp_bias` | `opamp` | the bias core's current and the op-amp's inner headroom, on the schematic only; no row reads it |
-| `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge |
+| `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge, and for each photocurrent the output common mode's farthest excursion from `vcm` during amplify (`cm_300_mv`) and the higher output's peak there (`top_300_v`) |
 | `column_psrr` | `column` | one row cycle at 100 pA without ripple at 1 ns and 2 ns maximum step, and with 20 mV at 1 MHz on `vdd` at phase 0 and 90 deg; from `psrr_figures.py` `psrr_db`, `error_uv`, the numerical floor `floor_uv` (which must stay below 20 uV, or the run fails) and `vcm_move_uv`, the larger change of `vcm` between the `shr` and `shs` edges of the two ripple runs |
 | `column_supply` | `column` | `idd_ua`, the mean current of `vdd` and `vddpix` over one row cycle in the dark |
 | `column_sweep` | `column` | the long form of `column_tran`: the dark run and 50 pA to 300 pA in steps of 50 pA; no row reads it |
@@ -231,7 +233,7 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 
 The column decks share `benches/column_cycle.inc` (the supplies, the row timing and the control waves) and take their runs from `column_tran.inc` or `column_psrr.inc`, which signoff writes into each run's deck. Each control is a wave of 0 and 1 times the supply of its driver, `vddpix` for `rst_n`, `tx` and `sel` and `vdd` for `az`, `shr`, `shs` and `amp`, so that a control's high level follows its supply's ripple. `column_psrr` sets `reltol=1e-4`, `trtol=1` and `chgtol=1e-16`; why is in the deck.
 
-The op-amp is laid out, so `signoff run signoff/column.toml` checks its DRC, LVS and extraction and holds its three rows on the extracted netlist. The column has no layout yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic and layout script alike. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
+The op-amp is laid out, so `signoff run signoff/column.toml` checks its DRC, LVS and extraction and holds its rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column has no layout yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic and layout script alike. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
 `benches/opamp_compare.py` writes the table of the op-amp rows' worst samples on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing.
 
@@ -240,7 +242,7 @@ The op-amp is laid out, so `signoff run signoff/column.toml` checks its DRC, LVS
 | script | does |
 |---|---|
 | `analysis/equation_3_6.py` | derives the gain of the C_rst, C_sig and C2 stage from charge conservation in sympy, with finite op-amp gain and an input parasitic, shows that it reduces to the thesis' equation 3.6, and compares it with an ngspice run of the stage around a controlled source |
-| `analysis/opamp_budget.py` | the op-amp's hand calculation from its sizes and measured device figures, compared with `opamp_ac` at tt; with `--netlist extracted` it adds the extracted wiring capacitance of `fn` and `outn` to its nodes and compares with `opamp_ac` on the extracted op-amp |
+| `analysis/opamp_budget.py` | the op-amp's hand calculation from its sizes and measured device figures, compared with `opamp_ac` at tt; with `--netlist extracted` it adds the extracted wiring capacitance of `fn` and `outn` to its nodes and compares with `opamp_ac` on the extracted op-amp. It also gives the common-mode loop's unity-gain frequency by hand, one sense device's gm times the mirror gain and the sinks' copy ratio over an output's capacitance, and compares it with `opamp_cm` within a ratio of 0.55 to 1.8 |
 
 Both exit non-zero when a check fails, and pytest runs them.
 
