@@ -57,7 +57,7 @@ def test_summary_line_is_read():
     text = ("opamp_ac slow_cold mismatch: dc_gain_db=71.5..74.5(sigma 0.8), ugbw_mhz=21.657..24.418(sigma 0.7)\n"
             "row opamp_dc_gain, met\n")
     figures = crossings.summary(text, "opamp_ac", "slow_cold")
-    assert figures == {"dc_gain_db": (71.5, 74.5), "ugbw_mhz": (21.657, 24.418)}
+    assert figures == {"dc_gain_db": (71.5, 74.5, 0.8), "ugbw_mhz": (21.657, 24.418, 0.7)}
 
 
 @pytest.mark.parametrize("text", ["", "opamp_ac tt mismatch: dc_gain_db=1..2(sigma 0.1)\n",

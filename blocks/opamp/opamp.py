@@ -19,7 +19,7 @@ DEVICES = [
     ("start_up2", "mos_pfet_w0p5_l20_f1_d1", "st vss s3 vdd"),
     ("start_sense", "mos_nfet_w4_l0p5_f2_d1", "st vbn vss vss"),
     ("start_kick", "mos_nfet_w1_l1_f1_d1", "vbp st vss vss"),
-    ("bias_pc", "mos_pfet_w1_l12_f1_d1", "vbpc vbpc vdd vdd"),
+    ("bias_pc", "mos_pfet_w1_l10_f1_d1", "vbpc vbpc vdd vdd"),
     ("bias_pc_sink", "mos_nfet_w4_l4_f1_d1", "vbpc vbn vss vss"),
     ("bias_nc", "mos_nfet_w1_l16_f1_d1", "vbnc vbnc vss vss"),
     ("bias_nc_source", "mos_pfet_w4_l16_f2_d1", "vbnc vbp vdd vdd"),

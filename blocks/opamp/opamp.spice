@@ -16,8 +16,8 @@ Xstart_sense st vbn vss vss mos_nfet_w4_l0p5_f2_d1
 Xstart_kick vbp st vss vss mos_nfet_w1_l1_f1_d1
 
 * cascode and folding-source biases; the long PMOS cascode diode keeps the folding sources
-* about 0.1 V above saturation at ss, 1.62 V, -40 C
-Xbias_pc vbpc vbpc vdd vdd mos_pfet_w1_l12_f1_d1
+* about 80 mV above saturation at ss, 1.62 V, -40 C
+Xbias_pc vbpc vbpc vdd vdd mos_pfet_w1_l10_f1_d1
 Xbias_pc_sink vbpc vbn vss vss mos_nfet_w4_l4_f1_d1
 Xbias_nc vbnc vbnc vss vss mos_nfet_w1_l16_f1_d1
 Xbias_nc_source vbnc vbp vdd vdd mos_pfet_w4_l16_f2_d1
