@@ -979,6 +979,19 @@ def compare(budget, bench, unit, netlist="schematic", common=None):
     return passed
 
 
+def finished(job, label, failures):
+    """A bench job's figures, or None with its failure noted; None also when no job was started."""
+    if job is None:
+        return None
+    try:
+        figures = job.result()
+    except (RuntimeError, ValueError, OSError) as error:
+        failures.append(f"{label}: {error}")
+        return None
+    print(f"  {label} done", flush=True)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hand budget of the op-amp against its AC bench")
     parser.add_argument("--corners", default=",".join(CORNERS),
@@ -1025,21 +1038,10 @@ def main(argv=None):
                 budgets[name] = job.result()
             except (RuntimeError, ValueError, OSError) as error:
                 failures.append(f"{name}: measurement failed: {error}")
-        bench = None
-        if bench_job is not None:
-            try:
-                bench = bench_job.result()
-                print("  opamp_ac tt done", flush=True)
-            except (RuntimeError, ValueError, OSError) as error:
-                failures.append(f"opamp_ac tt: {error}")
-        common = None
-        if cm_job is not None:
-            try:
-                common = cm_job.result()
-                print("  opamp_cm tt done", flush=True)
-            except (RuntimeError, ValueError, OSError) as error:
-                failures.append(f"opamp_cm tt: {error}")
-                bench = None
+        bench = finished(bench_job, "opamp_ac tt", failures)
+        common = finished(cm_job, "opamp_cm tt", failures)
+        if cm_job is not None and common is None:
+            bench = None
 
     for name in names:
         if name in budgets:

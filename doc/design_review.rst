@@ -318,25 +318,61 @@ One fresh reviewer got the specification, the plan's budgets and crossings, and 
      - The smaller tail takes the UGBW below 20 MHz at the cold crossing
      - ss, 1.62 V, -40 C, extracted: 19.38 MHz to 21.45 MHz over 20 samples, 7 below 20 MHz (``signoff sim signoff/column.toml opamp_ac --corner slow_hot --at temp=-40 --samples 20``, repeated here on ``3b3a296``). On the schematic the worst sample there fell from 24.23 MHz to 21.42 MHz, and gm1 is 154 uS to 169 uS against the 151 uS that the plan needs
      - fails a crossing
-     - not mended. The reviewer's first fix is a 19-finger tail (23.40 MHz there on the schematic, 67.4 deg worst margin), about 21 MHz and 62 deg extracted by its estimate, which must be checked on the laid-out op-amp
-     - listed with its figure in ``block:study:crossings`` in ``signoff/pending``
+     - mended on ``3bc998b``: the PMOS cascode diode is 12 um long instead of 8 um (case 36), which raised the non-dominant pole there from 36.5 MHz to 46.7 MHz in the worst extracted samples, and the tail has 18 fingers. The cold crossing now reads 22.41 MHz to 24.08 MHz extracted, and every corner and crossing keeps at least 66.4 deg. A tail of 17 fingers with the new diode gave 20.49 MHz in a trial
+     - the ``opamp_ugbw_cold`` row of ``signoff/column.toml`` (the ``opamp_ugbw`` figure at slow_hot with ``at = {temp = -40}``, 20 samples), and ``make crossings`` (``doc/crossings.md``)
    * - 35
      - The 6:1 sink copy halves the common-mode loop's phase margin
      - loop broken at the common-mode pairs' gates: 17.2 deg to 29.0 deg on the schematic and 12.1 deg to 25.7 deg extracted (ff, 85 C, 1.8 V, sample 15), against 32.6 deg to 46.9 deg before the change. At tt the common-mode kick when autozero opens rings +7.1, -3.4, +1.7 mV, against +4.8, -1.2, +0.4 mV
      - no row fails, weakens the common-mode loop
-     - not mended. The reviewer suggests 8 sink fingers on ``cmfb`` and a fixed one-finger sink from ``vbn`` on each side (34.5 deg to 56 deg on the schematic, but the common mode then sits up to 63 mV above ``vcm``)
-     - no bench yet; a common-mode loop bench is needed
+     - mended on ``3bc998b``: the sinks are 2 um at L = 0.5 um (10 fingers a side) and copy a four-finger reference, and the common-mode mirror has a gain of 2, so the node ``cmfb`` carries a fifth of its gate capacitance and twice the current. The loop reads 62.1 deg to 81.4 deg extracted at every corner and crossing. The trials are listed below the table
+     - ``opamp_cm``, which opens the loop at the sinks' gate, and the project's own row ``opamp_phase_margin_cm`` (at least 45 deg, 20 samples at each corner); ``tests/test_opamp_cm.py`` reads a two-pole stand-in loop within 0.01 deg of its hand margin
    * - 36
      - The folding sources have less room above saturation
      - their Vsd minus Vdsat is 23 mV to 45 mV at ss, 1.62 V, -40 C (39 mV to 56 mV before) and 45 mV to 67 mV at tt; the worst DC gain on the schematic fell from 73.3 dB to 69.8 dB at tt
      - gain margin
-     - not mended; case 34's fix eases it
-     - ``opamp_dc_gain`` (worst 69.4 dB extracted)
+     - mended on ``3bc998b`` with the 12 um PMOS cascode diode: by hand the folding sources keep 0.142 V above saturation at tt and 0.103 V at ss, 1.62 V, -40 C. The worst extracted DC gain rose from 69.4 dB to 73.7 dB
+     - ``opamp_dc_gain``, and the headroom that ``analysis/opamp_budget.py`` prints
    * - 37
      - The common-mode sense pairs saturate during amplify
      - at 300 pA the output common mode at read time sits -43 mV to +130 mV from ``vcm`` (fast_cold sample 18); near full swing at ss, 1.62 V, -40 C one output reaches 1.188 V (1.219 V before the change in another sample) against the 1.25 V swing, where the plan expected 1.06 V. It was there before the change
      - swing margin at a crossing
-     - not mended; a sense circuit with a wider range (degenerated pairs, resistive averaging or switched capacitors) is needed
-     - no row; the column's swing at the crossings is part of ``block:study:crossings``
+     - not mended. Source-degenerated sense pairs with a 20 um triode nfet between the halves were tried on the schematic and rejected (see below). The swing part holds: at ss, 1.62 V, -40 C the higher output reaches at most 1.079 V at 300 pA, 171 mV below the 1.25 V swing. The common mode during amplify at 300 pA lies -107 mV to +201 mV from ``vcm`` at the three corners and -80 mV to +148 mV at the crossings, against the 30 mV wanted
+     - ``column_tran``, which prints ``cm_300_mv`` and ``top_300_v``; the miss is listed in ``block:study:crossings`` in ``signoff/pending``
 
 The reviewer also worked cases that held. The op-amp rows held at ff with high R and C, ss with low R and C and ff, 1.62 V, 85 C (UGBW at least 21.44 MHz, gain at least 68.0 dB, phase margin at least 64.6 deg, extracted). The column on the schematic drew 53.6 uA to 56.7 uA at ff, 85 C, low R, 1.8 V, kept its offset sigma between 1.67 mV and 2.09 mV and its gain error between -0.20 % and +0.09 % at eight corners and crossings, and read 48.9 dB to 54.8 dB of PSRR at ss, 1.62 V, -40 C. It measured the outputs' common mode in ``opamp_ac`` at -8.4 mV to +28.9 mV from ``vcm`` on the extracted netlist, wider than the 4 mV to 12 mV of the nominal runs in ``doc/column.md``.
+
+Mending cases 34 to 37
+----------------------
+
+Cases 34 to 36 were mended on ``3bc998b`` and case 37 was not. Each trial ran ``opamp_ac`` and ``opamp_cm`` with 20 samples at the three corners and the two temperature crossings, most of them on the extracted op-amp, and the common-mode designs also ran ``column_psrr`` with 20 samples at fast_cold on the schematic, its worst corner. The PSRR figure is that worst sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Trial
+     - Result
+     - Kept
+   * - sinks of 4 um at L = 1 um (6 fingers a side) copying a two-finger reference, mirror of gain 2
+     - common-mode margin 44.6 deg to 63.3 deg extracted, PSRR 42.1 dB
+     - no, below 45 deg at tt and at ff, 1.62 V, 85 C
+   * - degenerated sense pairs: each half on its own 0.55 uA tail, a 0.42 um x 20 um nfet with its gate on ``vdd`` between the sources
+     - margin 84 deg on the schematic, but loop gain 10.4 dB at 1 MHz, PSRR 26.4 dB, the amplify common mode still -21 mV to +134 mV at fast_cold, and the operating point did not converge at slow_hot
+     - no
+   * - the first trial with sense devices of 2 um x 4 um
+     - margin 46 deg to 60 deg, loop gain 1.5 dB lower at 1 MHz, PSRR 40.2 dB
+     - no
+   * - sinks of 2 um at L = 0.5 um copying a two-finger reference three to one
+     - margin 60 deg to 80 deg, PSRR 41.5 dB, but the outputs 27 mV to 35 mV below ``vcm`` in ``opamp_ac``
+     - no, for the common mode
+   * - the same with sense devices of 4 um x 1 um
+     - margin 55 deg to 76 deg, PSRR 40.7 dB, outputs 30 mV below ``vcm``
+     - no
+   * - sinks of 2 um at L = 0.5 um, 8 fingers a side, over a three-finger reference
+     - the schematic's three-finger reference (W = 6 um, nf = 3) stops ngspice at slow_hot with a negative Pclm in its model bin
+     - no
+   * - sinks of 2 um at L = 0.5 um, 10 fingers a side, over a four-finger reference
+     - margin 62.1 deg to 81.4 deg extracted, outputs 3 mV to 4 mV above ``vcm``, PSRR 40.4 dB
+     - yes
+
+No limit was changed.

@@ -1,5 +1,6 @@
 """Column bench decks run on stand-in cells with ngspice, outside signoff."""
 
+import math
 import os
 import re
 import subprocess
@@ -47,3 +48,15 @@ def post(script, folder, text=None):
         (folder / "run.log").write_text(text)
     return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def two_pole_margin(gain, first, second, lowest=1.0):
+    """Unity-gain frequency and phase margin of a gain with poles at `first` and `second` Hz, by bisection."""
+    def magnitude(f):
+        return gain / math.sqrt((1 + (f / first) ** 2) * (1 + (f / second) ** 2))
+    low, high = lowest, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))

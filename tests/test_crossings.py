@@ -55,13 +55,34 @@ def test_missing_and_garbled_configurations_fail(tmp_path):
 
 def test_summary_line_is_read():
     text = ("opamp_ac slow_cold mismatch: dc_gain_db=71.5..74.5(sigma 0.8), ugbw_mhz=21.657..24.418(sigma 0.7)\n"
+            "opamp_ac slow_cold temp=-40.0 mismatch: dc_gain_db=1..2(sigma 0.1)\n"
             "row opamp_dc_gain, met\n")
-    figures = crossings.summary(text, "opamp_ac", "slow_cold")
+    settings, figures = crossings.summary(text, "opamp_ac", "slow_cold")
+    assert settings == ""
     assert figures == {"dc_gain_db": (71.5, 74.5, 0.8), "ugbw_mhz": (21.657, 24.418, 0.7)}
 
 
-@pytest.mark.parametrize("text", ["", "opamp_ac tt mismatch: dc_gain_db=1..2(sigma 0.1)\n",
-                                  "opamp_ac slow_cold mismatch: garbled\n"])
-def test_missing_or_garbled_summary_fails(text):
+def test_line_with_settings_is_read_when_alone():
+    text = "column_supply fast_hot vdd=1.8 mismatch: mean=-5e-05..-4e-05(sigma 1e-06), idd_ua=40..50(sigma 1)\n"
+    settings, figures = crossings.summary(text, "column_supply", "fast_hot")
+    assert settings == "vdd=1.8"
+    assert figures["idd_ua"] == (40.0, 50.0, 1.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "opamp_ac tt mismatch: dc_gain_db=1..2(sigma 0.1)\n",
+    "opamp_ac slow_cold mismatch: garbled\n",
+    "opamp_ac slow_cold vdd=1.8 mismatch: a=1..2(sigma 0.1)\nopamp_ac slow_cold temp=85 mismatch: a=1..2(sigma 0.1)\n",
+    "opamp_ac slow_cold mismatch: a=1..2(sigma 0.1)\nopamp_ac slow_cold mismatch: a=1..2(sigma 0.1)\n",
+])
+def test_missing_garbled_or_ambiguous_summary_fails(text):
     with pytest.raises(ValueError):
         crossings.summary(text, "opamp_ac", "slow_cold")
+
+
+def test_bench_without_a_kept_figure_fails(monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "run", lambda *arguments: ("", {"dc_gain_db": (70.0, 72.0, 0.5)}))
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--config", str(CONFIG)])
+    assert crossings.main() == 2
+    assert "printed no ugbw_mhz" in capsys.readouterr().err

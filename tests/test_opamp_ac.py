@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from decks import two_pole_margin
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "opamp_ac.sp"
 
@@ -35,15 +37,7 @@ def run(tmp_path, stand_in):
 
 
 def hand(gain, first, second):
-    """Unity-gain frequency and phase margin of the two-pole gain, solved by bisection."""
-    def magnitude(f):
-        return gain / math.sqrt((1 + (f / first) ** 2) * (1 + (f / second) ** 2))
-    low, high = first, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    unity = math.sqrt(low * high)
-    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return two_pole_margin(gain, first, second, lowest=first)
 
 
 def lag_of_135(first, second):

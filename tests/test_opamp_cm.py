@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp_cm.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import opamp_cm  # noqa: E402
+from decks import two_pole_margin  # noqa: E402
 
 # Loop of the stand-in: sense, sink and the two poles
 SENSE = 1e-5          # S into cmfb per volt of output common mode
@@ -41,19 +42,10 @@ def stand_in(sense=SENSE):
 
 
 def hand():
-    """Unity-gain frequency and phase margin of the stand-in's loop, solved by bisection."""
-    gain = SENSE * RX * SINK * RO
+    """Unity-gain frequency and phase margin of the stand-in's loop."""
     first = 1 / (2 * math.pi * RO * (CO + 1e-12))
     second = 1 / (2 * math.pi * RX * (CX + CY))
-
-    def magnitude(f):
-        return gain / math.sqrt((1 + (f / first) ** 2) * (1 + (f / second) ** 2))
-    low, high = 1.0, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    unity = math.sqrt(low * high)
-    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return two_pole_margin(SENSE * RX * SINK * RO, first, second)
 
 
 def run(tmp_path, netlist):

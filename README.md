@@ -176,7 +176,7 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 | `make rules` | the guard-ring rule on every GDS in `build/gds` |
 | `make check` | `make`, prints the open items in `signoff/pending`, then pytest, `make rules`, `signoff lock`, and `signoff run` on `signoff/primitives.toml` and `signoff/column.toml` |
 | `make pictures` | `doc/opamp_layout.png`, the op-amp's layout drawn by `klayout -zz` with `doc/layout_picture.py`; CI does not run it |
-| `make crossings` | `benches/crossings.py`: `opamp_ac` and `opamp_cm` on the extracted op-amp and `column_tran` on the schematic, with 20 samples at each corner crossing of `signoff/crossings.toml`, written to `doc/crossings.md`; it fails when the configuration lacks a crossing or defines it otherwise, gates nothing, and CI does not run it |
+| `make crossings` | `benches/crossings.py`: `opamp_ac` and `opamp_cm` on the extracted op-amp and `column_tran`, `column_supply` and `column_psrr` on the schematic, with 20 samples at each corner crossing of `signoff/crossings.toml`, written to `doc/crossings.md`; it fails when the configuration lacks a crossing or defines it otherwise, gates nothing, and CI does not run it |
 | `make datasheet` | the long forms of the column benches, one nominal run at each corner with `signoff sim`, written by `benches/datasheet.py` to `doc/datasheet.md` and `doc/datasheet_sweep.png`; it gates nothing and CI does not run it |
 
 `.ci/run` calls `make check` on a clean clone.

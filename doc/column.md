@@ -42,22 +42,25 @@ The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates w
 
 ## Figures
 
-All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `b057966`, on 2026-12-23, on the schematic with 20 mismatch samples at each corner. In that commit the op-amp's tail went from 20 to 17 fingers and its sinks from 8 to 12 fingers a side, for the phase margin after layout (`doc/opamp.md`). Against the run on `a1b1914`, before that change, the offset's spread rose from 1.46 mV to 1.60 mV to 1.79 mV to 2.00 mV, and the worst PSRR sample at fast_cold rose from 40.81 dB to 42.94 dB.
+All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `3bc998b`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. In that commit the op-amp was mended at the corner crossings (`doc/opamp.md`): a longer PMOS cascode diode, an 18-finger tail, short sinks and a common-mode mirror of gain 2. Against the run on `b057966`, before that change, the offset's spread moved from 1.79 mV to 2.00 mV to 1.88 mV to 2.08 mV, the worst gain error from -0.134 % to +0.137 %, and the worst supply current from 41.2 uA to 43.1 uA.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| `column_offset`, sigma of the dark output | at most 3 mV | 1.79 mV | 2.00 mV | 1.80 mV |
-| `sc_gain_error`, worst sample | within 1 % | -0.104 % | -0.134 % | -0.097 % |
-| `column_current` at 1.8 V, worst sample | at most 60 uA | 40.3 uA | 41.2 uA | 38.5 uA |
+| `column_offset`, sigma of the dark output | at most 3 mV | 1.88 mV | 2.08 mV | 1.88 mV |
+| `sc_gain_error`, worst sample | within 1 % | +0.113 % | -0.092 % | +0.137 % |
+| `column_current` at 1.8 V, worst sample | at most 60 uA | 42.3 uA | 43.1 uA | 40.5 uA |
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| dark output, range of 20 samples | 35.6 to 42.3 mV | 51.4 to 59.0 mV | 26.8 to 33.4 mV |
-| `vin_50_mv` | 34.4 to 38.5 mV | 40.6 to 44.5 mV | 35.1 to 40.0 mV |
-| `vin_300_mv` | 172.5 to 181.1 mV | 148.8 to 156.5 mV | 217.5 to 227.0 mV |
+| dark output, range of 20 samples | 34.7 to 41.8 mV | 50.2 to 58.2 mV | 26.1 to 33.0 mV |
+| `vin_50_mv` | 34.4 to 38.5 mV | 40.5 to 44.5 mV | 35.0 to 40.0 mV |
+| `vin_300_mv` | 172.5 to 181.1 mV | 148.8 to 156.6 mV | 217.5 to 227.1 mV |
 | floating-diffusion swing at 300 pA | 246.2 to 248.1 mV | 221.8 to 223.5 mV | 293.3 to 295.6 mV |
-| `vcm` at the `shr` edge | 0.893 to 0.904 V | 0.804 to 0.813 V | 0.982 to 0.994 V |
-| change of `vcm` from `shr` to `shs`, dark | -4.0 to -3.6 uV | -5.8 to -5.5 uV | -2.4 to -1.8 uV |
+| `vcm` at the `shr` edge | 0.892 to 0.909 V | 0.802 to 0.818 V | 0.981 to 1.000 V |
+| change of `vcm` from `shr` to `shs`, dark | -3.7 to -2.0 uV | -6.0 to -5.3 uV | -1.7 to +0.8 uV |
+| output common mode against `vcm` during amplify, farthest, dark | -6.5 to +33.9 mV | -8.2 to +31.4 mV | -3.0 to +40.3 mV |
+| output common mode against `vcm` during amplify, farthest, 300 pA | -64.8 to +130.1 mV | -39.4 to +85.9 mV | -107.0 to +200.7 mV |
+| higher output during amplify, 300 pA | 1.051 to 1.213 V | 0.942 to 1.051 V | 1.187 to 1.421 V |
 
 The dark output is not zero. The transfer pulse and the diode's own reset level leave about 20 mV on the column line in the dark, which CDS does not remove because it comes after the reset sample. The row holds the spread of the dark output, not its mean, and a gain calibration removes the mean. The change of `vcm` between the two samples stays below 0.1 mV at every corner.
 
@@ -69,15 +72,17 @@ One `column_tran` transient took 3.6 s with one ngspice thread on the schematic 
 
 ## Supply rejection
 
-`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `b057966`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
+`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `3bc998b`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
+
+The mended op-amp of `3bc998b` costs PSRR. On `b057966` the worst sample at fast_cold read 42.94 dB, and it now reads 40.43 dB, 0.43 dB above the row. The row follows the common-mode loop's gain at 1 MHz, and the trials of the common-mode feedback (`doc/design_review.rst`, case 35) traded phase margin against that gain: a loop whose sinks ran 20 % above the cascode current gave 41.5 dB but held the outputs 27 mV to 35 mV below `vcm`, and wider sense devices gave more loop gain but 40.7 dB, with more `vdd` on `vcm` through their drains. The margin left for the column's layout is small, which the next issue must watch.
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| `column_psrr`, worst sample (at least 40 dB) | 45.27 dB (sample 6) | 47.87 dB (sample 3) | 42.94 dB (sample 8) |
-| output error e of that sample | 218.1 uV | 161.6 uV | 285.2 uV |
-| `column_psrr`, best sample | 47.70 dB | 50.94 dB | 44.73 dB |
-| numerical floor, largest of 20 samples (below 20 uV) | 8 uV | 9 uV | 16 uV |
-| `vcm` movement from `shr` to `shs`, largest of 20 samples | 11.5 uV | 7.6 uV | 15.4 uV |
+| `column_psrr`, worst sample (at least 40 dB) | 42.28 dB (sample 6) | 42.48 dB (sample 6) | 40.43 dB (sample 16) |
+| output error e of that sample | 307.7 uV | 300.6 uV | 380.6 uV |
+| `column_psrr`, best sample | 45.33 dB | 45.78 dB | 43.67 dB |
+| numerical floor, largest of 20 samples (below 20 uV) | 8 uV | 11 uV | 13 uV |
+| `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.6 uV | 7.8 uV | 17.8 uV |
 
 The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
 
