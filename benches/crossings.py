@@ -22,6 +22,7 @@ BENCHES = [
     ("opamp_cm", "", ("cm_ugbw_mhz", "cm_phase_margin_deg", "cm_gain_1mhz_db")),
     ("column_tran", "--schematic", ("offset_mv", "gain_error_pct", "cm_0_mv", "cm_300_mv", "top_300_v")),
     ("column_supply", "--schematic", ("idd_ua",)),
+    ("column_psrr", "--schematic", ("psrr_db", "floor_uv")),
 ]
 
 SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*) mismatch: (.*)$")

@@ -302,7 +302,7 @@ This case was found while laying out the op-amp, by signoff's runs on its extrac
 Review of the op-amp change
 ---------------------------
 
-One fresh reviewer got the specification, the plan's budgets and crossings, and the change of case 33. It worked the corners and crossings with runs on the extracted op-amp and on the schematic column, and on a second copy with the three changes undone, on the same seeds. It reported four faults. None is mended in this release, because each fix changes the op-amp again and needs its layout and its column runs repeated. Every row of the specification is still met at the three corners. No limit was changed.
+One fresh reviewer got the specification, the plan's budgets and crossings, and the change of case 33. It worked the corners and crossings with runs on the extracted op-amp and on the schematic column, and on a second copy with the three changes undone, on the same seeds. It reported four faults. None was mended in that release, because each fix changes the op-amp again and needs its layout and its column runs repeated. Cases 34 to 36 were mended in the next one, and the rows below say how. Every row of the specification is still met at the three corners. No limit was changed.
 
 .. list-table::
    :header-rows: 1
@@ -318,25 +318,25 @@ One fresh reviewer got the specification, the plan's budgets and crossings, and 
      - The smaller tail takes the UGBW below 20 MHz at the cold crossing
      - ss, 1.62 V, -40 C, extracted: 19.38 MHz to 21.45 MHz over 20 samples, 7 below 20 MHz (``signoff sim signoff/column.toml opamp_ac --corner slow_hot --at temp=-40 --samples 20``, repeated here on ``3b3a296``). On the schematic the worst sample there fell from 24.23 MHz to 21.42 MHz, and gm1 is 154 uS to 169 uS against the 151 uS that the plan needs
      - fails a crossing
-     - mended on ``3bc998b``: the PMOS cascode diode is 12 um long instead of 8 um (case 36), which raised the non-dominant pole there from 36.5 MHz to 46.7 MHz in the worst extracted samples, and the tail has 18 fingers. The cold crossing now reads 22.41 MHz to 24.08 MHz extracted, and every corner and crossing keeps at least 66.4 deg. A tail of 17 fingers with the new diode gave 20.49 MHz in a trial
+     - mended: the PMOS cascode diode is 10 um long instead of 8 um (case 36), which raises the non-dominant pole, and the tail has 18 fingers. On `29ec201` the cold crossing reads 21.91 MHz to 24.16 MHz extracted, and every corner and crossing keeps at least 64.8 deg. On ``3bc998b`` a 12 um diode gave 22.41 MHz there but cost PSRR (case 38), and a tail of 17 fingers with it gave 20.49 MHz in a trial
      - the ``opamp_ugbw_cold`` row of ``signoff/column.toml`` (the ``opamp_ugbw`` figure at slow_hot with ``at = {temp = -40}``, 20 samples), and ``make crossings`` (``doc/crossings.md``)
    * - 35
      - The 6:1 sink copy halves the common-mode loop's phase margin
      - loop broken at the common-mode pairs' gates: 17.2 deg to 29.0 deg on the schematic and 12.1 deg to 25.7 deg extracted (ff, 85 C, 1.8 V, sample 15), against 32.6 deg to 46.9 deg before the change. At tt the common-mode kick when autozero opens rings +7.1, -3.4, +1.7 mV, against +4.8, -1.2, +0.4 mV
      - no row fails, weakens the common-mode loop
-     - mended on ``3bc998b``: the sinks are 2 um at L = 0.5 um (10 fingers a side) and copy a four-finger reference, and the common-mode mirror has a gain of 2, so the node ``cmfb`` carries a fifth of its gate capacitance and twice the current. The loop reads 62.1 deg to 81.4 deg extracted at every corner and crossing. The trials are listed below the table
+     - mended on ``3bc998b`` and kept since: the sinks are 2 um at L = 0.5 um (10 fingers a side) and copy a four-finger reference, and the common-mode mirror has a gain of 2, so the node ``cmfb`` carries a fifth of its gate capacitance and twice the current. On `29ec201` the loop reads 64.2 deg to 80.9 deg extracted at every corner and crossing. The trials are listed below the table
      - ``opamp_cm``, which opens the loop at the sinks' gate, and the project's own row ``opamp_phase_margin_cm`` (at least 45 deg, 20 samples at each corner); ``tests/test_opamp_cm.py`` reads a two-pole stand-in loop within 0.01 deg of its hand margin
    * - 36
      - The folding sources have less room above saturation
      - their Vsd minus Vdsat is 23 mV to 45 mV at ss, 1.62 V, -40 C (39 mV to 56 mV before) and 45 mV to 67 mV at tt; the worst DC gain on the schematic fell from 73.3 dB to 69.8 dB at tt
      - gain margin
-     - mended on ``3bc998b`` with the 12 um PMOS cascode diode: by hand the folding sources keep 0.142 V above saturation at tt and 0.103 V at ss, 1.62 V, -40 C. The worst extracted DC gain rose from 69.4 dB to 73.7 dB
+     - mended with the 10 um PMOS cascode diode: by hand the folding sources keep 0.109 V above saturation at tt and 0.078 V at ss, 1.62 V, -40 C. On `29ec201` the worst extracted DC gain is 72.4 dB, against 69.4 dB before
      - ``opamp_dc_gain``, and the headroom that ``analysis/opamp_budget.py`` prints
    * - 37
      - The common-mode sense pairs saturate during amplify
      - at 300 pA the output common mode at read time sits -43 mV to +130 mV from ``vcm`` (fast_cold sample 18); near full swing at ss, 1.62 V, -40 C one output reaches 1.188 V (1.219 V before the change in another sample) against the 1.25 V swing, where the plan expected 1.06 V. It was there before the change
      - swing margin at a crossing
-     - not mended. Source-degenerated sense pairs with a 20 um triode nfet between the halves were tried on the schematic and rejected (see below). The swing part holds: at ss, 1.62 V, -40 C the higher output reaches at most 1.079 V at 300 pA, 171 mV below the 1.25 V swing. The common mode during amplify at 300 pA lies -107 mV to +201 mV from ``vcm`` at the three corners and -80 mV to +148 mV at the crossings, against the 30 mV wanted
+     - not mended. Source-degenerated sense pairs with a 20 um triode nfet between the halves were tried on the schematic and rejected (see below). The swing part holds: at ss, 1.62 V, -40 C the higher output reaches at most 1.075 V at 300 pA, 175 mV below the 1.25 V swing. On `29ec201` the common mode during amplify at 300 pA lies -112.9 mV to +197.2 mV from ``vcm`` at the three corners and -89.9 mV to +151.2 mV at the crossings, against the 30 mV wanted
      - ``column_tran``, which prints ``cm_300_mv`` and ``top_300_v``; the miss is listed in ``block:study:crossings`` in ``signoff/pending``
 
 The reviewer also worked cases that held. The op-amp rows held at ff with high R and C, ss with low R and C and ff, 1.62 V, 85 C (UGBW at least 21.44 MHz, gain at least 68.0 dB, phase margin at least 64.6 deg, extracted). The column on the schematic drew 53.6 uA to 56.7 uA at ff, 85 C, low R, 1.8 V, kept its offset sigma between 1.67 mV and 2.09 mV and its gain error between -0.20 % and +0.09 % at eight corners and crossings, and read 48.9 dB to 54.8 dB of PSRR at ss, 1.62 V, -40 C. It measured the outputs' common mode in ``opamp_ac`` at -8.4 mV to +28.9 mV from ``vcm`` on the extracted netlist, wider than the 4 mV to 12 mV of the nominal runs in ``doc/column.md``.
@@ -344,7 +344,7 @@ The reviewer also worked cases that held. The op-amp rows held at ff with high R
 Mending cases 34 to 37
 ----------------------
 
-Cases 34 to 36 were mended on ``3bc998b`` and case 37 was not. Each trial ran ``opamp_ac`` and ``opamp_cm`` with 20 samples at the three corners and the two temperature crossings, most of them on the extracted op-amp, and the common-mode designs also ran ``column_psrr`` with 20 samples at fast_cold on the schematic, its worst corner. The PSRR figure is that worst sample.
+Cases 34 to 36 were mended on ``3bc998b``, with the cascode diode shortened to 10 um later for case 38, and case 37 was not. Each trial ran ``opamp_ac`` and ``opamp_cm`` with 20 samples at the three corners and the two temperature crossings, most of them on the extracted op-amp, and the common-mode designs also ran ``column_psrr`` with 20 samples at fast_cold on the schematic, its worst corner. The PSRR figure is that worst sample.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,37 @@ Cases 34 to 36 were mended on ``3bc998b`` and case 37 was not. Each trial ran ``
      - the schematic's three-finger reference (W = 6 um, nf = 3) stops ngspice at slow_hot with a negative Pclm in its model bin
      - no
    * - sinks of 2 um at L = 0.5 um, 10 fingers a side, over a four-finger reference
-     - margin 62.1 deg to 81.4 deg extracted, outputs 3 mV to 4 mV above ``vcm``, PSRR 40.4 dB
+     - margin 62.1 deg to 81.4 deg extracted, outputs 3 mV to 4 mV above ``vcm``, PSRR 40.4 dB with the 12 um cascode diode and 41.1 dB with the 10 um one
      - yes
 
 No limit was changed.
+
+Review of the mended op-amp
+---------------------------
+
+The mending of cases 34 to 37 went to one fresh reviewer, who got the requirements, the crossings and the change of ``3bc998b``, and worked the corners and crossings with runs on the extracted op-amp and on the column's schematic, on a copy of the project. It reported two faults, both at crossings. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 38
+     - The mended op-amp lowers the column's PSRR by about 4.4 dB
+     - ``column_psrr`` on the schematic at ss, 1.62 V, 85 C with low R and C (the crossing ``slow_low_rc``): 39.52 dB in sample 6 and four more samples below 40 dB, where the parent commit ``138195b`` gave 43.94 dB in the same sample. fast_hot_low read 40.12 dB
+     - fails a crossing
+     - partly mended on `29ec201`: the PMOS cascode diode is 10 um long instead of 12 um. On samples 1 to 6 at that crossing the 12 um diode gave 39.52 dB to 41.00 dB, 8 um 41.82 dB to 42.98 dB and 10 um 40.83 dB to 42.00 dB, and the common-mode feedback of ``138195b`` with the 12 um diode 41.03 dB to 42.08 dB. A 4 um x 4 um pfet of two fingers from the cascode gate line to ``vdd`` made it worse (38.34 dB to 39.51 dB). The 10 um diode keeps the cold crossing's UGBW at 21.9 MHz or more. With 20 samples the crossings now read 40.83 dB to 50.38 dB, 40.83 dB at slow_low_rc (`29ec201`, 20 samples)
+     - ``make crossings``, which runs ``column_psrr`` at every crossing (``doc/crossings.md``), and the ``column_psrr`` row at the three corners
+   * - 39
+     - The column's current at the hot crossing with the low resistor has almost no margin
+     - ``column_supply`` on the schematic at 1.8 V: 59.82 uA at ss, 85 C, low R and C (sample 8) with the fixed seeds, and with ``--seed 2`` 62.97 uA, 7 of 40 samples over 60 uA at that crossing and at ff, 85 C, low R and C. The op-amp alone draws 52.5 uA to 55.6 uA at ff, 1.62 V, 85 C, and the second output of the common-mode mirror adds about 1.6 uA there
+     - fails a crossing on another draw
+     - not mended, since the mirror's gain of 2 holds the common-mode loop's margin (without it 47.2 deg at tt in a trial) and the bias current is set by the constant-gm core. The crossings now read 55.4 uA to 59.7 uA at the three hot crossings with the low resistor (ss or ff, 85 C, 1.8 V) with the fixed seeds
+     - ``make crossings``, which runs ``column_supply`` at every crossing; listed in ``block:study:crossings`` in ``signoff/pending``
+
+The reviewer also found that the crossing study ran neither ``column_psrr`` nor ``column_supply``, which ``signoff/pending`` asked for, and both now run in it. It worked cases that held: at the four crossings of ``signoff/crossings.toml`` the extracted op-amp kept at least 71.92 dB, 22.41 MHz and 66.41 deg, and its common-mode loop at least 62.08 deg (all on ``3bc998b``). It checked ``opamp_cm`` on fast_hot_low sample 7 against the voltage-injection and current-injection gains printed alone (8.41 MHz and 67.2 deg, against 7.71 MHz and 74.5 deg from the voltage injection alone), and ``column_psrr`` at ff, 1.98 V, -40 C with high R and C read at least 43.78 dB.

@@ -133,7 +133,7 @@ Illegal parameters raise `ValueError` with the rule they break. A kind the kit d
 A block is a circuit built from the kit's primitives, such as the op-amp. Its schematic `blocks/NAME/NAME.spice` is written by hand and defines the subcircuit `NAME`. It instantiates each primitive by its cell name, with the ports in the primitive's order, and the PDK's devices by their own names:
 
 ```
-Xtail tail vbn vss vss mos_nfet_w8_l4_f17_d1
+Xtail tail vbn vss vss mos_nfet_w8_l4_f18_d1
 Xpair fn fp inp inn tail vss pair_nfet_w10_l1_f4_d1_abba_cs
 Xcore_r rs vss vss res_xhigh_po_w2p85_l16p5_s4
 ```
@@ -143,7 +143,7 @@ When a configuration lists a cell that is not a kit cell but has such a schemati
 A block's layout script `blocks/NAME/NAME.py` defines `layout()`, which returns a drawn `tuplecolumn.block.Block`, and `make gds` writes its top cell to `build/gds/NAME.gds`. The script lists the schematic's instances with the same cell names and nets, and places them in bands:
 
 ```python
-DEVICES = [("tail", "mos_nfet_w8_l4_f17_d1", "tail vbn vss vss"), ...]
+DEVICES = [("tail", "mos_nfet_w8_l4_f18_d1", "tail vbn vss vss"), ...]
 BANDS = [[("cm_tail1", ""), ("tail", "centre"), ("cm_tail2", "mirror")], ...]
 ```
 

@@ -42,47 +42,57 @@ The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates w
 
 ## Figures
 
-All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `3bc998b`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. In that commit the op-amp was mended at the corner crossings (`doc/opamp.md`): a longer PMOS cascode diode, an 18-finger tail, short sinks and a common-mode mirror of gain 2. Against the run on `b057966`, before that change, the offset's spread moved from 1.79 mV to 2.00 mV to 1.88 mV to 2.08 mV, the worst gain error from -0.134 % to +0.137 %, and the worst supply current from 41.2 uA to 43.1 uA.
+All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `29ec201`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. The op-amp was mended at the corner crossings in `3bc998b` and `29ec201` (`doc/opamp.md`): a longer PMOS cascode diode, an 18-finger tail, short sinks and a common-mode mirror of gain 2. Against the run on `b057966`, before that change, the offset's spread moved from 1.79 mV to 2.00 mV to 1.88 mV to 2.08 mV, the worst gain error from -0.134 % to +0.125 %, and the worst supply current from 41.2 uA to 43.0 uA.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
 | `column_offset`, sigma of the dark output | at most 3 mV | 1.88 mV | 2.08 mV | 1.88 mV |
-| `sc_gain_error`, worst sample | within 1 % | +0.113 % | -0.092 % | +0.137 % |
-| `column_current` at 1.8 V, worst sample | at most 60 uA | 42.3 uA | 43.1 uA | 40.5 uA |
+| `sc_gain_error`, worst sample | within 1 % | +0.104 % | -0.100 % | +0.125 % |
+| `column_current` at 1.8 V, worst sample | at most 60 uA | 42.1 uA | 43.0 uA | 40.4 uA |
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| dark output, range of 20 samples | 34.7 to 41.8 mV | 50.2 to 58.2 mV | 26.1 to 33.0 mV |
+| dark output, range of 20 samples | 34.7 to 41.8 mV | 50.2 to 58.3 mV | 26.0 to 33.0 mV |
 | `vin_50_mv` | 34.4 to 38.5 mV | 40.5 to 44.5 mV | 35.0 to 40.0 mV |
 | `vin_300_mv` | 172.5 to 181.1 mV | 148.8 to 156.6 mV | 217.5 to 227.1 mV |
 | floating-diffusion swing at 300 pA | 246.2 to 248.1 mV | 221.8 to 223.5 mV | 293.3 to 295.6 mV |
 | `vcm` at the `shr` edge | 0.892 to 0.909 V | 0.802 to 0.818 V | 0.981 to 1.000 V |
-| change of `vcm` from `shr` to `shs`, dark | -3.7 to -2.0 uV | -6.0 to -5.3 uV | -1.7 to +0.8 uV |
-| output common mode against `vcm` during amplify, farthest, dark | -6.5 to +33.9 mV | -8.2 to +31.4 mV | -3.0 to +40.3 mV |
-| output common mode against `vcm` during amplify, farthest, 300 pA | -64.8 to +130.1 mV | -39.4 to +85.9 mV | -107.0 to +200.7 mV |
-| higher output during amplify, 300 pA | 1.051 to 1.213 V | 0.942 to 1.051 V | 1.187 to 1.421 V |
+| change of `vcm` from `shr` to `shs`, dark | -3.8 to -2.2 uV | -6.1 to -5.4 uV | -1.8 to +0.6 uV |
+| output common mode against `vcm` during amplify, farthest, dark | -7.3 to +32.6 mV | -9.0 to +30.1 mV | -3.9 to +38.6 mV |
+| output common mode against `vcm` during amplify, farthest, 300 pA | -68.6 to +126.7 mV | -42.2 to +82.4 mV | -112.9 to +197.2 mV |
+| higher output during amplify, 300 pA | 1.048 to 1.209 V | 0.940 to 1.048 V | 1.183 to 1.418 V |
+
+The common mode during amplify misses the 30 mV wanted even in the dark. Its farthest excursion comes at the edge of `amp`, where the crowbar joins the column-side plates, and at 300 pA the sense pairs of the common-mode feedback saturate (`doc/opamp.md`, Common-mode loop). The miss is listed in `signoff/pending`.
 
 The dark output is not zero. The transfer pulse and the diode's own reset level leave about 20 mV on the column line in the dark, which CDS does not remove because it comes after the reset sample. The row holds the spread of the dark output, not its mean, and a gain calibration removes the mean. The change of `vcm` between the two samples stays below 0.1 mV at every corner.
 
-At ff, 85 C with the low resistor and 1.8 V, a crossing where the bias current is highest, `column_supply` read 53.6 uA to 56.7 uA over 20 samples (`signoff sim signoff/column.toml column_supply --schematic --corner fast_cold --at vdd=1.8 --at temp=85`, on `b057966`; 54.9 uA to 57.7 uA on `ad05b3d`). It meets the 60 uA row with 3.3 uA to spare.
+The crossings come from `make crossings` on `29ec201` (`doc/crossings.md`), with 20 samples at each crossing of `signoff/crossings.toml` on the schematic. At 1.8 V and 85 C with the low resistor, where the bias current is highest, `column_supply` read 55.4 uA to 59.2 uA with ff devices and 56.0 uA to 59.7 uA with ss devices, so the 60 uA row holds there with 0.3 uA to spare for these samples. The fixed seeds decide that margin: with another draw (`--seed 2`) the review of the mended op-amp found 7 of 40 samples above 60 uA (`doc/design_review.rst`, case 39). On `b057966` the same crossing read 53.6 uA to 56.7 uA, and the second output of the common-mode mirror adds about 1.6 uA there.
 
-At two of the crossings, run with `signoff sim signoff/column.toml column_tran --schematic` and `--corner slow_hot --at temp=-40` or `--corner fast_cold --at vdd=1.62 --at temp=85` on the sources of `ad05b3d` (before the tolerances were tightened), the offset's spread was 1.56 mV and 1.43 mV and the worst gain error -0.129 % and +0.110 % over 20 samples. The 26 um autozero switches settle at ss, 1.62 V, -40 C, where 2 um ones would not. The crossing with passives against transistors has not been run.
+| crossing | offset, sigma | gain error, range | common mode during amplify, 300 pA | higher output, 300 pA |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 2.19 mV | -0.129 % to +0.066 % | -61.9 to +115.9 mV | 0.931 to 1.075 V |
+| ff, 1.62 V, 85 C, low R and C | 1.91 mV | -0.149 % to +0.090 % | -84.1 to +145.6 mV | 1.002 to 1.184 V |
+| ss, 1.62 V, 85 C, low R and C | 2.15 mV | -0.105 % to +0.088 % | -80.6 to +133.4 mV | 0.999 to 1.171 V |
+| ff, 1.98 V, -40 C, high R and C | 1.77 mV | -0.097 % to +0.077 % | -51.5 to +136.8 mV | 1.124 to 1.283 V |
+| ff, 1.8 V, 85 C, low R and C | 1.92 mV | -0.051 % to +0.107 % | -89.9 to +151.2 mV | 1.092 to 1.284 V |
+
+The offset and gain rows hold at every crossing. At ss, 1.62 V, -40 C the higher output stays 175 mV below the 1.25 V swing, and the 26 um autozero switches settle there, where 2 um ones would not (a trial on `ad05b3d`). `column_psrr` at the crossings reads 40.83 dB (ss, 1.62 V, 85 C, low R and C) to 50.38 dB, with the numerical floor at most 15.1 uV.
 
 One `column_tran` transient took 3.6 s with one ngspice thread on the schematic (tt, sample 1, on `ad05b3d`). With the tighter tolerances of `a1b1914` the three transients of that sample took 12.7 s, about 4.2 s each, against the 5 s that the CI budget allows for the extracted column, which will be slower. Should it be, the architecture's remedy comes first: fewer steps in the short form and a larger maximum step outside the sample and amplify windows.
 
 ## Supply rejection
 
-`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `3bc998b`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
+`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `29ec201`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
 
-The mended op-amp of `3bc998b` costs PSRR. On `b057966` the worst sample at fast_cold read 42.94 dB, and it now reads 40.43 dB, 0.43 dB above the row. The row follows the common-mode loop's gain at 1 MHz, and the trials of the common-mode feedback (`doc/design_review.rst`, case 35) traded phase margin against that gain: a loop whose sinks ran 20 % above the cascode current gave 41.5 dB but held the outputs 27 mV to 35 mV below `vcm`, and wider sense devices gave more loop gain but 40.7 dB, with more `vdd` on `vcm` through their drains. The margin left for the column's layout is small, which the next issue must watch.
+The mended op-amp costs PSRR. On `b057966` the worst sample at fast_cold read 42.94 dB, on `3bc998b` with a 12 um cascode diode 40.43 dB, and on `29ec201` with a 10 um diode 41.13 dB, 1.13 dB above the row. The row follows the common-mode loop's gain at 1 MHz, and the trials of the common-mode feedback (`doc/design_review.rst`, case 35) traded phase margin against that gain: a loop whose sinks ran 20 % above the cascode current gave 41.5 dB but held the outputs 27 mV to 35 mV below `vcm`, and wider sense devices gave more loop gain but 40.7 dB, with more `vdd` on `vcm` through their drains. The margin left for the column's layout is small, which the next issue must watch.
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| `column_psrr`, worst sample (at least 40 dB) | 42.28 dB (sample 6) | 42.48 dB (sample 6) | 40.43 dB (sample 16) |
-| output error e of that sample | 307.7 uV | 300.6 uV | 380.6 uV |
-| `column_psrr`, best sample | 45.33 dB | 45.78 dB | 43.67 dB |
-| numerical floor, largest of 20 samples (below 20 uV) | 8 uV | 11 uV | 13 uV |
-| `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.6 uV | 7.8 uV | 17.8 uV |
+| `column_psrr`, worst sample (at least 40 dB) | 43.12 dB (sample 6) | 43.37 dB (sample 6) | 41.13 dB (sample 16) |
+| output error e of that sample | 279.2 uV | 271.4 uV | 351.4 uV |
+| `column_psrr`, best sample | 45.74 dB | 46.48 dB | 44.15 dB |
+| numerical floor, largest of 20 samples (below 20 uV) | 11 uV | 10 uV | 15 uV |
+| `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.5 uV | 7.9 uV | 17.6 uV |
 
 The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
 
