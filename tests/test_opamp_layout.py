@@ -67,7 +67,7 @@ def test_schematic_reader_sees_a_changed_size(opamp, tmp_path):
 
 
 def test_halves_are_mirror_images(opamp, drawn):
-    placed = {instance.name: instance for instance in drawn.instances}
+    placed = drawn.placed
     for (first, device_a), (second, device_b) in opamp.HALVES:
         error = mirror_error(fingers(placed[first], device_a), fingers(placed[second], device_b))
         print(f"{first}.{device_a} against {second}.{device_b}: {error:.4f} um")
@@ -94,7 +94,7 @@ def test_mirror_error_refuses_unequal_halves():
 
 def test_unknown_device_refused(drawn):
     with pytest.raises(ValueError, match="not one of"):
-        fingers(drawn.instances[0], "C")
+        fingers(next(iter(drawn.placed.values())), "C")
 
 
 def test_instance_left_out_of_bands_refused(opamp, monkeypatch):

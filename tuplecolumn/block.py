@@ -1,15 +1,7 @@
-"""Block layout from guarded primitive instances in bands, joined by risers, lanes and trunks.
-
-Every instance sits in a guard ring of its own, and the instances stand in horizontal bands.
-A net leaves an instance on met2: a strip net by one of its strip straps carried on past the
-ring, a gate net from the end of its track, a pin of a primitive without rows from a via on the
-pin, and the rail through the ring. In the channel between two bands each riser lands on a met3
-lane of its own, which runs to the net's met4 trunk. So met2 only runs vertically outside the
-instances, met3 only horizontally and met4 only vertically, and no two nets can meet.
-"""
+"""Block layout from guarded primitive instances in bands."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import gdstk
 
@@ -38,6 +30,9 @@ LANE_END = 0.2
 TRUNK = 0.34
 TRUNK_PITCH = 0.70
 
+# Room between a trunk and the edge of a bounded block, half the met4 spacing (m4.2)
+TRUNK_EDGE = 0.15
+
 # Least length of a lane or a trunk, above the met3 and met4 areas (m3.6, m4.4a)
 SHORTEST = 0.8
 
@@ -46,7 +41,7 @@ BAND_GAP = 1.4
 CHANNEL_MARGIN = 0.5
 
 
-@dataclass
+@dataclass(frozen=True)
 class Instance:
     """One primitive of the schematic: its instance name, its KitCell and the net on each port."""
     name: str
@@ -54,10 +49,38 @@ class Instance:
     nets: dict
     mirrored: bool = False
     sides: dict = field(default_factory=dict)     # port -> "top" or "bottom" where it leaves
+
+    @property
+    def kind(self):
+        return self.cell.kind
+
+    @property
+    def rail(self):
+        return RAIL[RING_FOR[self.kind]]
+
+    @property
+    def rail_net(self):
+        """The ring's net: vss for a p+ ring, which ties the substrate, or the well's net."""
+        return self.nets.get(self.rail, self.rail)
+
+
+@dataclass(frozen=True)
+class Placed:
+    """An instance as placed: its shared cell, its ring and where it stands."""
+    instance: Instance
+    cell: object
+    ring: object
+    inner: tuple                                  # ring's inner box, local
+    footprint: tuple                              # ring with its well, local
     origin: tuple = (0.0, 0.0)
-    ring: object = None
-    inner: tuple = ()                             # ring's inner box, local
-    footprint: tuple = ()                         # ring with its well, local
+
+    @property
+    def name(self):
+        return self.instance.name
+
+    @property
+    def mirrored(self):
+        return self.instance.mirrored
 
     def x(self, local):
         return snap(self.origin[0] - local if self.mirrored else self.origin[0] + local)
@@ -69,13 +92,21 @@ class Instance:
         xs = sorted((self.x(local[0]), self.x(local[2])))
         return (xs[0], self.y(local[1]), xs[1], self.y(local[3]))
 
-    @property
-    def kind(self):
-        return self.cell.kind
 
-    @property
-    def rail(self):
-        return RAIL[RING_FOR[self.kind]]
+@dataclass(frozen=True)
+class Port:
+    """Metal of a net that a level above can join or label."""
+    net: str
+    layer: str
+    box: tuple
+
+
+@dataclass(frozen=True)
+class Terminal:
+    """A net brought in from outside at the block's bottom or top edge, on met2 at x."""
+    net: str
+    x: float
+    side: str
 
 
 def _span(low, high):
@@ -90,17 +121,16 @@ def _span(low, high):
 class Riser:
     net: str
     x: float
-    start: float          # where the met2 begins, in the instance's frame
+    start: float          # where the met2 begins, in the owner's frame, or at the block's edge
     up: bool
     band: int
-    instance: Instance
+    owner: str = ""       # instance name, or "" for a terminal
     lane: int = 0
     span: tuple = ()      # the lane's ends
 
 
-def _local_access(instance, port, side):
+def _local_access(instance, cell, port, side):
     """Riser of one port in the instance's frame: (x, start y, up, shapes to draw in the wrapper)."""
-    cell = instance.cell
     shapes = []
     if not cell.rows:
         layer, box = cell.pins[port]
@@ -147,88 +177,120 @@ def _local_access(instance, port, side):
 
 
 class Block:
-    """Bands of instances, bottom band first, drawn into one top cell."""
+    """Bands of instances, bottom band first, drawn into one top cell.
 
-    def __init__(self, name, bands, ports, pairs=(), tech=None):
+    `width` bounds the block about x = 0, `terminals` bring nets in at its edges, `exits` carry
+    a net's trunk on to an edge ("bottom" or "top"), and `fixed` sets a net's trunk x.
+    """
+
+    def __init__(self, name, bands, ports, pairs=(), tech=None, width=None, terminals=(), exits=None,
+                 fixed=None, labels=True):
         self.tech = tech or default()
         self.name = name
         self.bands = bands
         self.ports = ports
         self.pairs = pairs
+        self.width = width
+        self.terminals = list(terminals)
+        self.exits = {net: set(sides) for net, sides in (exits or {}).items()}
+        self.fixed = dict(fixed or {})
+        self.labels = labels
         self.instances = [instance for band in bands for instance, _ in band]
         names = [instance.name for instance in self.instances]
         if len(set(names)) != len(names):
             raise ValueError("two instances share a name")
+        for terminal in self.terminals:
+            if terminal.side not in ("bottom", "top"):
+                raise ValueError(f"terminal {terminal.net} is on side {terminal.side!r}, not bottom or top")
+        for net, sides in self.exits.items():
+            if not sides or sides - {"bottom", "top"}:
+                raise ValueError(f"exit of {net} names sides {sorted(sides)}, not bottom or top")
         self.cells = {}
+        self.placed = {}
+        self.wrappers = {}
         self.risers = []
         self.trunks = {}
         self.channels = {}
+        self.port_records = []
 
     # Shapes shared by name, since two cells of one name would clash in the GDS
     def _shared(self, cell):
         return self.cells.setdefault(cell.name, cell)
 
     def _rings(self):
+        placed = {}
         for instance in self.instances:
-            instance.cell = self._shared(instance.cell)
-            x0, y0, x1, y1 = instance.cell.box
+            cell = self._shared(instance.cell)
+            x0, y0, x1, y1 = cell.box
             inner = (snap(x0 - END_ROOM), snap(y0 - SIDE_ROOM), snap(x1 + END_ROOM), snap(y1 + SIDE_ROOM))
-            instance.ring = self._shared(guard_ring(inner, RING_FOR[instance.kind], RING_WIDTH, self.tech))
-            instance.inner = inner
-            instance.footprint = instance.ring.outer
-            for port, net in instance.nets.items():
-                if port == instance.rail and net != instance.rail:
-                    raise ValueError(f"{instance.name}: its {port} must be on {instance.rail}, not {net}")
+            ring = self._shared(guard_ring(inner, RING_FOR[instance.kind], RING_WIDTH, self.tech))
+            if RING_FOR[instance.kind] == "p" and instance.rail_net != instance.rail:
+                raise ValueError(f"{instance.name}: its {instance.rail} must be on {instance.rail}, "
+                                 f"not {instance.rail_net}")
+            placed[instance.name] = Placed(instance, cell, ring, inner, ring.outer)
+        return placed
 
-    def _place_x(self):
+    def _place_x(self, placed):
         """Each band about x = 0: the centre entry on the axis, the others packed outward."""
+        moved = {}
+
+        def put(name, x):
+            moved[name] = replace(placed[name], origin=(snap(x), 0.0))
+            return moved[name]
+
         for band in self.bands:
             centre = [index for index, (_, role) in enumerate(band) if role == "centre"]
             if len(centre) > 1:
                 raise ValueError(f"a band has at most one centre entry: {[i.name for i, _ in band]}")
             if centre:
                 middle = centre[0]
-                instance = band[middle][0]
-                x0, _, x1, _ = instance.cell.box
-                instance.origin = (snap(-(x0 + x1) / 2), 0.0)
-                left = instance.box(instance.footprint)[0]
-                right = instance.box(instance.footprint)[2]
+                record = placed[band[middle][0].name]
+                x0, _, x1, _ = record.cell.box
+                record = put(record.name, -(x0 + x1) / 2)
+                left = record.box(record.footprint)[0]
+                right = record.box(record.footprint)[2]
             else:
                 middle, left = -1, 0.0
-                total = sum(i.footprint[2] - i.footprint[0] for i, _ in band) + (len(band) - 1) * BAND_GAP
+                total = sum(placed[i.name].footprint[2] - placed[i.name].footprint[0] for i, _ in band)
+                total += (len(band) - 1) * BAND_GAP
                 right = snap(-total / 2 - BAND_GAP)
             for instance, _ in reversed(band[:middle]):
-                f = instance.footprint
+                f = placed[instance.name].footprint
                 edge = left - BAND_GAP
-                origin = edge + f[0] if instance.mirrored else edge - f[2]
-                instance.origin = (snap(origin), 0.0)
-                left = instance.box(f)[0]
+                left = put(instance.name, edge + f[0] if instance.mirrored else edge - f[2]).box(f)[0]
             for instance, _ in band[middle + 1:]:
-                f = instance.footprint
+                f = placed[instance.name].footprint
                 edge = right + BAND_GAP
-                origin = edge + f[2] if instance.mirrored else edge - f[0]
-                instance.origin = (snap(origin), 0.0)
-                right = instance.box(f)[2]
+                right = put(instance.name, edge + f[2] if instance.mirrored else edge - f[0]).box(f)[2]
+        if self.width is not None:
+            half = self.width / 2 - BAND_GAP / 2
+            for record in moved.values():
+                box = record.box(record.footprint)
+                if box[0] < -half - 1e-9 or box[2] > half + 1e-9:
+                    raise ValueError(f"{record.name} spans x {box[0]} to {box[2]}, outside the block's "
+                                     f"{self.width} um less {BAND_GAP / 2} um at each edge")
+        return moved
 
     def _wrappers(self):
         """Per instance: the primitive, its ring, rails joined to the ring, and the access shapes."""
         for band_index, band in enumerate(self.bands):
             for instance, _ in band:
+                record = self.placed[instance.name]
                 canvas = Canvas(f"{self.name}_{instance.name}", self.tech.layers)
-                canvas.place(instance.cell.body)
-                canvas.place(instance.ring.body)
-                inner = instance.inner
-                for row in instance.cell.rows:
+                canvas.place(record.cell.body)
+                canvas.place(record.ring.body)
+                inner = record.inner
+                for row in record.cell.rows:
                     for (side, net), box in row.buses.items():
                         if net == instance.rail:
                             canvas.rect("met1", inner[0] - RING_WIDTH, box[1], inner[2] + RING_WIDTH, box[3])
                 for port, net in instance.nets.items():
                     if port == instance.rail:
                         continue
-                    x, start, up, shapes = _local_access(instance, port, instance.sides.get(port))
+                    x, start, up, shapes = _local_access(instance, record.cell, port, instance.sides.get(port))
                     for layer, box in shapes:
                         canvas.rect(layer, *box)
-                    self.risers.append(Riser(net, instance.x(x), start, up, band_index, instance))
+                    self.risers.append(Riser(net, record.x(x), start, up, band_index, instance.name))
 
                 # Ring to its rail trunk, from the ring's left column
                 side = instance.sides.get(instance.rail, "top")
@@ -237,8 +299,15 @@ class Block:
                 canvas.rect("via", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
                 up = side == "top"
                 start = y - VIA1 / 2 - VIA1_END if up else y + VIA1 / 2 + VIA1_END
-                self.risers.append(Riser(instance.rail, instance.x(x), snap(start), up, band_index, instance))
-                instance.wrapper = canvas.cell
+                self.risers.append(Riser(instance.rail_net, record.x(x), snap(start), up, band_index,
+                                         instance.name))
+                self.wrappers[instance.name] = canvas.cell
+
+        # Terminals rise from the block's edges into the outer channels
+        for terminal in self.terminals:
+            bottom = terminal.side == "bottom"
+            band = -1 if bottom else len(self.bands)
+            self.risers.append(Riser(terminal.net, snap(terminal.x), 0.0, bottom, band))
 
     def _trunks(self):
         """A met4 trunk for each net, near the mean of its risers; pairs of nets mirrored."""
@@ -246,9 +315,11 @@ class Block:
         for riser in self.risers:
             wanted.setdefault(riser.net, []).append(riser.x)
         taken = set()
+        reach = None if self.width is None else self.width / 2 - TRUNK / 2 - TRUNK_EDGE
 
         def free(slot):
-            return all(abs(slot - other) >= 1 for other in taken)
+            inside = reach is None or abs(slot * TRUNK_PITCH) <= reach + 1e-9
+            return inside and all(abs(slot - other) >= 1 for other in taken)
 
         def nearest(x, mirror=False):
             start = round(x / TRUNK_PITCH)
@@ -258,6 +329,15 @@ class Block:
                         return slot
             raise ValueError("no room for a trunk")
 
+        for net, x in self.fixed.items():
+            if net not in wanted:
+                raise ValueError(f"the fixed trunk of {net} has no riser")
+            slot = x / TRUNK_PITCH
+            if abs(slot - round(slot)) > 1e-6 or not free(round(slot)):
+                raise ValueError(f"the fixed trunk of {net} at x = {x} is off the {TRUNK_PITCH} um pitch, "
+                                 f"outside the block or beside another")
+            taken.add(round(slot))
+            self.trunks[net] = round(slot)
         for first, second in self.pairs:
             if first not in wanted or second not in wanted:
                 raise ValueError(f"the net pair {first}, {second} is not routed")
@@ -272,6 +352,9 @@ class Block:
             taken.add(slot)
             self.trunks[net] = slot
         self.trunks = {net: snap(slot * TRUNK_PITCH) for net, slot in self.trunks.items()}
+        missing = [net for net in self.exits if net not in self.trunks]
+        if missing:
+            raise ValueError(f"exits of nets with no trunk: {', '.join(missing)}")
 
     def _lanes(self):
         """Lanes in each channel: channel k lies above band k; risers from below take the lower lanes.
@@ -316,33 +399,36 @@ class Block:
             bottom = y
             top = bottom
             for instance, _ in band:
-                f = instance.footprint
-                instance.origin = (instance.origin[0], snap(bottom - f[1]))
-                top = max(top, instance.y(f[3]))
+                record = self.placed[instance.name]
+                f = record.footprint
+                record = self.placed[instance.name] = replace(record, origin=(record.origin[0], snap(bottom - f[1])))
+                top = max(top, record.y(f[3]))
             self.channel_y[index] = top
             count = self.channels[index]
             y = snap_up(top + max(BAND_GAP, 2 * CHANNEL_MARGIN + count * LANE_PITCH))
         self.height = y
 
     def draw(self):
-        self._rings()
-        self._place_x()
+        self.placed = self._place_x(self._rings())
         self._wrappers()
         self._trunks()
         self._lanes()
         self._place_y()
         canvas = Canvas(self.name, self.tech.layers)
         for instance in self.instances:
+            record, wrapper = self.placed[instance.name], self.wrappers[instance.name]
             if instance.mirrored:
-                canvas.cell.add(gdstk.Reference(instance.wrapper, instance.origin, rotation=math.pi,
-                                                x_reflection=True))
+                canvas.cell.add(gdstk.Reference(wrapper, record.origin, rotation=math.pi, x_reflection=True))
             else:
-                canvas.place(instance.wrapper, instance.origin)
+                canvas.place(wrapper, record.origin)
 
         # Risers to their lanes, lanes to the trunks
         spans = {}
         for riser in self.risers:
-            start = riser.instance.y(riser.start)
+            if riser.owner:
+                start = self.placed[riser.owner].y(riser.start)
+            else:
+                start = 0.0 if riser.up else self.height
             channel = riser.band if riser.up else riser.band - 1
             lane_y = snap(self.channel_y[channel] + CHANNEL_MARGIN + LANE / 2 + riser.lane * LANE_PITCH)
             x = riser.x
@@ -356,12 +442,18 @@ class Block:
             canvas.rect("met3", low, lane_y - LANE / 2, high, lane_y + LANE / 2)
             canvas.rect("via3", trunk - VIA3 / 2, lane_y - VIA3 / 2, trunk + VIA3 / 2, lane_y + VIA3 / 2)
             spans.setdefault(riser.net, []).append(lane_y)
+        self.port_records = []
         for net, ys in spans.items():
             x = self.trunks[net]
             low, high = _span(min(ys) - LANE / 2, max(ys) + LANE / 2)
+            sides = self.exits.get(net, set())
+            low = 0.0 if "bottom" in sides else low
+            high = self.height if "top" in sides else high
             box = canvas.rect("met4", x - TRUNK / 2, low, x + TRUNK / 2, high)
             if net in self.ports:
-                label(canvas.cell, self.tech.layers, "met4", net, box)
+                self.port_records.append(Port(net, "met4", box))
+                if self.labels:
+                    label(canvas.cell, self.tech.layers, "met4", net, box)
         missing = [port for port in self.ports if port not in spans]
         if missing:
             raise ValueError(f"ports with no trunk: {', '.join(missing)}")
@@ -378,18 +470,18 @@ class Block:
 DEVICE_GATES = {"A": "g1", "B": "g2", "M": "g"}
 
 
-def fingers(instance, device):
+def fingers(placed, device):
     """Centres of one device's gates in the block's frame, as (x, y), x ascending."""
     if device not in DEVICE_GATES:
         raise ValueError(f"device {device!r} is not one of {', '.join(DEVICE_GATES)}")
     gate = DEVICE_GATES[device]
     found = []
-    for row in instance.cell.rows:
+    for row in placed.cell.rows:
         for left, net in zip(row.finger_x, row.finger_gate):
             if net == gate:
-                found.append((instance.x(left + row.length / 2), instance.y(row.width / 2)))
+                found.append((placed.x(left + row.length / 2), placed.y(row.width / 2)))
     if not found:
-        raise ValueError(f"{instance.name} has no device {device}")
+        raise ValueError(f"{placed.name} has no device {device}")
     return sorted(found)
 
 

@@ -1,6 +1,7 @@
 """Fully differential folded-cascode op-amp layout."""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from tuplecolumn.block import Block, Instance
@@ -95,9 +96,8 @@ def block():
     for band in BANDS:
         entries = []
         for name, role in band:
-            instance = made.pop(name)
-            instance.mirrored = role == "mirror"
-            instance.sides = {port: "bottom" for port in DOWN.get(name, ())}
+            instance = replace(made.pop(name), mirrored=role == "mirror",
+                               sides={port: "bottom" for port in DOWN.get(name, ())})
             entries.append((instance, role))
         bands.append(entries)
     if made:
