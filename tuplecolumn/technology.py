@@ -38,6 +38,9 @@ class Technology:
     resistors: dict = None   # poly resistor kinds, each with its model
     draw_resistor: Callable = None
     validate_resistor: Callable = None
+    diodes: dict = None      # diode kinds, each with its model
+    draw_diode: Callable = None
+    validate_diode: Callable = None
 
 
 _registered = []

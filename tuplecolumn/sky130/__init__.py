@@ -1,7 +1,7 @@
 """SKY130: layers, rule table and device drawing."""
 
 from ..technology import Metal, Technology, register_default
-from . import mim, mos, res, tap, via
+from . import diode, mim, mos, res, tap, via
 from .rules import DEVICES, LAYERS, METAL_RULES, RULES, WIDE
 
 
@@ -34,6 +34,9 @@ TECH = Technology(
     resistors=res.RESISTORS,
     draw_resistor=res.draw,
     validate_resistor=res.validate,
+    diodes=diode.DIODES,
+    draw_diode=diode.draw,
+    validate_diode=diode.validate,
 )
 
 register_default(TECH)

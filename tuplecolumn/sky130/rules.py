@@ -32,6 +32,7 @@ LAYERS = {
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
     "capm": (89, 44),
+    "areaid.diode": (81, 23),
     "prbndry": (235, 4),
 }
 
