@@ -7,7 +7,7 @@ from .cell import KitCell
 from .checks import cell_name, size
 
 RAIL = {"p": "vss", "n": "vdd"}
-RING_FOR = {"nfet": "p", "pfet": "n", "xhigh_po": "p"}
+RING_FOR = {"nfet": "p", "pfet": "n", "xhigh_po": "p", "pw2nd": "p"}
 MARGIN = 0.4          # clear space between the guarded cell and the ring
 WIDTH = 0.34
 
