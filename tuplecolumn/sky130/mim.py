@@ -34,10 +34,12 @@ MIM = {
     "route_width": R["m4.1"],
     "route_space": R["m4.2"],
     "wide_space": R["m4.5ab"],
+    "landing_top": snap(R["capm.8"] - R["via2.4a"]),     # top of a tab's met2 landing, below the capm
+    "lead": snap(R["via2.1a"] + 2 * R["via2.5"]),        # met3 beside a lone capm, room for a via2
 }
 
 
-TAGS = {"unit side": "array.unit", "side strip": "array.strip"}
+TAGS = {"unit side": "array.unit", "side strip": "array.strip", "width": "mim.width", "length": "mim.length"}
 
 
 def validate(side, what="unit side"):
