@@ -13,7 +13,7 @@ from .checks import LARGEST_COUNT, cell_name
 STRIP_LIMIT = 1.5           # widest side strip: two arrays at a 25 um pitch keep capm.2b between them
 COLUMN_LIMIT = 2            # the bottom-plate lines of two columns join above the array without crossing
 LANE = 1.0                  # height of a row's top-plate lane
-BOTTOM_BAR = 0.5            # width of a bottom-plate join above the array
+BOTTOM_BAR = 0.5            # width of a bottom-plate join above or below the array
 BOTTOM_SPACE = 0.3
 STUB = 1.0                  # reach of an unjoined bottom-plate line past the ring, which carries its pin
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9]*$")
@@ -162,10 +162,25 @@ def trunks(row_groups):
     return position
 
 
-def array_name(unit, groups, columns, dummy_ring, side_strip):
+def check_down(down, groups):
+    """The groups of `down` in the order of `groups`, or ValueError (array.down)."""
+    if isinstance(down, str) or not isinstance(down, (tuple, list)):
+        raise ValueError(f"down must be a tuple of group names, not {down!r} (array.down)")
+    seen = []
+    for group in down:
+        if not isinstance(group, str) or group not in groups:
+            raise ValueError(f"{group!r} in down is none of the groups {', '.join(groups)} (array.down)")
+        if group in seen:
+            raise ValueError(f"group {group} is given twice in down (array.down)")
+        seen.append(group)
+    return tuple(name for name in groups if name in seen)
+
+
+def array_name(unit, groups, columns, dummy_ring, side_strip, down=()):
     counts = "".join(f"{name.lower()}{count}" for name, count in groups.items())
     side = f"s{number(side_strip)}" if side_strip is not None else "units"
-    return f"cap_array_u{number(unit)}_{counts}_c{columns}_r{dummy_ring}_{side}".replace(".", "p")
+    leaving = f"_d{''.join(name.lower() for name in groups if name in down)}" if down else ""
+    return f"cap_array_u{number(unit)}_{counts}_c{columns}_r{dummy_ring}_{side}{leaving}".replace(".", "p")
 
 
 def _check_size(value, what, rule):
@@ -222,16 +237,22 @@ def _overlap(first, second):
     return box if box[2] > box[0] and box[3] > box[1] else None
 
 
-def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=None, tech=None, name=None):
-    """MIM units in a common-centroid grid inside a ring of dummies, one capacitor per group."""
+def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=None, tech=None, name=None,
+                    down=()):
+    """MIM units in a common-centroid grid inside a ring of dummies, one capacitor per group.
+
+    The bottom-plate lines of the groups in `down` leave below the array and those of the
+    others above it.
+    """
     tech = given("array", tech)
     groups = validate(unit, groups, columns, dummy_ring, side_strip, tech)
+    down = check_down(down, groups)
     cell_name("array", name)
     placement = place_units(groups, columns)
     check_centroid(placement)
     row_groups = placement.row_groups()
     position = trunks(row_groups)
-    name = name or array_name(unit, groups, columns, dummy_ring, side_strip)
+    name = name or array_name(unit, groups, columns, dummy_ring, side_strip, down)
     mim = tech.mim
     plate, top, under = mim["plate"], mim["top"], mim["under"]
     enclosure, space, inset, tie = mim["enclosure"], mim["space"], mim["inset"], mim["tie"]
@@ -338,22 +359,40 @@ def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=N
             canvas.rect(top, trunk_x[group][0], lanes[0][0], trunk_x[group][1], lanes[-1][1])
         pins[f"top_{group.lower()}"] = (top, (right_inner, lanes[0][0], ring_x1, lanes[0][1]))
 
-    # Bottom plates: lines up past the ring, joined across the two columns
+    # Bottom plates: lines up or down past the ring, joined across the two columns by bars
+    # that nest, innermost lines nearest the ring
     half = mim["line_width"] / 2
-    line_bottom = snap(-mim["tab"])
     for index, group in enumerate(names):
-        nest = count - 1 - index
-        if columns == 2:
-            bottom = snap(ring_y1 + BOTTOM_SPACE + nest * (BOTTOM_BAR + BOTTOM_SPACE))
-            join = (snap(line(0, index) - half), bottom, snap(line(1, index) + half), snap(bottom + BOTTOM_BAR))
-            canvas.rect(under, *join)
-            line_top, pin = join[3], join
+        rows_of = [row for row, owner in enumerate(row_groups) if owner == group]
+        leaving_down = group in down
+        side = [other for other in names if (other in down) == leaving_down]
+        nest = len(side) - 1 - side.index(group)
+        reach = nest * (BOTTOM_BAR + BOTTOM_SPACE)
+        if leaving_down:
+            edge = snap(ring_y0 - BOTTOM_SPACE - reach)
+            bar = (edge - BOTTOM_BAR, edge)
+            stub = (snap(ring_y0 - STUB), snap(ring_y0 - BOTTOM_SPACE))
         else:
-            line_top = snap(ring_y1 + STUB)
-            pin = (snap(line(0, index) - half), snap(ring_y1 + BOTTOM_SPACE), snap(line(0, index) + half), line_top)
+            edge = snap(ring_y1 + BOTTOM_SPACE + reach)
+            bar = (edge, edge + BOTTOM_BAR)
+            stub = (snap(ring_y1 + BOTTOM_SPACE), snap(ring_y1 + STUB))
+        if columns == 2:
+            pin = (snap(line(0, index) - half), snap(bar[0]), snap(line(1, index) + half), snap(bar[1]))
+            canvas.rect(under, *pin)
+        else:
+            pin = (snap(line(0, index) - half), stub[0], snap(line(0, index) + half), stub[1])
+
+        # With every group above, each line runs from the lowest row. In a split array each
+        # line ends at its group's last tab, so that it holds no stub.
+        if not down:
+            span = (snap(-mim["tab"]), pin[3])
+        elif leaving_down:
+            span = (pin[1], snap(row_y[rows_of[-1]] - mim["landing_top"]))
+        else:
+            span = (snap(row_y[rows_of[0]] - mim["tab"]), pin[3])
         for column in range(columns):
             centre = line(column, index)
-            canvas.rect(under, centre - half, line_bottom, centre + half, line_top)
+            canvas.rect(under, centre - half, span[0], centre + half, span[1])
         pins[f"bot_{group.lower()}"] = (under, pin)
     pins["vss"] = (top, vss_metal[0])
 
