@@ -5,8 +5,10 @@ import re
 from .capacitor_array import capacitor_array
 from .device import mos_device
 from .guard_ring import guard_ring, guarded
+from .mim_capacitor import mim_capacitor
 from .mirror import cascode_mirror
 from .pair import matched_pair
+from .photodiode import photodiode
 from .reference import CELLS
 from .resistor import poly_resistor
 
@@ -53,11 +55,39 @@ def _resistor(match, tech):
     return poly_resistor(_size(width), _size(length), int(segments), tech, kind)
 
 
+def _split(text, names):
+    """`text` as a run of the lower-case `names`, or None when it is none."""
+    if not text:
+        return []
+    for name in names:
+        if text.startswith(name.lower()):
+            rest = _split(text[len(name):], names)
+            if rest is not None:
+                return [name] + rest
+    return None
+
+
 def _array(match, tech):
-    unit, counts, columns, dummy_ring, side = match.groups()
+    unit, counts, columns, dummy_ring, side, leaving = match.groups()
     groups = {group.upper(): int(count) for group, count in re.findall(r"([a-z]+)(\d+)", counts)}
     side_strip = None if side == "units" else _size(side[1:])
-    return capacitor_array(_size(unit), groups, int(columns), int(dummy_ring), side_strip, tech)
+    down = ()
+    if leaving is not None:
+        down = _split(leaving, list(groups))
+        if down is None:
+            raise ValueError(f"the groups below, {leaving!r}, are no run of the groups "
+                             f"{', '.join(name.lower() for name in groups)} (array.down)")
+    return capacitor_array(_size(unit), groups, int(columns), int(dummy_ring), side_strip, tech, down=tuple(down))
+
+
+def _diode(match, tech):
+    kind, width, length = match.groups()
+    return photodiode(_size(width), _size(length), tech, kind)
+
+
+def _mim(match, tech):
+    width, length = match.groups()
+    return mim_capacitor(_size(width), _size(length), tech)
 
 
 # One pattern for each primitive's name function
@@ -67,8 +97,11 @@ PARSERS = (
     (re.compile(rf"mirror_{KIND}_w{SIZE}_l{SIZE}_f{COUNT}_cw{SIZE}_l{SIZE}_f{COUNT}_r{COUNT}_([a-z]+)_d{COUNT}"),
      _mirror),
     (re.compile(rf"ring_{KIND}_{SIZE}x{SIZE}_w{SIZE}"), _ring),
-    (re.compile(rf"cap_array_u{SIZE}_((?:[a-z]+\d+)+)_c{COUNT}_r{COUNT}_(units|s\d+(?:p\d+)?)"), _array),
+    (re.compile(rf"cap_array_u{SIZE}_((?:[a-z]+\d+)+)_c{COUNT}_r{COUNT}_(units|s\d+(?:p\d+)?)(?:_d([a-z]+))?"),
+     _array),
     (re.compile(rf"res_([a-z][a-z0-9_]*?)_w{SIZE}_l{SIZE}_s{COUNT}"), _resistor),
+    (re.compile(rf"diode_{KIND}_w{SIZE}_l{SIZE}"), _diode),
+    (re.compile(rf"mim_w{SIZE}_l{SIZE}"), _mim),
 )
 
 
@@ -108,4 +141,4 @@ def from_name(name, tech=None):
     if name in CELLS:
         return CELLS[name]()
     raise ValueError(f"cannot parse the cell name {name!r}: it is no primitive's name "
-                     f"(mos_, pair_, mirror_, ring_, cap_array_, res_ or {GUARDED}) and no reference cell")
+                     f"(mos_, pair_, mirror_, ring_, cap_array_, res_, diode_, mim_ or {GUARDED}) and no reference cell")
