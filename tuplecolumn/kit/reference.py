@@ -10,8 +10,10 @@ from .capacitor_array import capacitor_array
 from .cell import KitCell
 from .device import mos_device
 from .guard_ring import guard_ring, guarded
+from .mim_capacitor import mim_capacitor
 from .mirror import cascode_mirror
 from .pair import matched_pair
+from .photodiode import photodiode
 from .resistor import poly_resistor
 from .shielded_bus import shielded_bus
 
@@ -21,6 +23,9 @@ MIRROR_REF = dict(kind="nfet", mirror=(4.0, 12.0, 4), cascode=(4.0, 1.0, 2), rat
 BUS_REF = dict(signals=4, length=200.0, layer="met3", width=0.3, space=0.3, shield=0.38)
 CAP_ARRAY_REF = dict(unit=8.0, groups={"A": 4, "B": 4, "C": 2, "D": 2}, columns=2, dummy_ring=1, side_strip=1.5)
 RES_REF = dict(width=2.85, length=16.5, segments=4)
+CAP_ARRAY_SPLIT = dict(CAP_ARRAY_REF, down=("C", "D"))
+PHOTODIODE_REF = dict(width=5.0, length=5.0)
+MIM_REF = dict(width=10.0, length=10.0)
 
 # The column's array sits 0.60 um to 0.68 um from the column's left edge at the 25 um pitch
 COLUMN_PITCH = 25.0
@@ -64,11 +69,20 @@ def _cells():
                                                    name="cap_array_units"),
         "cap_array_odd": lambda: capacitor_array(6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, name="cap_array_odd"),
         "cap_array_pitch": lambda: _pitch("cap_array_pitch"),
+        "cap_array_split": lambda: capacitor_array(**CAP_ARRAY_SPLIT, name="cap_array_split"),
+        "cap_array_split_pitch": lambda: _pitch("cap_array_split_pitch", CAP_ARRAY_SPLIT, "cap_array_split"),
         "res_ref": lambda: guarded(poly_resistor(**RES_REF), "res_ref"),
         "res_short": lambda: guarded(poly_resistor(0.69, 1.0, 1), "res_short"),
         "res_narrow": lambda: guarded(poly_resistor(0.35, 8.0, 3), "res_narrow"),
         "res_medium": lambda: guarded(poly_resistor(1.41, 5.0, 2), "res_medium"),
         "res_wide": lambda: guarded(poly_resistor(5.73, 3.0, 2), "res_wide"),
+        "photodiode_ref": lambda: guarded(photodiode(**PHOTODIODE_REF), "photodiode_ref"),
+        "photodiode_small": lambda: guarded(photodiode(0.45, 0.45), "photodiode_small"),
+        "photodiode_long": lambda: guarded(photodiode(1.0, 12.5), "photodiode_long"),
+        "mim_ref": lambda: mim_capacitor(**MIM_REF, name="mim_ref"),
+        "mim_small": lambda: mim_capacitor(2.5, 2.5, name="mim_small"),
+        "mim_large": lambda: mim_capacitor(22.0, 22.0, name="mim_large"),
+        "mim_narrow": lambda: mim_capacitor(1.0, 6.0, name="mim_narrow"),
     }
 
 
@@ -99,15 +113,15 @@ def _ring(name, kind):
     return guarded(mos_device("nfet" if kind == "p" else "pfet", 0.42, 0.15, 1, 0), name)
 
 
-def _pitch(name):
-    """cap_array_ref in four columns at the column pitch, the second one mirrored, for DRC between columns.
+def _pitch(name, parameters=CAP_ARRAY_REF, inner="cap_array_ref"):
+    """An array in four columns at the column pitch, the second one mirrored, for DRC between columns.
 
     Translated neighbours face each other's opposite sides, and the mirrored column faces its
     left neighbour with its right side and its right neighbour with its left side, so every
     pairing that a row of columns can hold is drawn once. The arrays' vss plates are joined.
     """
     tech = default()
-    array = capacitor_array(**CAP_ARRAY_REF, name="cap_array_ref")
+    array = capacitor_array(**parameters, name=inner)
     left, _, right, _ = array.box
     canvas = Canvas(name, tech.layers)
     pins, lines, ports = {}, [], []
