@@ -1,4 +1,5 @@
 import dataclasses
+import hashlib
 import os
 import re
 import subprocess
@@ -9,8 +10,8 @@ import pytest
 
 from layout import load
 from tuplecolumn.kit import capacitor_array, check_centroid, place_units
-from tuplecolumn.kit.capacitor_array import Placement, centroid_offsets, trunks
-from tuplecolumn.kit.reference import CAP_ARRAY_REF, build
+from tuplecolumn.kit.capacitor_array import Placement, array_name, centroid_offsets, trunks
+from tuplecolumn.kit.reference import CAP_ARRAY_REF, CAP_ARRAY_SPLIT, build
 from tuplecolumn.sky130 import TECH
 
 REF_GROUPS = {"A": 4, "B": 4, "C": 2, "D": 2}
@@ -234,11 +235,13 @@ def plate_nets(kitcell, side):
     return found
 
 
-@pytest.mark.parametrize("name", ["cap_array_ref", "cap_array_small", "cap_array_units", "cap_array_odd"])
+@pytest.mark.parametrize("name", ["cap_array_ref", "cap_array_small", "cap_array_units", "cap_array_odd",
+                                  "cap_array_split"])
 def test_units_are_drawn_where_the_placement_says(name):
     cell = build(name)
     parameters = {"cap_array_ref": (8.0, REF_GROUPS, 2), "cap_array_small": (4.0, {"A": 4, "B": 2}, 2),
-                  "cap_array_units": (8.0, REF_GROUPS, 2), "cap_array_odd": (6.0, {"A": 3, "B": 2, "C": 1}, 1)}
+                  "cap_array_units": (8.0, REF_GROUPS, 2), "cap_array_odd": (6.0, {"A": 3, "B": 2, "C": 1}, 1),
+                  "cap_array_split": (8.0, REF_GROUPS, 2)}
     unit, groups, columns = parameters[name]
     placement = place_units(groups, columns)
     pitch_x, pitch_y = unit + TECH.mim["space"], unit + TECH.mim["row_space"]
@@ -301,9 +304,151 @@ def test_reference_fits_the_column_pitch():
     assert window == pytest.approx(0.08)
 
 
-def test_pitch_cell_gaps_between_columns():
-    arrays = [span for span in plates(build("cap_array_pitch")) if span[1] - span[0] > 20]
+@pytest.mark.parametrize("name", ["cap_array_pitch", "cap_array_split_pitch"])
+def test_pitch_cell_gaps_between_columns(name):
+    arrays = [span for span in plates(build(name)) if span[1] - span[0] > 20]
     gaps = [round(second[0] - first[1], 3) for first, second in zip(arrays, arrays[1:])]
-    print(f"gaps between the four columns' arrays: {gaps}")
+    print(f"{name}: gaps between the four columns' arrays: {gaps}")
     assert gaps == [1.36, 1.2, 1.28]
     assert min(gaps) >= TECH.rules["capm.2b"] - 1e-9
+
+
+def test_split_pitch_cell_holds_four_split_arrays():
+    cell = build("cap_array_split_pitch")
+    assert [child.name for child in cell.children] == ["cap_array_split"]
+    assert [line.split()[-1] for line in cell.lines] == ["cap_array_split"] * 4
+    assert cell.ports[:2] == ["top_a0", "bot_a0"] and cell.ports[-1] == "vss"
+
+
+# Bottom plates leaving below
+
+SPLIT = ("C", "D")
+
+# Every shape and label of cap_array_ref, whose figures the datasheet compares over time
+DEFAULT_DIGEST = "1b45c255ac5eb775a6b75f2c1e0c1a926e173a3c836b33d6b6c7251a9b59abd5"
+
+
+def digest(cell):
+    """A hash of a top cell's rectangles and labels."""
+    found = []
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append(f"{polygon.layer}/{polygon.datatype} {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} {len(polygon.points)}")
+    for text in cell.labels:
+        found.append(f"{text.layer}/{text.texttype} {text.text} {text.origin[0]:.3f} {text.origin[1]:.3f}")
+    return hashlib.sha256("\n".join(sorted(found)).encode()).hexdigest()
+
+
+def boxes(cell, layers):
+    """Rectangles of the named layers in a cell, each with its layer name."""
+    numbers = {TECH.layers[name]: name for name in layers}
+    found = []
+    for polygon in cell.polygons:
+        key = (polygon.layer, polygon.datatype)
+        if key in numbers:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((numbers[key], round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(found)
+
+
+def test_default_array_is_unchanged():
+    for cell in (build("cap_array_ref"), array(name="cap_array_ref"), array(down=(), name="cap_array_ref"),
+                 array(down=[], name="cap_array_ref")):
+        assert digest(cell.cell) == DEFAULT_DIGEST
+    assert array().name == array(down=()).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5"
+    print("cap_array_ref is drawn as before, shape for shape")
+
+
+def test_split_names():
+    assert array(down=SPLIT).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd"
+    assert array(down=("D", "C")).name == array(down=["C", "D"]).name
+    assert array(down=("A",)).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_da"
+    assert array_name(8.0, REF_GROUPS, 2, 1, 1.5) == "cap_array_u8_a4b4c2d2_c2_r1_s1p5"
+    assert capacitor_array(6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, down=("B",)).name == \
+        "cap_array_u6_a3b2c1_c1_r2_s1p5_db"
+
+
+@pytest.mark.parametrize("down", [("E",), ("C", "C"), ("C", "D", "C"), "CD", "C", None, ("c",), (3,), (None,),
+                                  (["C"],), {"C"}, {"C": 1}, 2])
+def test_illegal_down_is_refused(down):
+    print(f"array: down={down!r} must be refused")
+    with pytest.raises(ValueError, match=r"\(array\.down\)$"):
+        array(down=down)
+
+
+def test_split_differs_from_the_default_in_met2_only():
+    default, split = build("cap_array_ref"), build("cap_array_split")
+    others = [name for name in TECH.layers if not name.startswith("met2")]
+    assert boxes(default.cell, others) == boxes(split.cell, others)
+    assert boxes(default.cell, ["met2"]) != boxes(split.cell, ["met2"])
+    assert default.ports == split.ports
+    assert default.lines == split.lines
+
+
+def test_split_pins_leave_below_and_above():
+    default, split = build("cap_array_ref"), build("cap_array_split")
+    capms = boxes(split.body, ["capm"])
+    lowest, highest = min(box[2] for box in capms), max(box[4] for box in capms)
+    for group in "abcd":
+        layer, pin = split.pins[f"bot_{group}"]
+        assert layer == "met2"
+        if group.upper() in SPLIT:
+            assert pin[3] < lowest, group
+        else:
+            assert pin[1] > highest, group
+        assert split.pins[f"top_{group}"] == default.pins[f"top_{group}"]
+        print(f"cap_array_split: bot_{group} at {pin}")
+
+    # Bars nest on each side, innermost lines nearest the ring
+    assert split.pins["bot_c"][1][3] < split.pins["bot_d"][1][1]
+    assert split.pins["bot_a"][1][1] > split.pins["bot_b"][1][3]
+    assert split.pins["bot_b"][1][1::2] == default.pins["bot_d"][1][1::2]
+    assert sorted(text.text for text in split.cell.labels) == sorted(split.ports)
+
+
+def lines_of(cell, pin, unit):
+    """The met2 lines that run into a bottom-plate pin."""
+    width = TECH.mim["line_width"]
+    return [box[1:] for box in boxes(cell.body, ["met2"])
+            if abs(box[3] - box[1] - width) < 1e-6 and box[4] - box[2] > unit
+            and (abs(box[1] - pin[0]) < 1e-6 or abs(box[3] - pin[2]) < 1e-6)]
+
+
+@pytest.mark.parametrize("unit, groups, columns, dummy_ring, side_strip, down", [
+    (8.0, REF_GROUPS, 2, 1, 1.5, SPLIT),
+    (8.0, REF_GROUPS, 2, 1, 1.5, ("A", "D")),
+    (8.0, REF_GROUPS, 2, 1, 1.5, ("A", "B", "C", "D")),
+    (8.0, REF_GROUPS, 2, 2, None, ("B",)),
+    (6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, ("B",)),
+    (4.0, {"A": 4, "B": 2}, 2, 1, 1.0, ("A",)),
+])
+def test_split_lines_hold_no_stub(unit, groups, columns, dummy_ring, side_strip, down):
+    cell = capacitor_array(unit, groups, columns, dummy_ring, side_strip, down=down)
+    placement = place_units(groups, columns)
+    pitch_y = unit + TECH.mim["row_space"]
+    for group in groups:
+        rows = [row for row, owner in enumerate(placement.row_groups()) if owner == group]
+        _, pin = cell.pins[f"bot_{group.lower()}"]
+        lines = lines_of(cell, pin, unit)
+        assert len(lines) == columns, group
+        for x0, y0, x1, y1 in lines:
+            if group in down:
+                assert y0 == pytest.approx(pin[1])
+                assert y1 == pytest.approx(rows[-1] * pitch_y - TECH.mim["landing_top"])
+            else:
+                assert y0 == pytest.approx(rows[0] * pitch_y - TECH.mim["tab"])
+                assert y1 == pytest.approx(pin[3])
+        print(f"{cell.name}: {group} lines run {lines[0][1]} to {lines[0][3]} um")
+
+
+def test_default_lines_all_start_at_the_lowest_row():
+    cell = build("cap_array_ref")
+    for group in REF_GROUPS:
+        _, pin = cell.pins[f"bot_{group.lower()}"]
+        for x0, y0, x1, y1 in lines_of(cell, pin, 8.0):
+            assert y0 == pytest.approx(-TECH.mim["tab"]) and y1 == pytest.approx(pin[3])
+
+
+def test_split_reference_parameters():
+    assert CAP_ARRAY_SPLIT == {**CAP_ARRAY_REF, "down": SPLIT}
+    assert build("cap_array_split").children == []
