@@ -4,14 +4,16 @@ import re
 
 import pytest
 
-from tuplecolumn.kit import (capacitor_array, cascode_mirror, guard_ring, guarded, matched_pair, mos_device,
-                             poly_resistor, shielded_bus)
+from tuplecolumn.kit import (capacitor_array, cascode_mirror, guard_ring, guarded, matched_pair, mim_capacitor,
+                             mos_device, photodiode, poly_resistor, shielded_bus)
 from tuplecolumn.kit.capacitor_array import least_unit, validate as array_validate
 from tuplecolumn.kit.checks import LARGEST_COUNT, LARGEST_SIZE, size, whole
 from tuplecolumn.kit.device import validate as device_validate
 from tuplecolumn.kit.guard_ring import validate as ring_validate
+from tuplecolumn.kit.mim_capacitor import validate as mim_validate
 from tuplecolumn.kit.mirror import validate as mirror_validate
 from tuplecolumn.kit.pair import validate as pair_validate
+from tuplecolumn.kit.photodiode import validate as diode_validate
 from tuplecolumn.kit.resistor import validate as resistor_validate
 from tuplecolumn.kit.shielded_bus import validate as bus_validate
 from tuplecolumn.layout import Canvas, Gate, Island
@@ -163,7 +165,8 @@ def test_array_name_that_is_no_cell_name_is_refused(name):
     (guard_ring, dict(box=BOX), "ring.tech"), (cascode_mirror, {}, "mirror.tech"),
     (capacitor_array, dict(groups={"A": 2, "B": 2}), "array.tech"), (mos_device, {}, "device.tech"),
     (matched_pair, {}, "pair.tech"), (poly_resistor, {}, "resistor.tech"),
-    (shielded_bus, dict(signals=2, length=10.0), "bus.tech"),
+    (shielded_bus, dict(signals=2, length=10.0), "bus.tech"), (photodiode, {}, "diode.tech"),
+    (mim_capacitor, {}, "mim.tech"),
 ])
 @pytest.mark.parametrize("tech", ["nokit", 3, {}], ids=["name", "number", "mapping"])
 def test_technology_that_is_no_technology_is_refused(primitive, legal, tag, tech):
@@ -250,6 +253,9 @@ def beyond():
     for name in ("width", "length"):
         yield poly_resistor, {}, {name: "size"}, f"resistor.{name}"
     yield poly_resistor, {}, {"segments": "count"}, "resistor.segments"
+    for name in ("width", "length"):
+        yield photodiode, {}, {name: "size"}, f"diode.{name}"
+        yield mim_capacitor, {}, {name: "size"}, f"mim.{name}"
 
 
 def changed(legal, change, values):
@@ -320,6 +326,8 @@ def test_largest_size_and_count_pass_every_primitive_check():
     sizes = bus_validate(LARGEST_COUNT, LARGEST_SIZE, "met3", LARGEST_SIZE, LARGEST_SIZE, LARGEST_SIZE, TECH)[-1]
     assert set(sizes.values()) == {LARGEST_SIZE}
     resistor_validate(5.73, LARGEST_SIZE, LARGEST_COUNT, tech=TECH)
+    diode_validate(LARGEST_SIZE, LARGEST_SIZE, tech=TECH)
+    mim_validate(LARGEST_SIZE, LARGEST_SIZE, TECH)
 
 
 @pytest.mark.parametrize("groups, dummy_ring, tag", [({"A": PAST_COUNT}, 1, "array.groups"),
@@ -328,6 +336,49 @@ def test_largest_size_and_count_pass_every_primitive_check():
 def test_array_count_past_the_largest_is_refused(groups, dummy_ring, tag):
     with pytest.raises(ValueError, match=tagged(tag)):
         array_validate(8.0, groups, 1, dummy_ring, 1.5, TECH)
+
+
+# Photodiode and MIM capacitor sizes
+
+LEAST = {photodiode: 0.45, mim_capacitor: 1.0}
+BELOW = {photodiode: "diode.{}", mim_capacitor: "capm.1"}
+TAGS = {photodiode: "diode.{}", mim_capacitor: "mim.{}"}
+SIZES = [(primitive, name) for primitive in (photodiode, mim_capacitor) for name in ("width", "length")]
+SIZE_IDS = [f"{primitive.__name__} {name}" for primitive, name in SIZES]
+
+
+@pytest.mark.parametrize("value", [None, "5", "5um", True, False, float("nan"), float("inf"), -float("inf"), [5.0]],
+                         ids=["none", "string", "unit string", "true", "false", "nan", "inf", "minus inf", "list"])
+@pytest.mark.parametrize("primitive, name", SIZES, ids=SIZE_IDS)
+def test_size_that_is_no_number_is_refused(primitive, name, value):
+    print(f"{primitive.__name__}: {name}={value!r} must be refused")
+    with pytest.raises(ValueError, match=r"must be a number in um.*" + tagged(TAGS[primitive].format(name))):
+        primitive(**{name: value})
+
+
+@pytest.mark.parametrize("primitive, name", SIZES, ids=SIZE_IDS)
+def test_size_below_the_least_is_refused_and_the_least_is_drawn(primitive, name):
+    least = LEAST[primitive]
+    for value in (least - 0.005, 0.0, -least):
+        with pytest.raises(ValueError, match=tagged(BELOW[primitive].format(name))):
+            primitive(**{name: value})
+    cell = primitive(**{name: least})
+    print(f"{primitive.__name__}: {cell.name} is drawn at the least {name}, {least} um")
+    assert cell.body.polygons
+
+
+@pytest.mark.parametrize("primitive, name", SIZES, ids=SIZE_IDS)
+def test_size_past_a_die_is_refused(primitive, name):
+    with pytest.raises(ValueError, match=r"10000 um of a die " + tagged(TAGS[primitive].format(name))):
+        primitive(**{name: PAST_SIZE})
+
+
+@pytest.mark.parametrize("primitive, name", SIZES, ids=SIZE_IDS)
+@pytest.mark.parametrize("value", [5.002, 5.0025, 2.501])
+def test_size_off_the_grid_is_refused(primitive, name, value):
+    with pytest.raises(ValueError, match=r"off the 0\.005 um grid " + tagged("x.1b")):
+        primitive(**{name: value})
+    assert primitive(**{name: 5.005}).body.polygons
 
 
 # Drawing a row and its cuts
