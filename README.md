@@ -16,6 +16,8 @@ The kit draws in nfet_01v8, pfet_01v8 and cap_mim_m3_1. The primitives take a te
 | shielded bus | `tuplecolumn.kit.shielded_bus` | built |
 | capacitor array | `tuplecolumn.kit.capacitor_array` | built |
 | poly resistor | `tuplecolumn.kit.resistor.poly_resistor` | built |
+| photodiode | `tuplecolumn.kit.photodiode` | built |
+| MIM capacitor | `tuplecolumn.kit.mim_capacitor` | built |
 | block placement and routing | `tuplecolumn.block.Block` | built |
 
 A primitive refuses an illegal parameter with a `ValueError` whose message ends with the rule it breaks in parentheses, such as `(pair.fingers)` or `(m3.1)`. The kit takes 10000 um as the size of a die, and a length, width or coordinate beyond it is refused with the tag of its parameter. So is a count of fingers, dummy fingers, resistor segments or bus signals above 1000, and a mirror ratio above 1000. The capacitor array refuses more than 1000 units in a group or more than 1000 dummy rings. A `tech` that is not a `Technology` gives the primitive's own tag, such as `device.tech`, `ring.tech` or `bus.tech`.

@@ -115,6 +115,56 @@ DRC, LVS and extraction pass on `res_ref` and on the other sizes below. The area
 | `res_medium` | 1.41 um, 2 segments of 5 um | 61.53 |
 | `res_wide` | 5.73 um, 2 segments of 3 um | 132.91 |
 
+## photodiode_ref
+
+`photodiode_ref` is the pixel's photodiode, a sky130_fd_pr__diode_pw2nd_05v5 of n+ diffusion 5 um x 5 um in the substrate, inside a p+ guard ring that ties its anode. You get other sizes from `photodiode(width, length)`, whose cell is named like `diode_pw2nd_w5_l5`, and a block instantiates that name or `guarded_diode_pw2nd_w5_l5`, the same diode in its ring. The subcircuit holds one diode, anode first, with the area in um2 and the perimeter in um as Magic extracts them (`XD vss cathode sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20`).
+
+| port | layer | function |
+|---|---|---|
+| `cathode` | met1 | the n+ diffusion, contacted by one row of licons along its bottom edge |
+| `vss` | met1 of the ring | the substrate, which is the anode, pinned only in the guarded cell |
+
+The diffusion lies under the diode marker (areaid.diode, 81/23), without which Magic extracts no diode, and nsdm reaches 0.125 um past it (nsd.5a). Magic counts the diffusion under the contacts in the area. A side must be at least 0.45 um, the least that Magic's device generator draws for this diode, which is above the diff width of difftap.1 (0.15 um) and holds a licon with its 0.06 um enclosure (licon.5c). A shorter side gives `diode.width` or `diode.length`, a side off the 0.005 um grid gives `x.1b`, and a kind other than `pw2nd` gives `diode.kind`.
+
+The cell holds no transistor, so `make rules` checks it with `--no-devices`. `rules/guard_ring.py` does not look for diodes, so the ring around the diode is held by DRC and LVS alone.
+
+| cell | parameters | area, um2 | wiring, fF |
+|---|---|---|---|
+| `photodiode_ref` | 5 um x 5 um (6.73 um square over the ring's tap) | 48.86 | 1.41 |
+| `photodiode_small` | 0.45 um x 0.45 um, the least | 5.95 | 0.14 |
+| `photodiode_long` | 1 um x 12.5 um | 43.33 | 0.90 |
+
+## mim_ref
+
+`mim_ref` is one cap_mim_m3_1 of 10 um x 10 um. You get other sizes from `mim_capacitor(width, length)`, whose cell is named like `mim_w10_l10`. The width runs along x and the length along y, which is how Magic extracts W and L. The subcircuit holds one capacitor, top plate first (`XC top bottom sky130_fd_pr__cap_mim_m3_1 W=10 L=10`).
+
+| port | layer | function |
+|---|---|---|
+| `top` | met4 | top plate, over a via3 array that keeps 0.14 um inside the capm (capm.4) |
+| `bottom` | met3 | bottom plate, on a 0.37 um lead beyond the plate's right edge |
+
+The lead is wide enough for a via2 with its met3 enclosure, and such a via keeps 0.225 um from the capm (capm.8 asks 0.14 um). The cell holds no met1 or met2. A side below 1 um gives `capm.1`, a side off the grid gives `x.1b`, and a side that is no number or lies beyond the 10000 um of a die gives `mim.width` or `mim.length`. The SKY130 rule manual lists a largest aspect ratio (capm.6) and a largest area (capm.12) of a capm, but its public copy gives no value for either, and neither Magic's rules nor the KLayout deck checks them, so the kit sets no limit of its own there.
+
+| cell | parameters | area, um2 | wiring, fF |
+|---|---|---|---|
+| `mim_ref` | 10 um x 10 um | 109.48 | 13.46 |
+| `mim_small` | 2.5 um x 2.5 um, the pixel's floating-diffusion capacitor | 8.76 | 1.60 |
+| `mim_large` | 22 um x 22 um | 504.64 | 55.00 |
+| `mim_narrow` | 1 um x 6 um, the least width, which shows that W is the x side | 10.36 | 2.01 |
+
+## cap_array_split
+
+`cap_array_split` is `cap_array_ref` with the bottom plates of C and D taken out below the array, as the column needs them. A and B (C_rst and C_sig) are joined above the array and the two C2 below it. You draw it with `capacitor_array(..., down=("C", "D"))`, and its name ends in `_d` and the groups below in the order of `groups`, here `cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd`. The `bot_c` and `bot_d` pins are on their met2 bars below the array. The bars on each side nest, with the group whose lines lie innermost nearest the ring.
+
+In a split array each bottom-plate line runs only from its group's lowest tab up, or from its highest tab down, so that no line passes units it does not join. With no group below, every line runs from the lowest row, and the array is drawn shape for shape as before `down` existed, which `tests/test_capacitor_array.py` checks against a hash of `cap_array_ref`. Apart from its met2, `cap_array_split` is `cap_array_ref`, and it writes the same subcircuit. A group that `down` names twice or that is not in `groups`, and a `down` that is not a tuple or list of group names, give `array.down`.
+
+| cell | parameters | area, um2 | wiring, fF |
+|---|---|---|---|
+| `cap_array_split` | `cap_array_ref` with C and D below | 1893.7 | 149.36 |
+| `cap_array_split_pitch` | four `cap_array_split` arrays at the 25 um pitch, 0.60 um from each column's edge, the second mirrored | 7881.3 | 574.11 |
+
+The shorter lines take 22.19 fF of wiring from the 171.55 fF of `cap_array_ref`. `cap_array_split_pitch` keeps 1.36 um, 1.20 um and 1.28 um between neighbouring bottom plates, as `cap_array_pitch` does. The figures of this section and of the two above come from `signoff run signoff/primitives.toml` (signoff 1.6c) on commit `13a6188`, where DRC, LVS and extraction pass on all nine cells.
+
 ## Runs
 
 The figures of `mirror_ref`, `cap_array_ref` and `bus_ref` at tt, slow_hot and fast_cold, and the areas below, come from `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `7b19db8`, on 2026-12-23. The crossing rows and the 300-sample figures of `mirror_ref` come from `signoff sim signoff/primitives.toml mirror_dc` on the same sources, with `--corner slow_hot --at temp=-40`, `--corner fast_cold --at vdd=1.62 --at temp=85` and `--samples 300`.
