@@ -11,7 +11,7 @@ from .cell import KitCell
 from .checks import LARGEST_COUNT, cell_name
 
 STRIP_LIMIT = 1.5           # widest side strip: two arrays at a 25 um pitch keep capm.2b between them
-COLUMN_LIMIT = 2            # the bottom-plate lines of two columns join above the array without crossing
+COLUMN_LIMIT = 2            # the bottom-plate lines of two columns join past the array without crossing
 LANE = 1.0                  # height of a row's top-plate lane
 BOTTOM_BAR = 0.5            # width of a bottom-plate join above or below the array
 BOTTOM_SPACE = 0.3

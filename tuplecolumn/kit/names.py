@@ -140,5 +140,5 @@ def from_name(name, tech=None):
         return cell
     if name in CELLS:
         return CELLS[name]()
-    raise ValueError(f"cannot parse the cell name {name!r}: it is no primitive's name "
-                     f"(mos_, pair_, mirror_, ring_, cap_array_, res_, diode_, mim_ or {GUARDED}) and no reference cell")
+    raise ValueError(f"cannot parse the cell name {name!r}: it is no primitive's name (mos_, pair_, mirror_, "
+                     f"ring_, cap_array_, res_, diode_, mim_ or {GUARDED}) and no reference cell")
