@@ -7,7 +7,7 @@ let reset_end = t0 + 10 * step
 let signal_end = t0 + 12 * step
 let read_end = t0 + 15 * step
 let finish = t0 + 16 * step
-save v(col) v(outp) v(outn) v(xdut.vcm) v(xdut.xpixel.fd)
+save v(col) v(outp) v(outn) v(xdut.vcm) v(xdut.xstrip.xpixel.fd) v(xdut.inp) v(xdut.inn)
 
 foreach current $currents
   * Set the photocurrent
@@ -18,12 +18,18 @@ foreach current $currents
   * Read col, fd and vcm as shr and shs open, and the output at the end of step 14
   meas tran col_reset find v(col) at=$&reset_end
   meas tran col_signal find v(col) at=$&signal_end
-  meas tran fd_reset find v(xdut.xpixel.fd) at=$&reset_end
-  meas tran fd_signal find v(xdut.xpixel.fd) at=$&signal_end
+  meas tran fd_reset find v(xdut.xstrip.xpixel.fd) at=$&reset_end
+  meas tran fd_signal find v(xdut.xstrip.xpixel.fd) at=$&signal_end
   meas tran vcm_reset find v(xdut.vcm) at=$&reset_end
   meas tran vcm_signal find v(xdut.vcm) at=$&signal_end
   let differential = v(outp) - v(outn)
   meas tran output find differential at=$&read_end
+
+  * Read what is left across each autozero switch as shs opens
+  let across_p = v(xdut.inn) - v(outp)
+  let across_n = v(xdut.inp) - v(outn)
+  meas tran left_p find across_p at=$&signal_end
+  meas tran left_n find across_n at=$&signal_end
 
   * Output common mode against vcm, and the higher output, over amplify
   let amplify_start = t0 + 13 * step
@@ -49,6 +55,11 @@ foreach current $currents
     let top = top_n
   end
   echo "cm_{$current}_mv = $&common_far"
+  let left = abs(left_p) * 1e6
+  if abs(left_n) > abs(left_p)
+    let left = abs(left_n) * 1e6
+  end
+  echo "az_left_{$current}_uv = $&left"
   echo "top_{$current}_v = $&top"
   if $current = 0
     let level = vcm_reset

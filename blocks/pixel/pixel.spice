@@ -1,17 +1,16 @@
 * 4T pixel
-* Kit primitives are named by their cell names; the build appends their subcircuits.
 
 .subckt pixel pd col sel tx rst_n vddpix vss
 
 * photodiode, cathode on pd
-Xdiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+Xdiode pd vss diode_pw2nd_w5_l5
 
 * transfer gate and PMOS reset to the full pixel supply
 Xtransfer fd tx pd vss mos_nfet_w0p42_l0p5_f1_d0
 Xreset fd rst_n vddpix vddpix mos_pfet_w0p42_l0p5_f1_d0
 
 * floating diffusion: MIM to vss beside the junctions and the follower's gate
-Xfd_cap fd vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+Xfd_cap fd vss mim_w2p5_l2p5
 
 * source follower and row select onto the column line
 Xfollower vddpix fd source vss mos_nfet_w1_l0p5_f1_d0

@@ -31,6 +31,10 @@ LAYERS = {
     "met4": (71, 20),
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
     "capm": (89, 44),
     "areaid.diode": (81, 23),
     "prbndry": (235, 4),
@@ -110,6 +114,13 @@ RULES = {
     "via3.5": 0.09,        # met3 enclosure of via3, one direction
     "m4.1": 0.30,          # met4 width
     "m4.2": 0.30,          # met4 spacing
+    "via4.1": 0.80,        # via4 size, exactly
+    "via4.2": 0.80,        # via4 spacing
+    "via4.4": 0.19,        # met4 enclosure of via4
+    "m5.1": 1.60,          # met5 width
+    "m5.2": 1.60,          # met5 spacing
+    "m5.3": 0.31,          # met5 enclosure of via4
+    "m5.4": 4.00,          # met5 area
     "m4.3": 0.065,         # met4 enclosure of via3
     "m4.4a": 0.24,         # met4 area
     "m4.5ab": 0.40,        # spacing to met4 wider than 3 um
