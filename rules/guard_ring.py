@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Guard-ring rule for MOS gates and poly resistors."""
+"""Guard-ring rule for MOS gates, poly resistors and photodiodes."""
 
 import argparse
 import sys
@@ -16,6 +16,7 @@ LAYERS = {
     "poly": (66, 20),
     "polyres": (66, 13),
     "nsdm": (93, 44),
+    "areaid.diode": (81, 23),
     "psdm": (94, 20),
 }
 
@@ -26,14 +27,15 @@ CANNOT_RUN = 2
 NO_DEVICE = 3
 UNEXPECTED_DEVICE = 4
 
-RING_FOR = {"nfet": "p+", "pfet": "n+", "poly resistor": "p+"}
+RING_FOR = {"nfet": "p+", "pfet": "n+", "poly resistor": "p+", "photodiode": "p+"}
 
 EPILOG = """\
 An nfet is a gate (poly AND diff) under nsdm and outside nwell, and it needs a
 closed p+ tap ring (tap under psdm, outside nwell). A pfet is a gate under psdm
 inside nwell, and it needs a closed n+ tap ring (tap under nsdm, inside nwell).
 A poly resistor is poly under the resistor marker (66/13), and it needs a
-closed p+ tap ring. A device is guarded when it lies within a hole of a merged
+closed p+ tap ring. A photodiode is diff under the diode marker (81/23) and
+nsdm, outside nwell, and it needs a closed p+ tap ring. A device is guarded when it lies within a hole of a merged
 tap polygon of that kind. A gate of neither MOS kind counts as unguarded.
 
 exit codes:
@@ -41,7 +43,7 @@ exit codes:
   1  at least one device is unguarded or a gate is of no known kind
   2  the check could not run: bad arguments, a missing or unreadable file,
      no such top cell, or several top cells and no --top
-  3  the cell holds no gate and no poly resistor, and --no-devices was not given
+  3  the cell holds no gate, poly resistor or photodiode, and --no-devices was not given
   4  --no-devices was given and the cell holds devices
 """
 
@@ -138,6 +140,8 @@ def check(layers):
         "nfet": gates.inside(layers["nsdm"]).not_overlapping(layers["nwell"]),
         "pfet": gates.inside(layers["psdm"]).inside(layers["nwell"]),
         "poly resistor": (layers["poly"] & layers["polyres"]).merged(),
+        "photodiode": (layers["diff"] & layers["areaid.diode"]).merged().inside(layers["nsdm"])
+                      .not_overlapping(layers["nwell"]),
     }
     unknown = gates - kinds["nfet"] - kinds["pfet"]
 
@@ -157,16 +161,19 @@ def run(args):
     layers = shapes(layout, cell)
     gates, kinds, unknown, unguarded, taps = check(layers)
     dbu = layout.dbu
-    resistors = kinds["poly resistor"]
-    total = gates.count() + resistors.count()
+    resistors, diodes = kinds["poly resistor"], kinds["photodiode"]
+    total = gates.count() + resistors.count() + diodes.count()
     bad = unknown.count() + sum(region.count() for region in unguarded.values())
     devices = f"{total} gates"
-    if resistors.count():
-        devices = f"{total} devices ({gates.count()} gates, {resistors.count()} poly resistors)"
+    if resistors.count() or diodes.count():
+        parts = [f"{gates.count()} gates"] + [f"{region.count()} {what}" for region, what in
+                                             ((resistors, "poly resistors"), (diodes, "photodiodes")) if region.count()]
+        devices = f"{total} devices ({', '.join(parts)})"
 
     # Report one line per cell
     counts = ", ".join(f"{kinds[kind].count()} {kind}" for kind in ("nfet", "pfet"))
     found = f", {resistors.count()} poly resistors" if resistors.count() else ""
+    found += f", {diodes.count()} photodiodes" if diodes.count() else ""
     rings = " and ".join(f"{ring_count(taps[kind])} {kind}" for kind in taps)
     say(f"{cell.name} ({args.gds}): {gates.count()} gates ({counts}, {unknown.count()} of no known kind){found}, "
         f"{total - bad} guarded, closed rings {rings}")
@@ -178,18 +185,20 @@ def run(args):
                 say(f"  device in a cell declared to hold none: {place(polygon, dbu)}")
             for polygon in sorted_polygons(resistors):
                 say(f"  device in a cell declared to hold none: {place(polygon, dbu, 'poly resistor')}")
+            for polygon in sorted_polygons(diodes):
+                say(f"  device in a cell declared to hold none: {place(polygon, dbu, 'photodiode')}")
             say(f"{cell.name} FAILS: {devices}, but --no-devices was given")
             return UNEXPECTED_DEVICE
         say(f"{cell.name} passes: no gate, as declared")
         return PASS
     if not total:
-        say(f"{cell.name} FAILS: no MOS gate found and no poly resistor (give --no-devices for a cell that must "
-            f"hold none)")
+        say(f"{cell.name} FAILS: no MOS gate found, no poly resistor and no photodiode (give --no-devices for a "
+            f"cell that must hold none)")
         return NO_DEVICE
 
     # List devices without their ring
     for kind, region in unguarded.items():
-        what = "poly resistor" if kind == "poly resistor" else "gate"
+        what = kind if kind in ("poly resistor", "photodiode") else "gate"
         for polygon in sorted_polygons(region):
             say(f"  unguarded {kind}, no closed {RING_FOR[kind]} tap ring around it: {place(polygon, dbu, what)}")
     for polygon in sorted_polygons(unknown):

@@ -112,17 +112,21 @@ def test_supply_adds_vddpix(tmp_path):
     assert idd_ua(output) == pytest.approx(50, rel=0.01)
 
 
-def known_column(fd=True, common=0.0, sign=1):
+def known_column(fd=True, common=0.0, sign=1, left=(25e-6, -40e-6)):
     """col drops by 800 V/A x 1 Mohm x the photocurrent once tx and sel are high together, which happens
     only in step 10; the outputs carry 2.02 times the drop from col's reset level, less 0.3 mV, while amp is
-    high; fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix."""
+    high; fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix; inn and inp sit `left` off
+    outp and outn."""
     pixel = [".subckt pixel col vss", "Efd fd vss col vss 1.25" if fd else "Efd follower vss col vss 1.25",
-             "Rfd fd vss 1meg" if fd else "Rfd follower vss 1meg", ".ends pixel"]
+             "Rfd fd vss 1meg" if fd else "Rfd follower vss 1meg", ".ends pixel",
+             ".subckt strip col vss", "Xpixel col vss pixel", ".ends strip"]
     return pixel + column(
+        f"Einn inn outp vcm vss {left[0] / 0.9}", f"Einp inp outn vcm vss {left[1] / 0.9}",
+        "Rinn inn vss 1meg", "Rinp inp vss 1meg",
         "Rpd pd vss 1meg",
         "Bcharge vss latch i = (v(tx) > 0.9 && v(sel) > 0.9) ? 1u : 0", "Clatch latch vss 1p", "Rlatch latch vss 1e12",
         "Bcol col vss v = 1.2 + 800 * v(pd) * min(v(latch), 1)",
-        "Xpixel col vss pixel",
+        "Xstrip col vss strip",
         "Bcm vcm vss v = v(vddpix) / 2 + 10 * (time - 5u)",
         f"Boutp outp vss v = v(vcm) + ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) + {common}) * (v(amp) > 0.9 ? 1 : 0)",
         f"Boutn outn vss v = v(vcm) - ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) - {common}) * (v(amp) > 0.9 ? 1 : 0)")
@@ -164,6 +168,19 @@ def test_common_mode_and_top_during_amplify(tmp_path, common, sign):
     # the higher output at the end of amplify, with vcm still climbing 10 uV/us
     half = 1.01 * 0.240 - 0.15e-3
     assert values["top_300_v"] == pytest.approx(0.9 + 10 * 15 * 1.5625e-6 + half + common, abs=5e-5)
+
+
+@pytest.mark.parametrize("left, largest", [((25e-6, -40e-6), 40.0), ((-41e-6, 30e-6), 41.0)],
+                         ids=["outn side larger", "outp side larger"])
+def test_what_is_left_across_the_autozero_switches(tmp_path, left, largest):
+    """inn and inp sit a fixed voltage off outp and outn, scaled by vcm; the larger one is printed."""
+    output = simulate(tmp_path, "column_tran.sp", known_column(left=left))
+    values = printed.read(output, ("az_left_0_uv", "az_left_300_uv", "vcm_shr_v"))
+
+    # vcm has climbed 10 uV/us for 12 steps past the cycle's start when shs opens
+    scale = (0.9 + 10 * 12 * 1.5625e-6) / 0.9
+    assert values["az_left_0_uv"] == pytest.approx(largest * scale, rel=1e-3)
+    assert values["az_left_300_uv"] == pytest.approx(largest * scale, rel=1e-3)
 
 
 def test_a_failed_probe_fails_the_post_script(tmp_path):

@@ -1,8 +1,11 @@
 """Column strip layout."""
 
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
+
+import gdstk
 
 from tuplecolumn.block import Block, Instance, Terminal
 from tuplecolumn.build import statements
@@ -166,7 +169,7 @@ class Strip:
     def draw(self):
         from tuplecolumn.layout import Canvas, label, snap
         tech = self.tech
-        canvas = Canvas(NAME, tech.layers)
+        canvas = Canvas(f"{NAME}_body", tech.layers)
         array = self.array.cell
         ax0, ay0, ax1, ay1 = array.box
         array_x = snap(-PITCH / 2 + ARRAY_MARGIN - ax0)
@@ -248,15 +251,18 @@ class Strip:
                 box = (record.box[0], record.box[1] + upper_y, record.box[2], record.box[3] + upper_y)
                 self.ports[record.net] = (record.layer, box)
         upper_vdd = [r for r in upper.port_records if r.net == "vdd"]
-        for net in PORTS:
-            if net not in self.ports:
-                raise ValueError(f"the strip's port {net} has no metal")
-            layer, box = self.ports[net]
-            label(canvas.cell, tech.layers, layer, net, box)
+        missing = [net for net in PORTS if net not in self.ports]
+        if missing:
+            raise ValueError(f"the strip's ports {', '.join(missing)} have no metal")
+        self.labels = [(net, *self.ports[net]) for net in PORTS]
         for record in upper_vdd:
             box = (record.box[0], record.box[1] + upper_y, record.box[2], record.box[3] + upper_y)
-            label(canvas.cell, tech.layers, record.layer, "vdd", box)
-        self.top = canvas.cell
+            self.labels.append(("vdd", record.layer, box))
+        self.body = canvas.cell
+        self.top = Canvas(NAME, tech.layers).cell
+        self.top.add(gdstk.Reference(self.body))
+        for net, layer, box in self.labels:
+            label(self.top, tech.layers, layer, net, box)
         self.height = top
         self.sections = (autozero, upper)
         return canvas.cell
@@ -313,7 +319,6 @@ class Strip:
         return snap(upper_row + vcm.box[3])
 
     def write_gds(self, path):
-        import gdstk
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.top, *self.top.dependencies(True))
         library.write_gds(path)
@@ -321,6 +326,61 @@ class Strip:
 
 def layout():
     drawn = Strip()
+    drawn.draw()
+    return drawn
+
+
+# Strips of the pitch cell: translated neighbours, then a mirrored one between two translated ones,
+# so each edge meets each other edge once
+PITCH_MIRRORED = (False, False, True, False)
+PITCH_NAME = "strip_pitch"
+BRIDGE = (-1.5, -1.0)
+
+
+class Pitch:
+    """Four strips at the pixel pitch for DRC between neighbours; their vss trunks joined below them."""
+
+    def __init__(self, tech=None):
+        self.strip = Strip(tech)
+        self.tech = self.strip.tech
+
+    def draw(self):
+        from tuplecolumn.layout import Canvas, label, snap
+        self.strip.draw()
+        body, tech = self.strip.body, self.tech
+        canvas = Canvas(PITCH_NAME, tech.layers)
+        vss_x = []
+        for index, mirrored in enumerate(PITCH_MIRRORED):
+            centre = snap(index * PITCH)
+            if mirrored:
+                canvas.cell.add(gdstk.Reference(body, (centre, 0), rotation=math.pi, x_reflection=True))
+            else:
+                canvas.place(body, (centre, 0))
+
+            def place(box, centre=centre, mirrored=mirrored):
+                if mirrored:
+                    return (snap(centre - box[2]), box[1], snap(centre - box[0]), box[3])
+                return (snap(centre + box[0]), box[1], snap(centre + box[2]), box[3])
+
+            for net, layer, box in self.strip.labels:
+                if net != "vss":
+                    label(canvas.cell, tech.layers, layer, f"{net}{index}", place(box))
+            vss = place(dict((net, box) for net, _, box in self.strip.labels)["vss"])
+            vss_x.append((vss[0] + vss[2]) / 2)
+            canvas.rect("met4", vss[0], BRIDGE[0], vss[2], 0.01)
+        bridge = canvas.rect("met4", min(vss_x) - 0.17, BRIDGE[0], max(vss_x) + 0.17, BRIDGE[1])
+        label(canvas.cell, tech.layers, "met4", "vss", bridge)
+        self.top = canvas.cell
+        return canvas.cell
+
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.top, *self.top.dependencies(True))
+        library.write_gds(path)
+
+
+def pitch_layout():
+    drawn = Pitch()
     drawn.draw()
     return drawn
 

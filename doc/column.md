@@ -22,7 +22,24 @@ The column turns the charge that light leaves on a 4T pixel into a differential 
 
 The pixel has a 5 um x 5 um pw2nd photodiode, an nfet transfer gate, a PMOS reset to `vddpix`, a MIM capacitor of 2.5 um x 2.5 um on the floating diffusion, a source follower and a row-select device, all with 0.5 um gates. The column current source is three 8 um x 4 um fingers on the op-amp's `vbn` (about 3.3 uA), with 10 um x 10 um of MIM from its gate to `vss`.
 
-The SC stage uses one common-centroid array of 8 um units, `cap_array_u8_a4b4c2d2_c2_r1_s1p5`: C_rst (group A) and C_sig (B) of 4 units with their top plates on `inn` and `inp`, and the two C2 (C, D) of 2 units from each input to the opposite output. Each switch is a transmission gate with a local inverter. The `shr` and `shs` gates are 0.5 um wide, the autozero gates 26 um (4 fingers of 6.5 um) and the crowbar 1 um, all at L = 0.15 um. `vcm` is half of `vddpix` from two res_xhigh_po halves of 0.35 um x 122 um (about 1.8 Mohm in all) with 22 um x 22 um of MIM to `vss`.
+The SC stage uses one common-centroid array of 8 um units, `cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd`: C_rst (group A) and C_sig (B) of 4 units with their top plates on `inn` and `inp`, and the two C2 (C, D) of 2 units from each input to the opposite output. The bottom plates of C_rst and C_sig leave the array above it and those of the two C2 below it. Each switch is a transmission gate with a local inverter. The `shr` and `shs` gates are 0.5 um wide and the crowbar 1 um, all at L = 0.15 um. `vcm` is half of `vddpix` from two res_xhigh_po halves, each of eight 0.35 um x 15.25 um segments in series (about 1.8 Mohm in all), with 22 um x 22 um of MIM to `vss`.
+
+Each autozero switch is a T-switch: two transmission gates of 26 um (4 fingers of 6.5 um, L = 0.15 um) in series, whose middle node a 0.42 um transmission gate holds at `vcm` while `az` is low. The coupling between the drain and source straps of an open switch then lands on `vcm` instead of across C2. The halves are as wide as the single gate they replace, not twice as wide, because 52 um halves cost the PSRR row 2.7 dB (`doc/design_review.rst`, case 44).
+
+## Layout of the strip
+
+The strip holds everything of the column that repeats at the 25 um pixel pitch, and the op-amp will sit below it. `blocks/strip/strip.py` draws it from the schematics `blocks/strip/strip.spice`, `blocks/pixel/pixel.spice` and `blocks/sc_stage/sc_stage.spice`, so the two cannot list different instances. From the op-amp side up it holds:
+
+| part | contents |
+|---|---|
+| autozero | the four T-switch halves, the hold gates and the `az` inverter, in bands of guarded devices |
+| array | the capacitor array, 0.60 um from the strip's left edge and 0.68 um from its right edge |
+| upper | the sampling and crowbar switches with their inverters, the column current source, the `vcm` divider and the pixel |
+| capacitors | the MIM capacitors of `vbn` (10 um x 10 um) and the floating diffusion (2.5 um x 2.5 um), and above them that of `vcm` (22 um x 22 um) |
+
+The autozero and upper parts are `tuplecolumn.block.Block` cells bounded to the pitch. The bars of the array's bottom plates are joined to their switches by met2 stubs, and the inner bar of each side by a met1 stub under the outer one. Five met5 lines 1.6 um wide cross the array: `inn` and `inp` from the top plates' lanes down to the autozero switches, and `vcm`, `vbn` and `vss` from the upper part. No `vdd` line crosses the array, so `vdd` is in two pieces, one in each part, and the column joins them (`joined` in `signoff/column.toml`). The ports `inp`, `inn`, `outp`, `outn`, `vcm`, `vdd`, `vss` and `az` are labelled on the autozero part's trunks at the strip's bottom edge and `vbn` on its met5 line there, where the op-amp will join them.
+
+The strip is 23.72 um x 255.03 um of drawn shapes (6049 um2, 6376 um2 at the full pitch), from `signoff run signoff/column.toml` on this release. It passes DRC, LVS and extraction, and `rules/guard_ring.py` finds all its 57 gates and 16 resistor segments guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
 
 ## Timing
 
