@@ -406,3 +406,65 @@ The mending of cases 34 to 37 went to one fresh reviewer, who got the requiremen
      - ``make crossings``, which runs ``column_supply`` at every crossing; listed in ``block:study:crossings`` in ``signoff/pending``
 
 The reviewer also found that the crossing study ran neither ``column_psrr`` nor ``column_supply``, which ``signoff/pending`` asked for, and both now run in it. It worked cases that held: at the four crossings of ``signoff/crossings.toml`` the extracted op-amp kept at least 71.92 dB, 22.41 MHz and 66.41 deg, and its common-mode loop at least 62.08 deg (all on ``3bc998b``). It checked ``opamp_cm`` on fast_hot_low sample 7 against the voltage-injection and current-injection gains printed alone (8.41 MHz and 67.2 deg, against 7.71 MHz and 74.5 deg from the voltage injection alone), and ``column_psrr`` at ff, 1.98 V, -40 C with high R and C read at least 43.78 dB.
+
+Review of the column layout plan
+--------------------------------
+
+The plan gained a section on the column's layout, measured CI times and a tile with one op-amp in every column, and one fresh reviewer worked it against the extracted primitives and op-amp of ``c54c142``. Its four faults are the shared review's findings 17 to 20, numbered 40 to 43 here. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 40
+     - The autozero switches bridge C2 after layout
+     - each autozero gate joins a virtual ground to the opposite output. The extracted ``mos_nfet_tail`` carries 1.45 fF and ``mos_pfet_wide`` 4.41 fF from drain to source (0.09 fF to 0.15 fF per um of width), so two 26 um devices put about 5 fF to 8 fF across a 0.28 pF C2 and take the gain 1.7 % to 2.7 % low
+     - blocks ``sc_gain_error`` on the extracted column
+     - each autozero switch is a T-switch whose middle node a small gate holds at ``vcm`` while ``az`` is low. The halves are 26 um each, not the 52 um the plan asked for (case 44)
+     - the four column rows on the schematic with the T-switches (this release); ``sc_gain_error`` on the extracted column and the coupling script's ratio line belong to the column's layout, open in ``block:cell:column``
+   * - 41
+     - A raw 0.5 fF limit on every virtual-ground pair fails a perfect column or hides case 40
+     - in the extracted ``cap_array_ref`` a top plate couples to its own bottom plate by 7.23 fF (C1) and 3.61 fF (C2), which are the designed ``inn`` to ``rst`` and ``inn`` to ``outp`` pairs, and leaving them out hides the 5 fF of case 40
+     - blocks CI, or lets the gain row fail with no diagnosis
+     - the coupling script holds the part that breaks the 2:1 ratio, \|C(``inn``, ``outp``) - C(``inn``, ``rst``) / 2\|, and every cross pair below 0.5 fF, and fails on a missing net or an unread line
+     - the coupling script's tests, which come with the column's layout (``block:cell:column``)
+   * - 42
+     - The 1.8 fF sum on a floating plate reads the wrong capacitances
+     - ``az`` is at ``vdd`` with its ripple when C_rst's plate starts to float and at 0 V when it is read, about 70 uV of output error per fF, and it was not in the list. The 1 um crowbar and the 0.5 um ``shr`` pfet put about 0.44 fF of junction and overlap on the plate, which the netlist carries as device parameters, so 1.7 fF of wiring passed while the plate carried 2.1 fF
+     - the check passes layouts that break the PSRR budget
+     - ``az`` and every net that is high at a plate's sampling edge are summed, and device capacitance is counted by an AC run of the extracted column
+     - the coupling script, compared at one point with a hand figure, which comes with the column's layout (``block:cell:column``)
+   * - 43
+     - A shared ``vcm`` in the tile multiplies the common-mode kick by 16
+     - one column's feedback moves ``vcm`` by about 15 uV between ``shr`` and ``shs`` at fast_cold. Sixteen columns in phase on one 1 pF give about 240 uV and 480 uV at the output, 38.4 dB from this path alone, while 16 pF on the 450 kohm divider settles in 7.2 us and brings back finding 16
+     - blocks ``column_psrr`` in the tile
+     - every strip keeps its own 1 pF of ``vcm`` decoupling (the strip of this release has 22 um x 22 um), and the tile's shared divider has 1/16 of the resistance
+     - the tile's PSRR bench with all 16 columns reading one row, which belongs to the next release (``release:tile16``)
+
+Cases from the strip
+--------------------
+
+This case was found while drawing the strip, by runs of the column's schematic, and not by a reviewer. It changes the plan's switch sizes, so it went to the review below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 44
+     - T-switch halves twice as wide cost the PSRR row
+     - with halves of 52 um (8 fingers of 6.5 um), ``column_psrr`` on the schematic read 38.46 dB at fast_cold sample 11 and 10 of 60 samples below 40 dB (``signoff run`` on a copy of ``dd7e730`` with the T-switches). On that sample, a quiet gate line for the nfets gave 41.14 dB, quiet wells for the pfets 41.09 dB, 26 um pfets 39.94 dB, 39 um nfets 41.41 dB, 26 um nfets 44.80 dB and 26 um halves of both 45.16 dB. The wide nfets carry the ripple of ``az`` into the switch and the wide pfets that of ``vdd`` through their wells, both onto the top plates while C_rst and C_sig sample
+     - blocks ``column_psrr``
+     - halves of 26 um, as wide as the single gate they replace. The series resistance then doubles, so the autozero must still settle at ss, 1.62 V, -40 C. With 26 um halves the worst samples were 46.45 dB, 50.22 dB and 42.16 dB at the three corners, the offset's sigma 2.19 mV, 2.33 mV and 2.29 mV, the gain error -0.142 % to +0.127 % and the current at most 44.42 uA (``signoff run --only spec`` on the same copy, 20 samples)
+     - the ``column_psrr`` row at the three corners. At ss, 1.62 V, -40 C ``signoff sim`` of ``column_tran`` with 20 samples read at most 1.23 uV across the autozero switches as ``shs`` opened at 300 pA (``az_left_300_uv``), a gain error of -0.225 % to +0.084 % and an offset sigma of 2.25 mV, so the autozero settles there. A CI test at that crossing is open in ``block:study:crossings``
