@@ -18,12 +18,13 @@ SCHEMATICS = {name: ROOT / "blocks" / name / f"{name}.spice" for name in ("strip
 PORTS = ["vdd", "vddpix", "vss", "pd", "col", "sel", "tx", "rst_n", "shr", "shs", "az", "amp",
          "inp", "inn", "outp", "outn", "vcm", "vbn"]
 
-# Autozero T-switches below the array, bottom band first
+# Autozero T-switches below the array, bottom band first: the halves on the outputs at the bottom and
+# those on the virtual grounds at the top, so that the two nets' wires never run side by side
 AUTOZERO = [
     [("sc_azp_n2", ""), ("sc_azp_p2", ""), ("sc_azn_p2", "mirror"), ("sc_azn_n2", "mirror")],
-    [("sc_azp_n1", ""), ("sc_azp_p1", ""), ("sc_azn_p1", "mirror"), ("sc_azn_n1", "mirror")],
     [("sc_azp_hold_n", ""), ("sc_az_inv_n", "centre"), ("sc_azn_hold_n", "mirror")],
     [("sc_azp_hold_p", ""), ("sc_az_inv_p", "centre"), ("sc_azn_hold_p", "mirror")],
+    [("sc_azp_n1", ""), ("sc_azp_p1", ""), ("sc_azn_p1", "mirror"), ("sc_azn_n1", "mirror")],
 ]
 
 # Sampling switches, column source, vcm divider and pixel above the array
@@ -100,8 +101,12 @@ def banded(made, bands):
 
 
 # Met5 lines across the array, and the trunks they land on
-LINES = {"inn": -4.2, "inp": 4.2, "vcm": 0.0, "vbn": -8.4}
-VSS_TRUNK = 8.4
+# The top plates' lines run over the array's side strips, where they cross no unit of another
+# group (the extraction puts a line over a unit on that unit's bottom plate), vcm's over the gap
+# between the unit columns, and vbn's and vss's over the units
+LINES = {"inn": -10.5, "inp": 10.5, "vcm": 0.0, "vbn": -3.5}
+VSS_TRUNK = 3.5
+OUTPUT_TRUNK = 1.4
 FD_TRUNK = 4.9
 
 # Array 0.60 um from the strip's left edge, with its groups' nets
@@ -134,10 +139,10 @@ def sections(made=None, low=(), high=()):
     upper_nets = {net for name, _ in sum(UPPER, []) for net in made[name].nets.values()}
     autozero = Block("strip_autozero", banded(made, AUTOZERO), sorted(autozero_nets), width=PITCH, labels=False,
                      terminals=[Terminal(net, x, "top") for net, x in low],
-                     exits={"inn": ("bottom", "top"), "inp": ("bottom", "top"), "vcm": ("bottom", "top"),
-                            "outp": ("bottom",), "outn": ("bottom",), "vdd": ("bottom",), "vss": ("bottom", "top"),
-                            "az": ("bottom",)},
-                     fixed={"inn": LINES["inn"], "inp": LINES["inp"], "vcm": LINES["vcm"], "vss": VSS_TRUNK})
+                     exits={"inn": ("top",), "inp": ("top",), "vcm": ("top",), "outp": ("bottom",),
+                            "outn": ("bottom",), "vdd": ("bottom",), "vss": ("bottom", "top"), "az": ("bottom",)},
+                     fixed={"inn": LINES["inn"], "inp": LINES["inp"], "vcm": LINES["vcm"], "vss": VSS_TRUNK,
+                            "outp": -OUTPUT_TRUNK, "outn": OUTPUT_TRUNK})
     upper = Block("strip_upper", banded(made, UPPER), sorted(upper_nets), width=PITCH, labels=False,
                   terminals=[Terminal(net, x, "bottom") for net, x in high],
                   exits={"vcm": ("bottom", "top"), "vbn": ("bottom", "top"), "vss": ("bottom", "top"),
@@ -212,28 +217,36 @@ class Strip:
         lanes = {}
         for port, net in self.array.nets.items():
             if port.startswith("top_"):
-                _, box = array.pins[port]
-                lanes.setdefault(net, []).append(snap((box[1] + box[3]) / 2 + array_y))
+                lanes.setdefault(net, []).append(self._lane(port, array_x, array_y))
         pad_low = snap(low_top + PAD / 2 + 0.1)
         pad_high = snap(upper_y - PAD / 2 - 0.1)
         for net in ("inn", "inp"):
             x = LINES[net]
-            for y in lanes[net]:
-                self._via4(canvas, x, y)
+
+            # Land on each lane, or where a lane stops short of the line, at its end with a met5 jog
+            for low, high, y in lanes[net]:
+                if low + PAD / 2 <= x <= high - PAD / 2:
+                    self._via4(canvas, x, y)
+                    continue
+                end = snap(low + PAD / 2 + 0.01 if x < low else high - PAD / 2 - 0.01)
+                self._via4(canvas, end, y)
+                canvas.rect("met5", min(x, end) - LINE / 2, y - LINE / 2, max(x, end) + LINE / 2, y + LINE / 2)
             self._via4(canvas, x, pad_low)
             canvas.rect("met4", x - 0.17, low_top - 0.01, x + 0.17, pad_low)
-            canvas.rect("met5", x - LINE / 2, pad_low - LINE / 2, x + LINE / 2, max(lanes[net]) + LINE / 2)
+            top = max(y for _, _, y in lanes[net])
+            line = canvas.rect("met5", x - LINE / 2, 0.0, x + LINE / 2, top + LINE / 2)
+            self.ports[net] = ("met5", (line[0], 0.0, line[2], LINE))
         for net in ("vcm", "vbn", "vss"):
             x = LINES.get(net, VSS_TRUNK)
             self._via4(canvas, x, pad_high)
             canvas.rect("met4", x - 0.17, pad_high, x + 0.17, upper_y + 0.01)
-            bottom = 0.0 if net == "vbn" else pad_low - LINE / 2
+            bottom = pad_low - LINE / 2 if net == "vss" else 0.0
             if net in ("vcm", "vss"):
                 self._via4(canvas, x, pad_low)
                 canvas.rect("met4", x - 0.17, low_top - 0.01, x + 0.17, pad_low)
             line = canvas.rect("met5", x - LINE / 2, bottom, x + LINE / 2, pad_high + LINE / 2)
-            if net == "vbn":
-                self.ports["vbn"] = ("met5", (line[0], 0.0, line[2], LINE))
+            if net in ("vbn", "vcm"):
+                self.ports[net] = ("met5", (line[0], 0.0, line[2], LINE))
 
         # Array vss from the upper part's vss trunk
         _, vss_plate = array.pins["vss"]
@@ -244,7 +257,7 @@ class Strip:
 
         # Ports: the autozero trunks at the bottom edge, the upper part's trunks where they run
         for record in autozero.port_records:
-            if record.net in ("inn", "inp", "vcm", "outp", "outn", "vdd", "vss", "az"):
+            if record.net in ("outp", "outn", "vdd", "vss", "az"):
                 self.ports.setdefault(record.net, (record.layer, record.box))
         for record in upper.port_records:
             if record.net in PORTS and record.net not in self.ports:
@@ -269,6 +282,18 @@ class Strip:
 
     def _blocks(self, terminal_x, low, high):
         return sections(self.made, [(net, terminal_x[net]) for net in low], [(net, terminal_x[net]) for net in high])
+
+    def _lane(self, port, array_x, array_y):
+        """x extent and centre height of the met4 lane that holds a top-plate pin, in the strip's frame."""
+        _, pin = self.array.cell.pins[port]
+        number, purpose = self.tech.layers["met4"]
+        for polygon in self.array.cell.body.polygons:
+            if (polygon.layer, polygon.datatype) != (number, purpose):
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 <= pin[0] + 1e-6 and x1 >= pin[2] - 1e-6 and abs(y0 - pin[1]) < 1e-6 and abs(y1 - pin[3]) < 1e-6:
+                return (x0 + array_x, x1 + array_x, (y0 + y1) / 2 + array_y)
+        raise ValueError(f"the array has no met4 lane under its pin {port}")
 
     def _stub(self, canvas, x, bar_edge, block_edge):
         low, high = sorted((bar_edge, block_edge))
