@@ -89,12 +89,12 @@ Illegal parameters raise `ValueError`, and the message ends with the rule they b
 
 `dummy_ring` rings of dummy units surround the array. With `side_strip` given, the dummy units at the two sides are replaced by dummy strips of that width, at most 1.5 um, so that two arrays at the 25 um column pitch keep 1.2 um between their bottom plates. Dummies have both plates on `vss`.
 
-The top plates are the array's low-parasitic side, because in the column they sit on the op-amp's virtual grounds. Each row has one met4 lane across its own units only, the rows of a group are joined by trunks over the left side strip behind a met4 shield on `vss`, and every lane runs out to the right edge. The bottom plates drop through via2 onto met2 lines under the units, which are joined above the array.
+The top plates are the array's low-parasitic side, because in the column they sit on the op-amp's virtual grounds. Each row has one met4 lane across its own units only, the rows of a group are joined by trunks over the left side strip behind a met4 shield on `vss`, and every lane runs out to the right edge. The bottom plates drop through via2 onto met2 lines under the units, which are joined above the array. With `down` naming some groups, for example `down=("C", "D")`, those groups' lines leave below the array and are joined there, and the name ends in `_d` and the groups (`_dcd`).
 
 | port | function |
 |---|---|
 | `top_a`, `top_b`, ... | top plate of each group, on met4 at the right edge |
-| `bot_a`, `bot_b`, ... | bottom plate of each group, on met2 above the array |
+| `bot_a`, `bot_b`, ... | bottom plate of each group, on met2 above the array, or below it for a group in `down` |
 | `vss` | the dummies' plates, on met4 |
 
 The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, with the unit's W and L and `m` set to the unit count, and then the dummies.
@@ -151,7 +151,11 @@ BANDS = [[("cm_tail1", ""), ("tail", "centre"), ("cm_tail2", "mirror")], ...]
 
 `Block` puts every instance inside a guard ring of its own, with room at the row ends, and joins the instance's rail buses to the ring. A band's `centre` entry is placed on the axis x = 0 and the others are packed outward, and a `mirror` entry is drawn reflected, so the two halves of a differential circuit mirror each other. Each port leaves its instance on a vertical met2 riser: a strip net on one of its own straps carried on past the ring, a gate net from a via past the end of its track, and a pin of a primitive without rows (the resistor) from a via on the pin. In the channel between two bands every riser lands on a met3 lane that runs horizontally to the net's met4 trunk, and the risers of one net on one side of a channel share a lane. Since met2 runs only vertically outside the instances, met3 only horizontally and met4 only vertically, nets cannot meet, and no shape of the block is drawn by hand. The top cell's ports are labelled on their trunks.
 
-Each primitive is rebuilt from its name by `tuplecolumn.kit.names.from_name`. It reads the names of the MOS device, the matched pair, the cascode mirror and the guard ring, a primitive's name after `guarded_` (the primitive inside a guard ring of the default width), and the names of the reference cells. Names that begin with `sky130_fd_pr__` are left to the PDK. The build stops with an error that names the cause when a name is none of these, when it is spelled otherwise than the primitive writes it (`w4p0` for `w4`), when its parameters are illegal, when the schematic does not define `NAME`, or when the schematic ends with `.end`, which would hide the subcircuits after it.
+A `Block` can also be bounded and joined to shapes around it, which the strip uses. With `width` every ring must lie 0.7 um inside the edges at plus and minus half the width, and every trunk 0.15 um inside them. A `Terminal` brings a net in on met2 at the block's bottom or top edge, `exits` carries a net's trunk on to an edge, and `fixed` puts a net's trunk at a given x on the 0.7 um trunk pitch. After `draw()` the block gives `placed`, a record of each instance as placed (its cell, its ring and its origin), and `port_records`, the metal of each port net, so that a cell around the block can label or join them. With `labels=False` the block labels nothing itself.
+
+The strip (`blocks/strip/strip.py`, `doc/column.md`) stacks two such blocks, the capacitor array and three MIM capacitors, and joins them by met2 and met1 stubs and by met5 lines across the array. `strip_pitch` (`blocks/strip_pitch`) places four strips at the 25 um pitch, the third mirrored, for DRC between neighbours.
+
+Each primitive is rebuilt from its name by `tuplecolumn.kit.names.from_name`. It reads the names of the MOS device, the matched pair, the cascode mirror, the guard ring, the capacitor array, the poly resistor, the photodiode (`diode_`) and the MIM capacitor (`mim_`), a primitive's name after `guarded_` (the primitive inside a guard ring of the default width), and the names of the reference cells. Names that begin with `sky130_fd_pr__` are left to the PDK. The build stops with an error that names the cause when a name is none of these, when it is spelled otherwise than the primitive writes it (`w4p0` for `w4`), when its parameters are illegal, when the schematic does not define `NAME`, or when the schematic ends with `.end`, which would hide the subcircuits after it.
 
 ## Example
 
@@ -185,9 +189,9 @@ Every primitive returns a `KitCell`. Its `cell` is the gdstk top cell with every
 
 ## Guard-ring rule
 
-`rules/guard_ring.py` checks that every MOS gate of a cell lies inside a closed tap ring of its kind. It reads the GDS with KLayout's Python module and flattens the cell, so devices in child cells are checked where they are placed.
+`rules/guard_ring.py` checks that every MOS gate, poly resistor and photodiode of a cell lies inside a closed tap ring of its kind. It reads the GDS with KLayout's Python module and flattens the cell, so devices in child cells are checked where they are placed.
 
-A gate is the area where poly (66/20) crosses diff (65/20). A gate under nsdm (93/44) and outside nwell (64/20) is an nfet, and it needs a p+ ring, which is tap (65/44) under psdm (94/20) outside nwell. A gate under psdm inside nwell is a pfet, and it needs an n+ ring, which is tap under nsdm inside nwell. The taps of each kind are merged, and a gate is guarded when it lies within a hole of one of the merged polygons. A ring with a gap has no hole, so it guards nothing. A gate of neither kind (for example an n+ gate in nwell) is reported and fails.
+A gate is the area where poly (66/20) crosses diff (65/20). A gate under nsdm (93/44) and outside nwell (64/20) is an nfet, and it needs a p+ ring, which is tap (65/44) under psdm (94/20) outside nwell. A gate under psdm inside nwell is a pfet, and it needs an n+ ring, which is tap under nsdm inside nwell. The taps of each kind are merged, and a gate is guarded when it lies within a hole of one of the merged polygons. A ring with a gap has no hole, so it guards nothing. A gate of neither kind (for example an n+ gate in nwell) is reported and fails. A poly resistor (poly under 66/13) and a photodiode (diff under the diode marker 81/23 and nsdm, outside nwell) need a p+ ring.
 
 You run it on one GDS at a time, with the Python of `.venv` or any other Python that has the `klayout` module:
 
@@ -207,7 +211,7 @@ The cell checked is the single top cell of the file, or the cell that `--top` na
 | 3 | the cell holds no gate and `--no-devices` was not given |
 | 4 | `--no-devices` was given and the cell holds gates |
 
-`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no transistor are named in `NO_DEVICES` in the Makefile (the capacitor arrays and the buses), and they are checked with `--no-devices`. When you add a cell without transistors, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
+`make rules` runs the rule on every GDS that `make gds` writes. The reference cells that hold no device of the rule are named in `NO_DEVICES` in the Makefile (the capacitor arrays, the MIM capacitors and the buses), and they are checked with `--no-devices`. When you add a cell without transistors, you must add its name there. Every cell is checked before the target fails, and its last line names the cells that failed.
 
 The rule looks at these layers only. It does not check that a ring is contacted or tied to its rail, or that its spacing and width meet the design rules, which DRC and LVS cover.
 
@@ -227,7 +231,7 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 | `opamp_cm` | `opamp` | the loop gain of the common-mode feedback, opened at the sinks' gate: `cm_ugbw_mhz`, `cm_phase_margin_deg` and `cm_gain_1mhz_db`, the loop gain at 1 MHz. It is a script bench (`benches/opamp_cm.py`) that copies the netlist under test as `opamp_open`, moves the sinks' gates onto a net of their own and joins the two sides through a source in `benches/opamp_cm.sp`, so both sides keep their loading. Two AC runs, one with a voltage and one with a current injected there, give the loop gain by Middlebrook's method. The run fails when the netlist has no `opamp`, no `cmfb` or no sink to open, or when the loop is not a negative feedback at 100 Hz |
 | `opamp_powerup` | `opamp` | the bias line and its unit current 5 us after both supplies ramp up from 0 V under `uic`, and when it settled; no row reads it |
 | `opamp_bias` | `opamp` | the bias core's current and the op-amp's inner headroom, on the schematic only; no row reads it |
-| `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge, and for each photocurrent the output common mode's farthest excursion from `vcm` during amplify (`cm_300_mv`) and the higher output's peak there (`top_300_v`) |
+| `column_tran` | `column` | one row cycle after power-up at 0, 50 and 300 pA, and from `column_figures.py` `offset_mv`, `gain_error_pct` and the floating-diffusion swing; it also prints `vin_50_mv`, `vin_300_mv`, `vcm` at the `shr` edge and its change up to the `shs` edge, and for each photocurrent the output common mode's farthest excursion from `vcm` during amplify (`cm_300_mv`), the higher output's peak there (`top_300_v`) and the larger voltage left across the two autozero switches as `shs` opens (`az_left_300_uv`) |
 | `column_psrr` | `column` | one row cycle at 100 pA without ripple at 1 ns and 2 ns maximum step, and with 20 mV at 1 MHz on `vdd` at phase 0 and 90 deg; from `psrr_figures.py` `psrr_db`, `error_uv`, the numerical floor `floor_uv` (which must stay below 20 uV, or the run fails) and `vcm_move_uv`, the larger change of `vcm` between the `shr` and `shs` edges of the two ripple runs |
 | `column_supply` | `column` | `idd_ua`, the mean current of `vdd` and `vddpix` over one row cycle in the dark |
 | `column_sweep` | `column` | the long form of `column_tran`: the dark run and 50 pA to 300 pA in steps of 50 pA; no row reads it |
@@ -235,7 +239,7 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 
 The column decks share `benches/column_cycle.inc` (the supplies, the row timing and the control waves) and take their runs from `column_tran.inc` or `column_psrr.inc`, which signoff writes into each run's deck. Each control is a wave of 0 and 1 times the supply of its driver, `vddpix` for `rst_n`, `tx` and `sel` and `vdd` for `az`, `shr`, `shs` and `amp`, so that a control's high level follows its supply's ripple. `column_psrr` sets `reltol=1e-4`, `trtol=1` and `chgtol=1e-16`; why is in the deck.
 
-The op-amp is laid out, so `signoff run signoff/column.toml` checks its DRC, LVS and extraction and holds its rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column has no layout yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic and layout script alike. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
+The op-amp and the strip are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip` and `strip_pitch`. The strip's `vdd` is in two labelled pieces that the column joins, which `joined` in the configuration states. It holds the op-amp's rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column is not laid out as one cell yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
 `benches/opamp_compare.py` writes the table of the op-amp rows' worst samples on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing.
 
