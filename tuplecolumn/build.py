@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 from .kit.cell import subcircuits
 from .kit.names import from_name
 from .kit.reference import CELLS, build
+from .spice import read
 
 # Subcircuits that the PDK's own libraries define
 KIT_DEVICES = ("sky130_fd_pr__",)
@@ -29,38 +29,14 @@ def listed_cells(config):
     return list(dict.fromkeys(names))
 
 
-def statements(text):
-    """SPICE statements with their continuation lines joined, without comments."""
-    joined = []
-    for line in text.splitlines():
-        line = re.sub(r"(^|\s)[$;].*", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError("the first statement is a continuation line")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def instances(text):
     """Names of the subcircuits a schematic defines and, in order, of those its X lines instantiate."""
-    defined, named = set(), []
-    for statement in statements(text):
-        words = re.sub(r"\s*=\s*", "=", statement).split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            defined.add(words[1].lower())
-        elif head == ".end":
-            raise ValueError("it ends with .end, so the subcircuits written after it would be ignored")
-        elif head.startswith("x"):
-            words = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-            if not words:
-                raise ValueError(f"{statement!r} names no subcircuit")
-            named.append(words[-1].lower())
-    return defined, named
+    netlist = read(text)
+    if netlist.ended:
+        raise ValueError("it ends with .end, so the subcircuits written after it would be ignored")
+    found = [instance for subcircuit in netlist.subcircuits.values() for instance in subcircuit.instances.values()]
+    found += netlist.instances.values()
+    return set(netlist.subcircuits), [instance.cell.lower() for instance in found if instance.name[:1] in "xX"]
 
 
 def gather(name, blocks, found=None):
