@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from analysis import equation_3_6 as equation  # noqa: E402
-from analysis.opamp_budget import read_figures, schematic_lines, subcircuit  # noqa: E402
+from analysis.opamp_budget import read_figures  # noqa: E402
+from tuplecolumn.spice import read, statements  # noqa: E402
 import column_figures  # noqa: E402
 import printed  # noqa: E402
 
@@ -92,7 +93,8 @@ def read_bench(output, bench, names, signed=()):
 
 def integration_time(text):
     """Eight steps of the row timing that the column benches include."""
-    match = re.search(r"^\.param\s+step\s*=\s*([0-9.]+(?:e-?\d+)?)(u|n)?\s*$", text, re.M | re.I)
+    found = (re.fullmatch(r"\.param step ?= ?([0-9.]+(?:e-?\d+)?)(u|n)?", line, re.I) for line in statements(text))
+    match = next((match for match in found if match), None)
     if match is None:
         raise ValueError(f"no .param step in {TIMING.relative_to(ROOT)}")
     scale = {"u": 1e-6, "n": 1e-9, None: 1.0}[match.group(2) and match.group(2).lower()]
@@ -149,34 +151,32 @@ def instance_line(instance):
 
 def check_built(text):
     """Refuse a built netlist that does not hold the current block schematics."""
-    built = " \n".join(schematic_lines(text)) + " \n"
+    built = " \n".join(statements(text)) + " \n"
     for block in BLOCKS:
         path = ROOT / "blocks" / block / f"{block}.spice"
-        wanted = " \n".join(schematic_lines(path.read_text())) + " \n"
+        wanted = " \n".join(statements(path.read_text())) + " \n"
         if wanted not in built:
             raise ValueError(f"{NETLIST.relative_to(ROOT)} does not hold the current {block} schematic; run make gds")
 
 
-def pixel_probe(text):
+def pixel_probe(netlist):
     """The pixel subcircuit with fd brought out as a last port, named pixel_probe."""
-    ports, instances = subcircuit(text, "pixel")
-    if "fd" in ports or not any("fd" in instance.nodes for instance in instances.values()):
+    pixel = netlist.subcircuit("pixel")
+    if "fd" in pixel.ports or not any("fd" in instance.nodes for instance in pixel.instances.values()):
         raise ValueError("the pixel has no internal node fd")
-    match = re.search(r"^\.subckt\s+pixel\s+(.*?)$(.*?)^\.ends\b.*?$", text, re.M | re.S | re.I)
-    if match is None:
-        raise ValueError("no pixel subcircuit")
-    header = match.group(1).split()
-    return f".subckt pixel_probe {' '.join(header)} fd{match.group(2)}.ends pixel_probe", ports
+    lines = [f".subckt pixel_probe {' '.join(pixel.ports)} fd", *pixel.body, ".ends pixel_probe"]
+    return "\n".join(lines), pixel.ports
 
 
-def capacitor_groups(text):
+def capacitor_groups(netlist):
     """Unit W and L and the unit counts of C1 and C2, from the array in sc_stage."""
-    _, stage = subcircuit(text, "sc_stage")
+    stage = netlist.subcircuit("sc_stage").instances
     arrays = [instance for instance in stage.values() if instance.cell.startswith("cap_array_")]
     if len(arrays) != 1:
         raise ValueError(f"sc_stage holds {len(arrays)} capacitor arrays, not one")
     array = arrays[0]
-    ports, groups = subcircuit(text, array.cell)
+    cell = netlist.subcircuit(array.cell)
+    ports, groups = cell.ports, cell.instances
     if len(ports) != len(array.nodes):
         raise ValueError(f"{array.cell} has {len(ports)} ports, {array.name} connects {len(array.nodes)}")
     net = dict(zip(ports, array.nodes))
@@ -208,7 +208,8 @@ def capacitor_groups(text):
 def read_column(text):
     """What the checks take from the built column."""
     check_built(text)
-    _, column = subcircuit(text, "column")
+    netlist = read(text)
+    column = netlist.subcircuit("column").instances
     blocks = {instance.cell: instance for instance in column.values() if instance.cell in BLOCKS}
     if set(blocks) != {"pixel", "sc_stage", "opamp"}:
         raise ValueError(f"the column holds {sorted(blocks)}, not a pixel, an sc_stage and an opamp")
@@ -227,14 +228,14 @@ def read_column(text):
     stage = (instance_line(blocks["sc_stage"]), instance_line(blocks["opamp"]))
 
     # wire an op-amp in autozero for vbn, each output on the opposite input
-    ports, _ = subcircuit(text, "opamp")
+    ports = netlist.subcircuit("opamp").ports
     feedback = {"inp": "bias_a", "outn": "bias_a", "inn": "bias_b", "outp": "bias_b"}
     bias = f"Xbias {' '.join(feedback.get(port, port) for port in ports)} opamp"
 
-    probe, pixel_ports = pixel_probe(text)
+    probe, pixel_ports = pixel_probe(netlist)
     if set(pixel_ports) != {"pd", "col", "sel", "tx", "rst_n", "vddpix", "vss"}:
         raise ValueError(f"the pixel's ports changed: {' '.join(pixel_ports)}")
-    width, length, inputs, feedbacks = capacitor_groups(text)
+    width, length, inputs, feedbacks = capacitor_groups(netlist)
     return Column(probe, pixel_ports, load, stage, bias, width, length, inputs, feedbacks)
 
 

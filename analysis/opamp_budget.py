@@ -12,6 +12,9 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tuplecolumn.spice import read, statements  # noqa: E402
+
 SCHEMATIC = ROOT / "blocks" / "opamp" / "opamp.spice"
 BUILT = ROOT / "build" / "spice" / "opamp.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "opamp.spice"
@@ -156,50 +159,6 @@ def parse_resistor(name):
     return resistor
 
 
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nodes: tuple
-    cell: str
-    parameters: dict
-
-
-def subcircuit(text, name):
-    """Ports and X instances of subcircuit `name` in a netlist."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, found, inside = None, {}, False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            if inside:
-                ports = tuple(word for word in words[2:] if "=" not in word)
-            continue
-        if keyword == ".ends":
-            if inside:
-                break
-            continue
-        if inside and keyword.startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            parameters = {key.lower(): value for key, _, value in
-                          (word.partition("=") for word in words[1:] if "=" in word)}
-            if len(positional) < 2:
-                raise ValueError(f"{name}: instance {words[0]} names no cell")
-            found[words[0]] = Instance(words[0], tuple(positional[:-1]), positional[-1], parameters)
-    if ports is None:
-        raise ValueError(f"no subcircuit {name}")
-    return ports, found
-
-
 # The hand model follows this circuit; a change in the schematic's wiring stops the script.
 TOPOLOGY = {
     "Xcore_p": ("pair_pfet", "vbp vbn vbp vbp vdd vdd"),
@@ -235,7 +194,7 @@ TOPOLOGY = {
 
 def read_sizes(text):
     """Each instance's sizes from the op-amp schematic, after checking its wiring against TOPOLOGY."""
-    _, found = subcircuit(text, "opamp")
+    found = read(text).subcircuit("opamp").instances
     missing = sorted(set(TOPOLOGY) - set(found))
     unknown = sorted(set(found) - set(TOPOLOGY))
     if missing or unknown:
@@ -257,15 +216,10 @@ def read_sizes(text):
     return sizes
 
 
-def schematic_lines(text):
-    return [" ".join(line.split()) for line in text.splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
-
-
 def check_built(schematic, built):
     """Refuse a built netlist whose op-amp differs from the schematic."""
-    wanted = schematic_lines(schematic)
-    if schematic_lines(built)[:len(wanted)] != wanted:
+    wanted = statements(schematic)
+    if statements(built)[:len(wanted)] != wanted:
         raise ValueError(f"{BUILT.relative_to(ROOT)} does not hold the current schematic; run make gds")
 
 
@@ -279,13 +233,15 @@ class Terminal:
 
 def terminals_on(node, sizes, schematic, built):
     """Every device terminal on an op-amp node, found through the primitives' subcircuits in the build."""
-    _, instances = subcircuit(schematic, "opamp")
+    instances = read(schematic).subcircuit("opamp").instances
+    netlist = read(built)
     found = []
     for name in TOPOLOGY:
         instance = instances[name]
         if node not in instance.nodes or isinstance(sizes[name], Resistor):
             continue
-        ports, devices = subcircuit(built, instance.cell)
+        primitive = netlist.subcircuit(instance.cell)
+        ports, devices = primitive.ports, primitive.instances
         if len(ports) != len(instance.nodes):
             raise ValueError(f"{instance.cell} has {len(ports)} ports, {name} connects {len(instance.nodes)}")
         port_names = {ports[index] for index, net in enumerate(instance.nodes) if net == node}
@@ -787,16 +743,19 @@ def run_bench(folder, netlist="schematic", bench="opamp_ac"):
 
 def bench_unit(text):
     """Aspect ratio of the bench's unit device on vbn."""
-    match = re.search(r"^Xunit\s+\S+\s+vbn\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s+W=(\S+)\s+L=(\S+)", text, re.M)
-    if match is None:
+    unit = read(text.split("\n", 1)[-1]).instances.get("Xunit")
+    if unit is None or unit.nodes[1:2] != ("vbn",) or unit.cell != "sky130_fd_pr__nfet_01v8":
         raise ValueError(f"no Xunit nfet on vbn in {BENCH.relative_to(ROOT)}")
-    return float(match.group(1)) / float(match.group(2))
+    try:
+        return float(unit.parameters["w"]) / float(unit.parameters["l"])
+    except (KeyError, ValueError):
+        raise ValueError(f"Xunit in {BENCH.relative_to(ROOT)} has no usable W and L") from None
 
 
 # Wiring
 
 SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-CAPACITOR = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)\s*$")
+CAPACITOR = re.compile(r"(\S+) (\S+) (\S+) ([-+0-9.eE]+)([a-zA-Z]*)")
 
 
 def wiring(text, node):
@@ -806,23 +765,23 @@ def wiring(text, node):
     by its own devices.
     """
     total, found = 0.0, False
-    for line in text.splitlines():
+    for line in statements(text):
         if line[:1] not in ("C", "c"):
             continue
-        match = CAPACITOR.match(line.strip())
+        match = CAPACITOR.fullmatch(line)
         if match is None:
-            raise ValueError(f"cannot read the capacitor line {line.strip()!r}")
+            raise ValueError(f"cannot read the capacitor line {line!r}")
         _, first, second, number, suffix = match.groups()
         unit = suffix.lower()
         unit = unit[:-1] if unit.endswith("f") and len(unit) == 2 else unit
         if unit not in SUFFIX:
-            raise ValueError(f"unknown unit {suffix!r} in {line.strip()!r}")
+            raise ValueError(f"unknown unit {suffix!r} in {line!r}")
         try:
             value = float(number) * SUFFIX[unit] * 1e15
         except ValueError:
-            raise ValueError(f"cannot read the value in {line.strip()!r}") from None
+            raise ValueError(f"cannot read the value in {line!r}") from None
         if not math.isfinite(value) or value < 0:
-            raise ValueError(f"unusable capacitance in {line.strip()!r}")
+            raise ValueError(f"unusable capacitance in {line!r}")
         if node in (first, second) and first != second:
             total += value
             found = True

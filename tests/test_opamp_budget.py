@@ -9,6 +9,7 @@ import pytest
 
 from analysis import opamp_budget as budget
 from analysis.opamp_budget import BANDS, Primitive
+from tuplecolumn.spice import statements
 
 
 # Names
@@ -79,6 +80,23 @@ def test_folding_node_terminals():
     found = {(terminal.role, terminal.terminal) for terminal in budget.terminals_on("fn", sizes, schematic, built)
              if terminal.dummy is None}
     assert found == {("Xpair", "drain"), ("Xfold1", "drain"), ("Xcascode_p", "source")}
+
+
+def test_bench_unit_is_read():
+    assert budget.bench_unit(budget.BENCH.read_text()) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xunit unit vbn", "Xunit unit vbp"),
+    ("Xunit ", "Xunit2 "),
+    ("nfet_01v8 W=8 L=4", "nfet_01v8 W=8x L=4"),
+    ("nfet_01v8 W=8 L=4", "nfet_01v8 W=8 W=4"),
+], ids=["other gate", "no unit", "garbled width", "repeated width"])
+def test_changed_bench_unit_fails(old, new):
+    text = budget.BENCH.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        budget.bench_unit(text.replace(old, new))
 
 
 # Formulas
@@ -388,7 +406,7 @@ def test_wiring_agrees_with_signoffs_total(tmp_path):
     report = budget.ROOT / "build" / "signoff" / "opamp_wiring_check" / "report.json"
     total = json.loads(report.read_text())["figures"]["opamp.wiring_fF"]
     text = budget.extract()
-    nets = {word for line in text.splitlines() if line[:1] in ("C", "c") for word in line.split()[1:3]}
+    nets = {word for line in statements(text) if line[:1] in ("C", "c") for word in line.split()[1:3]}
     summed = sum(budget.wiring(text, net) for net in nets) / 2
     print(f"{len(nets)} nets, half the sum {summed:.2f} fF, signoff {total:.2f} fF")
     assert summed == pytest.approx(total, rel=0.005)
