@@ -5,6 +5,7 @@ import pytest
 from tuplecolumn import build
 from tuplecolumn.kit.device import mos_device
 from tuplecolumn.kit.pair import matched_pair
+from tuplecolumn.spice import read
 
 BLOCKS = Path(__file__).resolve().parent / "cases" / "blocks"
 
@@ -61,7 +62,7 @@ def build_block(tmp_path, name, blocks=BLOCKS):
 
 
 def subcircuit_names(text):
-    return [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    return [subcircuit.name for subcircuit in read(text).subcircuits.values()]
 
 
 def test_block_is_its_schematic_and_the_primitives_it_names(tmp_path):

@@ -3,6 +3,7 @@ import pytest
 from layout import load, region
 from tuplecolumn.kit import guarded
 from tuplecolumn.kit.device import mos_device
+from tuplecolumn.spice import Instance, read
 
 
 def device(**change):
@@ -79,12 +80,13 @@ def test_guarded_device_keeps_its_ports():
 # Subcircuit
 
 def devices(cell):
-    return [line.split() for line in cell.spice().splitlines() if line.startswith("X")]
+    return list(read(cell.spice()).subcircuit(cell.name).instances.values())
 
 
 def test_device_line_carries_the_total_width():
     found = devices(device())
-    assert found[0] == ["XM", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8", "W=16", "L=1", "nf=4"]
+    parameters = {"w": "16", "l": "1", "nf": "4"}
+    assert found[0] == Instance("XM", ("d", "g", "s", "vss"), "sky130_fd_pr__nfet_01v8", parameters)
 
 
 @pytest.mark.parametrize("fingers, dummies, ends", [
@@ -92,14 +94,15 @@ def test_device_line_carries_the_total_width():
 ])
 def test_dummies_sit_between_the_end_strips_and_the_rail(fingers, dummies, ends):
     found = devices(device(fingers=fingers, dummies=dummies))
-    assert [line[0] for line in found] == ["XM"] + [f"XD{index + 1}" for index in range(len(ends))]
+    assert [line.name for line in found] == ["XM"] + [f"XD{index + 1}" for index in range(len(ends))]
     dummy = found[1:]
-    assert sorted(line[1] for line in dummy) == sorted(ends)
-    assert all(line[2:5] == ["vss", "vss", "vss"] and line[-1] == "nf=1" and line[-3] == "W=4" for line in dummy)
+    assert sorted(line.nodes[0] for line in dummy) == sorted(ends)
+    assert all(line.nodes[1:] == ("vss", "vss", "vss") and line.parameters == {"w": "4", "l": "1", "nf": "1"}
+               for line in dummy)
 
 
 def test_pfet_sits_on_vdd():
-    assert all(line[4] == "vdd" for line in devices(device(kind="pfet")))
+    assert all(line.nodes[3] == "vdd" for line in devices(device(kind="pfet")))
 
 
 # Layout read back

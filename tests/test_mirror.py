@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from tuplecolumn.kit.mirror import arrangement, cascode_mirror, centroid_offset
+from tuplecolumn.spice import read
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "mirror_figures.py"
@@ -65,30 +66,30 @@ def test_a_broken_order_is_seen():
 # Subcircuit
 
 def devices(cell):
-    return {line.split()[0]: line.split() for line in cell.spice().splitlines() if line.startswith("X")}
+    return read(cell.spice()).subcircuit(cell.name).instances
 
 
 def test_self_biased_stacks_two_diodes():
     found = devices(mirror())
-    assert found["XMIN"][1:5] == ["x", "x", "vss", "vss"]
-    assert found["XMOUT"][1:5] == ["y", "x", "vss", "vss"]
-    assert found["XCIN"][1:5] == ["in", "in", "x", "vss"]
-    assert found["XCOUT"][1:5] == ["out", "in", "y", "vss"]
+    assert found["XMIN"].nodes == ("x", "x", "vss", "vss")
+    assert found["XMOUT"].nodes == ("y", "x", "vss", "vss")
+    assert found["XCIN"].nodes == ("in", "in", "x", "vss")
+    assert found["XCOUT"].nodes == ("out", "in", "y", "vss")
 
 
 def test_wide_swing_takes_its_cascode_gate_from_a_port():
     cell = mirror(style="wide", ratio=3)
     assert cell.ports == ["in", "out", "vcas", "vss"]
     found = devices(cell)
-    assert found["XMIN"][1:3] == ["x", "in"] and found["XCIN"][1:4] == ["in", "vcas", "x"]
-    assert "W=48" in found["XMOUT"] and "nf=12" in found["XMOUT"]
-    assert "W=24" in found["XCOUT"] and "nf=6" in found["XCOUT"]
+    assert found["XMIN"].nodes[:2] == ("x", "in") and found["XCIN"].nodes[:3] == ("in", "vcas", "x")
+    assert found["XMOUT"].parameters["w"] == "48" and found["XMOUT"].parameters["nf"] == "12"
+    assert found["XCOUT"].parameters["w"] == "24" and found["XCOUT"].parameters["nf"] == "6"
 
 
 def test_pfet_mirror_sits_on_vdd():
     cell = mirror(kind="pfet")
     assert cell.ports[-1] == "vdd"
-    assert all(line[4] == "vdd" for line in devices(cell).values())
+    assert all(line.nodes[3] == "vdd" for line in devices(cell).values())
 
 
 # Figures of mirror_dc

@@ -7,6 +7,7 @@ from tuplecolumn.kit import guarded, poly_resistor
 from tuplecolumn.kit.names import from_name, guarded_name
 from tuplecolumn.kit.resistor import resistor_name
 from tuplecolumn.sky130 import TECH
+from tuplecolumn.spice import read
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MODEL = TECH.resistors["xhigh_po"]["model"]
@@ -25,8 +26,7 @@ def shapes(cell, layer):
 
 
 def instances(cell):
-    """Instance lines of the subcircuit, split into words."""
-    lines = [line.split() for line in cell.spice().splitlines() if line.startswith("X")]
+    lines = list(read(cell.spice()).subcircuit(cell.name).instances.values())
     print(f"resistor: {cell.name} writes {len(lines)} instances")
     return lines
 
@@ -132,13 +132,11 @@ def test_subcircuit_is_a_series_chain_on_vss(width, length, segments):
     lines = instances(cell)
     assert len(lines) == segments
     chain = ["a"] + [f"n{index}" for index in range(1, segments)] + ["b"]
-    for index, words in enumerate(lines):
-        name, start, end, body, model, *parameters = words
-        assert (start, end) == (chain[index], chain[index + 1])
-        assert body == "vss"
-        assert model == MODEL
-        assert parameters == [f"w={width:g}", f"l={length:g}"]
-    assert len({words[0] for words in lines}) == segments
+    for index, line in enumerate(lines):
+        assert line.nodes == (chain[index], chain[index + 1], "vss")
+        assert line.cell == MODEL
+        assert line.parameters == {"w": f"{width:g}", "l": f"{length:g}"}
+    assert len({line.name for line in lines}) == segments
 
 
 def test_guarded_subcircuit_keeps_the_ports():
