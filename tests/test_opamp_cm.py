@@ -11,6 +11,7 @@ SCRIPT = ROOT / "benches" / "opamp_cm.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import opamp_cm  # noqa: E402
 from decks import two_pole_margin  # noqa: E402
+from tuplecolumn.spice import read  # noqa: E402
 
 # Loop of the stand-in: sense, sink and the two poles
 SENSE = 1e-5          # S into cmfb per volt of output common mode
@@ -105,10 +106,11 @@ def test_garbled_run_fails(tmp_path):
 
 def test_sinks_moved_and_others_kept():
     text, moved = opamp_cm.opened(stand_in())
-    opened_cell = text[text.index(".subckt opamp_open"):]
-    assert "Xsink sn sp cmfb_open vss sink" in opened_cell
-    assert f"Rref cmfb vss {RX}" in opened_cell
-    assert opened_cell.splitlines()[0].endswith("cmfb cmfb_open")
+    opened_cell = read(text).subcircuit("opamp_open")
+    assert opened_cell.instances["Xsink"].nodes == ("sn", "sp", "cmfb_open", "vss")
+    assert f"Rref cmfb vss {RX}" in opened_cell.body
+    assert opened_cell.ports[-2:] == ("cmfb", "cmfb_open")
+    assert read(text).subcircuit("opamp").instances["Xsink"].nodes[2] == "cmfb"
     assert moved == 1
 
 
