@@ -1,15 +1,13 @@
 """Op-amp layout script against its schematic, and the symmetry of its halves."""
 
 import importlib.util
-import re
 from pathlib import Path
 
 import pytest
 
 from tuplecolumn.block import fingers, mirror_error
-from tuplecolumn.build import statements
-from tuplecolumn.kit.names import from_name
 from tuplecolumn.layout import GRID
+from tuplecolumn.spice import read
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,38 +30,34 @@ def drawn(opamp):
     return opamp.layout()
 
 
-def schematic_devices():
-    """(name, cell, nets) of each X line of the op-amp's subcircuit."""
-    found = []
-    inside = False
-    for statement in statements((ROOT / "blocks" / "opamp" / "opamp.spice").read_text()):
-        words = statement.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == "opamp"
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            words = [word for word in words if "=" not in word]
-            found.append((words[0][1:], words[-1], " ".join(words[1:-1])))
-    return found
+def changed(opamp, monkeypatch, tmp_path, old, new):
+    """Point the layout at a copy of the schematic with `old` replaced by `new`."""
+    text = opamp.SCHEMATIC.read_text()
+    assert old in text
+    path = tmp_path / "opamp.spice"
+    path.write_text(text.replace(old, new))
+    monkeypatch.setattr(opamp, "SCHEMATIC", path)
 
 
-def test_device_list_matches_schematic(opamp):
-    devices = [(name, cell, " ".join(nets.split())) for name, cell, nets in opamp.DEVICES]
-    print(f"comparing {len(devices)} instances")
-    assert sorted(devices) == sorted(schematic_devices())
+def test_instances_are_the_schematics(opamp):
+    schematic = read(opamp.SCHEMATIC.read_text()).subcircuit("opamp").instances
+    made = opamp.instances()
+    print(f"comparing {len(made)} instances")
+    assert [f"X{name}" for name in made] == list(schematic)
+    for name, instance in made.items():
+        line = schematic[f"X{name}"]
+        assert instance.cell.name == line.cell
+        assert tuple(instance.nets[port] for port in instance.cell.ports) == line.nodes
 
 
 def test_every_device_is_a_primitive(opamp):
-    for name, cell, _ in opamp.DEVICES:
-        assert not cell.startswith("sky130_fd_pr__"), f"{name} is a bare kit device"
-        assert from_name(cell).name == cell
+    for name, instance in opamp.instances().items():
+        assert not instance.cell.name.startswith("sky130_fd_pr__"), f"{name} is a bare kit device"
 
 
-def test_schematic_reader_sees_a_changed_size(opamp, tmp_path):
-    changed = [(name, cell.replace("w10_l1", "w12_l1"), nets) for name, cell, nets in opamp.DEVICES]
-    assert sorted(changed) != sorted(schematic_devices())
+def test_changed_size_reaches_the_layout(opamp, monkeypatch, tmp_path):
+    changed(opamp, monkeypatch, tmp_path, "pair_nfet_w10_l1_f4_d1_abba_cs", "pair_nfet_w12_l1_f4_d1_abba_cs")
+    assert opamp.instances()["pair"].cell.name == "pair_nfet_w12_l1_f4_d1_abba_cs"
 
 
 def test_halves_are_mirror_images(opamp, drawn):
@@ -118,10 +112,8 @@ def test_two_centres_in_a_band_refused(opamp, monkeypatch):
         opamp.layout()
 
 
-def test_rail_on_another_net_refused(opamp, monkeypatch):
-    devices = [(name, cell, nets.replace("vbn vss vss", "vbn vss vdd") if name == "tail" else nets)
-               for name, cell, nets in opamp.DEVICES]
-    monkeypatch.setattr(opamp, "DEVICES", devices)
+def test_rail_on_another_net_refused(opamp, monkeypatch, tmp_path):
+    changed(opamp, monkeypatch, tmp_path, "Xtail tail vbn vss vss", "Xtail tail vbn vss vdd")
     with pytest.raises(ValueError, match="must be on vss"):
         opamp.layout()
 
@@ -138,11 +130,34 @@ def test_port_without_trunk_refused(opamp, monkeypatch):
         opamp.layout()
 
 
-def test_wrong_net_count_refused(opamp, monkeypatch):
-    devices = [(name, cell, nets + " vss" if name == "pair" else nets) for name, cell, nets in opamp.DEVICES]
-    monkeypatch.setattr(opamp, "DEVICES", devices)
+def test_wrong_net_count_refused(opamp, monkeypatch, tmp_path):
+    changed(opamp, monkeypatch, tmp_path, "Xpair fn fp inp inn tail vss", "Xpair fn fp inp inn tail vss vss")
     with pytest.raises(ValueError, match="7 nets for the 6 ports"):
         opamp.layout()
+
+
+def test_instance_in_a_band_but_not_in_the_schematic_refused(opamp, monkeypatch, tmp_path):
+    changed(opamp, monkeypatch, tmp_path, "Xstart_kick vbp st vss vss mos_nfet_w1_l1_f1_d1\n", "")
+    with pytest.raises(ValueError, match="in a band but not in opamp.spice: start_kick"):
+        opamp.block()
+
+
+def test_instance_in_two_bands_refused(opamp, monkeypatch):
+    monkeypatch.setattr(opamp, "BANDS", opamp.BANDS + [[("tail", "")]])
+    with pytest.raises(ValueError, match="in two bands: tail"):
+        opamp.block()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Xcore_r rs vss vss res_xhigh_po_w2p85_l16p5_s4", "Xcore_r rs vss vss res_xhigh_po_w2p85_l16p5_s4 m=2",
+     "without parameters"),
+    (".ends opamp", "", "no .ends"),
+    ("Xtail tail vbn vss vss mos_nfet_w8_l4_f18_d1", "Xtail tail vbn vss vss", "no primitive.s name"),
+], ids=["parameter", "missing ends", "garbled cell"])
+def test_unreadable_schematic_refused(opamp, monkeypatch, tmp_path, old, new, message):
+    changed(opamp, monkeypatch, tmp_path, old, new)
+    with pytest.raises(ValueError, match=message):
+        opamp.block()
 
 
 def test_trunks_of_net_pairs_mirror(opamp, drawn):

@@ -5,41 +5,12 @@ from pathlib import Path
 
 from tuplecolumn.block import Block, Instance
 from tuplecolumn.kit.names import from_name
+from tuplecolumn.spice import read
 
 NAME = "opamp"
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vdd", "vss"]
 
-# Instances of blocks/opamp/opamp.spice: name, primitive, nets in the primitive's port order
-DEVICES = [
-    ("core_p", "pair_pfet_w4_l16_f4_d1_abba_cs", "vbp vbn vbp vbp vdd vdd"),
-    ("core_n1", "mos_nfet_w8_l4_f1_d1", "vbn vbn vss vss"),
-    ("core_n4", "mos_nfet_w8_l4_f4_d1", "vbp vbn rs vss"),
-    ("core_r", "res_xhigh_po_w2p85_l16p5_s4", "rs vss vss"),
-    ("start_up1", "mos_pfet_w0p5_l20_f1_d1", "s3 vss vdd vdd"),
-    ("start_up2", "mos_pfet_w0p5_l20_f1_d1", "st vss s3 vdd"),
-    ("start_sense", "mos_nfet_w4_l0p5_f2_d1", "st vbn vss vss"),
-    ("start_kick", "mos_nfet_w1_l1_f1_d1", "vbp st vss vss"),
-    ("bias_pc", "mos_pfet_w1_l10_f1_d1", "vbpc vbpc vdd vdd"),
-    ("bias_pc_sink", "mos_nfet_w4_l4_f1_d1", "vbpc vbn vss vss"),
-    ("bias_nc", "mos_nfet_w1_l16_f1_d1", "vbnc vbnc vss vss"),
-    ("bias_nc_source", "mos_pfet_w4_l16_f2_d1", "vbnc vbp vdd vdd"),
-    ("bias_f", "mos_pfet_w4_l4_f1_d1", "vbpf vbpf vdd vdd"),
-    ("bias_f_sink", "mos_nfet_w8_l4_f1_d1", "vbpf vbn vss vss"),
-    ("tail", "mos_nfet_w8_l4_f18_d1", "tail vbn vss vss"),
-    ("pair", "pair_nfet_w10_l1_f4_d1_abba_cs", "fn fp inp inn tail vss"),
-    ("fold1", "mos_pfet_w4_l4_f14_d1", "fn vbpf vdd vdd"),
-    ("fold2", "mos_pfet_w4_l4_f14_d1", "fp vbpf vdd vdd"),
-    ("cascode_p", "pair_pfet_w4_l0p5_f2_d1_abab_ss", "outn outp vbpc vbpc fn fp vdd"),
-    ("cascode_n", "pair_nfet_w4_l1_f2_d1_abab_ss", "outn outp vbnc vbnc sn sp vss"),
-    ("sink", "pair_nfet_w2_l0p5_f10_d1_abab_cs", "sn sp cmfb cmfb vss vss"),
-    ("sink_ref", "mos_nfet_w2_l0p5_f4_d1", "cmfb cmfb vss vss"),
-    ("cm_tail1", "mos_nfet_w8_l4_f1_d1", "ct1 vbn vss vss"),
-    ("cm_tail2", "mos_nfet_w8_l4_f1_d1", "ct2 vbn vss vss"),
-    ("cm_pair1", "pair_nfet_w2_l1_f1_d1_abab_cs", "cd vdd outp vcm ct1 vss"),
-    ("cm_pair2", "pair_nfet_w2_l1_f1_d1_abab_cs", "cd vdd outn vcm ct2 vss"),
-    ("cm_mirror", "pair_pfet_w2_l1_f1_d1_abab_cs", "cd cmfb cd cd vdd vdd"),
-    ("cm_mirror2", "mos_pfet_w2_l1_f1_d1", "cmfb cd vdd vdd"),
-]
+SCHEMATIC = Path(__file__).with_name("opamp.spice")
 
 # Bands from the bottom: (instance, role), role "centre" on the axis, "mirror" drawn reflected;
 # a band with no centre entry is centred as a whole
@@ -78,30 +49,44 @@ PAIRS = [("inp", "inn"), ("outp", "outn"), ("fn", "fp"), ("sn", "sp"), ("ct1", "
 
 
 def instances():
-    """Instances of DEVICES, each with its primitive rebuilt from the cell name."""
+    """Instances of SCHEMATIC without their X, each with its primitive rebuilt from the cell name."""
     made = {}
-    for name, cell, nets in DEVICES:
-        primitive = from_name(cell)
-        nets = nets.split()
-        if len(nets) != len(primitive.ports):
-            raise ValueError(f"{name}: {len(nets)} nets for the {len(primitive.ports)} ports of {cell}")
-        made[name] = Instance(name, primitive, dict(zip(primitive.ports, nets)))
+    for instance in read(SCHEMATIC.read_text()).subcircuit(NAME).instances.values():
+        name = instance.name[1:]
+        if instance.name[0] not in "xX" or instance.parameters:
+            raise ValueError(f"{instance.name}: only a kit primitive without parameters can be drawn")
+        primitive = from_name(instance.cell)
+        if len(instance.nodes) != len(primitive.ports):
+            raise ValueError(f"{name}: {len(instance.nodes)} nets for the {len(primitive.ports)} ports "
+                             f"of {instance.cell}")
+        made[name] = Instance(name, primitive, dict(zip(primitive.ports, instance.nodes)))
     return made
 
 
 def block():
     made = instances()
+
+    # every instance of the schematic in exactly one band
+    placed = [name for band in BANDS for name, _ in band]
+    problems = []
+    for what, names in (("in no band", [name for name in made if name not in placed]),
+                        (f"in a band but not in {SCHEMATIC.name}", [name for name in placed if name not in made]),
+                        ("in two bands", sorted({name for name in placed if placed.count(name) > 1})),
+                        (f"in DOWN but not in {SCHEMATIC.name}", [name for name in DOWN if name not in made])):
+        if names:
+            problems.append(f"instances {what}: {', '.join(names)}")
+    if problems:
+        raise ValueError("; ".join(problems))
+
     bands = []
     for band in BANDS:
         entries = []
         for name, role in band:
-            instance = made.pop(name)
+            instance = made[name]
             instance.mirrored = role == "mirror"
             instance.sides = {port: "bottom" for port in DOWN.get(name, ())}
             entries.append((instance, role))
         bands.append(entries)
-    if made:
-        raise ValueError(f"instances in no band: {', '.join(made)}")
     return Block(NAME, bands, PORTS, PAIRS)
 
 

@@ -1,5 +1,4 @@
 * Fully differential folded-cascode op-amp
-* Kit primitives are named by their cell names; the build appends their subcircuits.
 
 .subckt opamp inp inn outp outn vcm vbn vdd vss
 
@@ -15,8 +14,7 @@ Xstart_up2 st vss s3 vdd mos_pfet_w0p5_l20_f1_d1
 Xstart_sense st vbn vss vss mos_nfet_w4_l0p5_f2_d1
 Xstart_kick vbp st vss vss mos_nfet_w1_l1_f1_d1
 
-* cascode and folding-source biases; the long PMOS cascode diode keeps the folding sources
-* about 80 mV above saturation at ss, 1.62 V, -40 C
+* cascode and folding-source biases
 Xbias_pc vbpc vbpc vdd vdd mos_pfet_w1_l10_f1_d1
 Xbias_pc_sink vbpc vbn vss vss mos_nfet_w4_l4_f1_d1
 Xbias_nc vbnc vbnc vss vss mos_nfet_w1_l16_f1_d1
@@ -39,9 +37,7 @@ Xcascode_n outn outp vbnc vbnc sn sp vss pair_nfet_w4_l1_f2_d1_abab_ss
 Xsink sn sp cmfb cmfb vss vss pair_nfet_w2_l0p5_f10_d1_abab_cs
 Xsink_ref cmfb cmfb vss vss mos_nfet_w2_l0p5_f4_d1
 
-* CMFB: output-gated halves of two pairs into a PMOS mirror of gain 2, then the sink reference,
-* which the sinks copy three to one; balanced they carry a little more than the cascode current,
-* and with the pairs fully switched twice that
+* CMFB: output-gated halves of two pairs into a PMOS mirror of gain 2, then the sink reference
 Xcm_tail1 ct1 vbn vss vss mos_nfet_w8_l4_f1_d1
 Xcm_tail2 ct2 vbn vss vss mos_nfet_w8_l4_f1_d1
 Xcm_pair1 cd vdd outp vcm ct1 vss pair_nfet_w2_l1_f1_d1_abab_cs

@@ -20,7 +20,7 @@ The bias core is a constant-gm (beta-multiplier) cell in weak inversion. An NMOS
 
 The cascodes are biased from diodes of their own (`Xbias_pc`, `Xbias_nc`), as in a wide-swing mirror, so no self-biased stack sits in the supply path. The folding sources mirror a PMOS diode that an NMOS copy of the core feeds (`Xbias_f`), which keeps the core's PMOS pair long and matched while the folding sources stay at L = 4 um for headroom.
 
-The common-mode feedback uses two NMOS pairs on 1.1 uA tails, each comparing one output with `vcm`. The output-gated halves feed a PMOS mirror of gain 2 (`Xcm_mirror` and `Xcm_mirror2`, 2 um at L = 1 um), which drives a four-finger NMOS diode (`Xsink_ref`) that the sinks copy 2.5 to 1, so all its inner nodes are diodes and the outputs carry the only slow pole of the loop. When the outputs rise, more current reaches the diode, the sinks pull harder and the outputs fall. The sinks and their reference are short (L = 0.5 um), so that their gates load `cmfb` with about 0.1 pF, and the mirror's gain of 2 doubles the reference current that drives that node. Both raise the loop's second pole, which gives 64 deg of phase margin or more after extraction at every corner and crossing, where the sinks of 4 um at L = 2 um copying a reference six to one gave 13.4 deg to 26.1 deg (`opamp_cm` on the extracted op-amp of `c54c142`, 20 samples at each corner and at the two temperature crossings). Balanced, the sinks' ratio put the outputs 3 mV to 4 mV above `vcm` at the three corners in `opamp_ac` on the schematic of `3bc998b`.
+The common-mode feedback uses two NMOS pairs on 1.1 uA tails, each comparing one output with `vcm`. The output-gated halves feed a PMOS mirror of gain 2 (`Xcm_mirror` and `Xcm_mirror2`, 2 um at L = 1 um), which drives a four-finger NMOS diode (`Xsink_ref`) that the sinks copy 2.5 to 1, so all its inner nodes are diodes and the outputs carry the only slow pole of the loop. Balanced, the sinks carry a little more than the cascode current, and with the pairs fully switched twice that. When the outputs rise, more current reaches the diode, the sinks pull harder and the outputs fall. The sinks and their reference are short (L = 0.5 um), so that their gates load `cmfb` with about 0.1 pF, and the mirror's gain of 2 doubles the reference current that drives that node. Both raise the loop's second pole, which gives 64 deg of phase margin or more after extraction at every corner and crossing, where the sinks of 4 um at L = 2 um copying a reference six to one gave 13.4 deg to 26.1 deg (`opamp_cm` on the extracted op-amp of `c54c142`, 20 samples at each corner and at the two temperature crossings). Balanced, the sinks' ratio put the outputs 3 mV to 4 mV above `vcm` at the three corners in `opamp_ac` on the schematic of `3bc998b`.
 
 ## Layout
 
@@ -39,7 +39,7 @@ The picture is `make pictures` on `29ec201` (`klayout -zz` with `doc/layout_pict
 | 6 | `Xcore_p` on the axis |
 | 7 | `Xstart_up1`, `Xstart_up2` |
 
-The pairs of the signal path sit on the axis x = 0, and the halves that are separate instances (`Xfold1` and `Xfold2`, `Xcm_pair1` and `Xcm_pair2`, `Xcm_tail1` and `Xcm_tail2`) are mirror images about it. `tests/test_opamp_layout.py` checks that the gates of each device of one half, reflected about the axis, fall on those of its twin within one grid step (5 nm), and that the layout script's instances match the schematic's in name, cell and nets. The nets `inp`/`inn`, `outp`/`outn`, `fn`/`fp`, `sn`/`sp` and `ct1`/`ct2` run on trunks placed as mirror images too.
+The pairs of the signal path sit on the axis x = 0, and the halves that are separate instances (`Xfold1` and `Xfold2`, `Xcm_pair1` and `Xcm_pair2`, `Xcm_tail1` and `Xcm_tail2`) are mirror images about it. `tests/test_opamp_layout.py` checks that the gates of each device of one half, reflected about the axis, fall on those of its twin within one grid step (5 nm), and that the layout draws exactly the schematic's instances. The layout script reads the instances, their cells and their nets from `blocks/opamp/opamp.spice` with the project's SPICE reader (`tuplecolumn.spice`), and it refuses an instance of the schematic that stands in no band, or a band entry that the schematic does not hold. The nets `inp`/`inn`, `outp`/`outn`, `fn`/`fp`, `sn`/`sp` and `ct1`/`ct2` run on trunks placed as mirror images too.
 
 Each port leaves its instance on a vertical met2 riser: a strip net on one of its own strip straps carried on past the ring, a gate net from a via 0.43 um past the end strap of its track, and the resistor's pins from a via on the pin. In the channel between two bands each riser lands on a met3 lane that runs to the net's vertical met4 trunk, and the risers of one net from one side of a channel share a lane. The ports are labelled on their trunks.
 
@@ -80,7 +80,7 @@ Every sample meets the three rows (at least 60 dB, 20 MHz and 60 deg) and `opamp
 
 Before this release (commit `c54c142`, extracted) the worst samples were 69.4 dB, 23.0 MHz and 64.5 deg, and the cold crossing read 19.38 MHz to 21.45 MHz with 7 of 20 samples below 20 MHz. Two changes mended it. The longer cascode diode took the folding sources off the edge of saturation, which raised the non-dominant pole at the cold crossing and with it the gain left at 20 MHz, and the 18-finger tail raised gm1 by about 6 %. In a trial with the tail at 17 fingers and the new diode the cold crossing read 20.49 MHz in its worst sample, too close to the limit. Each trial of this release is listed in `doc/design_review.rst`.
 
-`cascode_cut` shorts the PMOS cascode on the `outn` side from drain to source, in the schematic and in the layout script, so `fn` becomes `outn`. The output resistance on that side falls to the input pair's and the folding source's in parallel, and the DC gain reads 48.7 dB to 49.6 dB over the 60 extracted samples, so `opamp_dc_gain` fails and the fault is caught (`signoff run signoff/column.toml` on `29ec201`).
+`cascode_cut` shorts the PMOS cascode on the `outn` side from drain to source in the schematic, which the layout reads, so `fn` becomes `outn` and leaves the layout script's mirrored net pairs. The output resistance on that side falls to the input pair's and the folding source's in parallel, and the DC gain reads 48.7 dB to 49.6 dB over the 60 extracted samples, so `opamp_dc_gain` fails and the fault is caught (`signoff run signoff/column.toml` on `29ec201`).
 
 ## Common-mode loop
 
