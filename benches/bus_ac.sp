@@ -1,12 +1,14 @@
 bus_ac: neighbour-to-victim isolation of the shielded bus at 10 MHz
 
-* b1 is driven and b2, across one shield, is the victim held by 10 kohm to ground. A block's
-* drivers hold the quiet lines b0 and b3 at mid-supply, taken here as 10 kohm as well.
 Xdut b0 b1 b2 b3 vss bus_ref
 Vss vss 0 0
 Vmid mid 0 {vdd/2}
+
+* Drive b1; b2, across one shield, is the victim held by 10 kohm to ground
 Vaggressor b1 0 {vdd/2} ac 1
 Rvictim b2 0 10k
+
+* Hold the quiet lines at mid-supply through 10 kohm, as a block's drivers would
 Rquiet0 b0 mid 10k
 Rquiet3 b3 mid 10k
 

@@ -1,8 +1,9 @@
 cap_ac: capacitance of each group of the capacitor array, top plate to its own bottom plate
 
-* Every node held by a source: top plates at 0 V, bottom plates at half the supply
 Xdut top_a bot_a top_b bot_b top_c bot_c top_d bot_d vss cap_array_ref
 Vss vss 0 0
+
+* Hold every node: top plates at 0 V, bottom plates at half the supply
 Vta top_a 0 0
 Vtb top_b 0 0
 Vtc top_c 0 0

@@ -1,7 +1,6 @@
-* Supplies and one row cycle of the column benches (Readout timing of the architecture), included by
-* each column deck after its own instance of the column
+* Supplies and row cycle of the column benches
 
-* Row timing: 16 steps of the thesis' 640 kHz signal clock, 5 ns edges and 20 ns gaps
+* Row timing: 16 steps, 5 ns edges and 20 ns gaps
 .param ramp = 1u
 .param t0 = 5u
 .param step = 1.5625u
@@ -11,16 +10,16 @@
 .csparam t0 = {t0}
 .csparam step = {step}
 
-* Supplies ramped from 0 V under uic. Vdd and Vddpix carry no voltage unless a bench alters them
-* to a sine (the ripple of column_psrr); the ramps sit below them.
+* Ramp the supplies from 0 V under uic; Vdd and Vddpix stay at 0 V unless a bench alters them
+* to a sine
 Vss vss 0 0
 Vdd_ramp vdd_quiet 0 pwl(0 0 {ramp} {vdd})
 Vdd vdd vdd_quiet 0
 Vddpix_ramp vddpix_quiet 0 pwl(0 0 {ramp} {vdd})
 Vddpix vddpix vddpix_quiet 0
 
-* Each control is a wave of 0 and 1 times the supply of its driver, so that its high level follows
-* that supply as a driver's would: the pixel controls from vddpix, the readout controls from vdd
+* Scale each control's wave of 0 and 1 by its driver's supply, vddpix for the pixel and vdd for the
+* readout, so that its high level follows that supply as a driver's would
 Vrst_wave rst_wave 0 pwl(0 0 {start(9)} 0 {start(9) + edge} 1)
 Vtx_wave tx_wave 0 pwl(0 0 {start(2) + gap} 0 {start(2) + gap + edge} 1 {start(3)} 1 {start(3) + edge} 0
 + {start(10) + gap} 0 {start(10) + gap + edge} 1 {start(11)} 1 {start(11) + edge} 0)

@@ -1,9 +1,6 @@
-* Runs and prints of column_psrr and its long form, included in their control sections after
-* "set supply = NAME" names the supply that carries the ripple (its source has the same name).
-* One row cycle at 100 pA: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak
-* at 1 MHz on the supply at phase 0 and at phase 90 deg, present from 0 s to the end, at 2 ns.
-* ngspice holds one maximum step for a whole run, so 2 ns holds throughout, the sample and amplify
-* steps included. Every phase falls from the end of its last step, so levels are read there.
+* Runs and prints of column_psrr and its long form
+
+* The including control section sets supply to the rippled supply, whose source has its name
 let reset_end = t0 + 10 * step
 let signal_end = t0 + 12 * step
 let read_end = t0 + 15 * step

@@ -1,9 +1,4 @@
-"""Write the column's datasheet from the long-form runs of `make datasheet`.
-
-It reads run.log of the photocurrent sweep (column_sweep) at every corner of the specification, and of
-column_psrr and column_psrr_vddpix at tt, and writes a Markdown page and a plot of the output against the
-photocurrent. Any missing corner, current, figure or run fails it, and it then writes nothing.
-"""
+"""Datasheet of the column."""
 
 import argparse
 import sys
@@ -157,7 +152,7 @@ def plot(path, corner_list, sweeps):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", required=True, help="the specification, for its corners")
     parser.add_argument("--sweep", required=True, help="signoff's folder of column_sweep runs, one per corner")
     parser.add_argument("--psrr", required=True, help="signoff's folder of column_psrr runs")

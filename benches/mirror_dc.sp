@@ -1,9 +1,10 @@
 mirror_dc: current ratio and output resistance of the cascode mirror at 5 uA
 
-* 5 uA into the stacked diodes, the output held at half the supply
 Xdut in out vss mirror_ref
 Vss vss 0 0
 Vdd vdd 0 {vdd}
+
+* Feed 5 uA into the stacked diodes and hold the output at half the supply
 Iin vdd in 5u
 Vout out 0 {vdd/2}
 

@@ -1,14 +1,15 @@
 opamp_ac: open-loop differential gain, unity-gain frequency and phase margin of the op-amp
 
-* The DC loop is closed through large inductors, outputs to opposite inputs, so the operating
-* point is the autozero one; large capacitors bring the AC drive in. The phase passes -135 deg
-* near the non-dominant pole, since the dominant one gives 90 deg long before it.
 Xdut inp inn outp outn vcm vbn vdd vss opamp
 Vss vss 0 0
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
+
+* Close the DC loop through large inductors, outputs to opposite inputs, as in autozero
 Lfp outn inp 1e6
 Lfn outp inn 1e6
+
+* Bring the AC drive in through large capacitors
 Cdp inp drivep 1
 Cdn inn driven 1
 Vdp drivep vcm dc 0 ac 0.5

@@ -1,9 +1,5 @@
 opamp_cm: loop gain of the op-amp's common-mode feedback, opened at the sinks' gate
 
-* opamp_cm.py writes opamp_open: the op-amp with the sinks' gate on cmfb_open and the sink
-* reference still on cmfb. Vopen joins the two at DC and carries the voltage injection, Iopen the
-* current injection, and the two runs give the loop gain by Middlebrook's method, which keeps the
-* loading of both sides. Bias and loads are those of opamp_ac.
 Xdut inp inn outp outn vcm vbn vdd vss cmfb cmfb_open opamp_open
 Vss vss 0 0
 Vdd vdd 0 {vdd}
@@ -14,6 +10,8 @@ Cdp inp vcm 1
 Cdn inn vcm 1
 Cloadp outp vss 1p
 Cloadn outn vss 1p
+
+* Join the opened gate to the sink reference at DC, and inject across the cut
 Vopen cmfb cmfb_open dc 0 ac 1
 Iopen 0 cmfb dc 0 ac 0
 

@@ -1,9 +1,9 @@
 opamp_powerup: the bias starting from both supplies ramped up from 0 V
 
-* vdd and vcm rise from 0 V over 1 us under uic, as in the column benches; the op-amp sits in
-* unity feedback, outputs to opposite inputs, as in autozero
 Xdut inp inn inn inp vcm vbn vdd vss opamp
 Vss vss 0 0
+
+* Ramp vdd and vcm from 0 V over 1 us under uic, as the column benches do
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vcm vcm 0 pwl(0 0 1u {vdd/2})
 

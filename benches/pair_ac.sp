@@ -1,8 +1,9 @@
 pair_ac: drain and gate capacitance of each half of the matched pair
 
-* Both halves biased alike in saturation
 Xdut d1 d2 g1 g2 s vss pair_ref
 Vss vss 0 0
+
+* Bias both halves alike in saturation
 Vs s 0 0.3
 Vd1 d1 0 {vdd/2}
 Vd2 d2 0 {vdd/2}

@@ -1,9 +1,4 @@
-"""PSRR of the column from what column_psrr (or its long form) printed.
-
-For a linear response the output error at ripple phase p is a cos p + b sin p, so the runs at phase 0
-and 90 deg give the worst phase as e = sqrt(e0^2 + e90^2), each error taken against the clean run at
-the same maximum step. The figure is referred to the column input through C1/C2.
-"""
+"""PSRR of the column."""
 
 import math
 import sys

@@ -26,7 +26,7 @@ The SC stage uses one common-centroid array of 8 um units, `cap_array_u8_a4b4c2d
 
 ## Timing
 
-A step is 1.5625 us and a row cycle 16 steps. The benches ramp both supplies from 0 V over 1 us under `uic` and start the cycle at 5 us. Each control rises 20 ns after the start of its first step, with 5 ns edges, and falls at the end of its last step.
+A step is 1.5625 us, one period of the reference thesis' 640 kHz signal clock, and a row cycle 16 steps. The benches ramp both supplies from 0 V over 1 us under `uic` and start the cycle at 5 us. Each control rises 20 ns after the start of its first step, with 5 ns edges, and falls at the end of its last step.
 
 | step | event |
 |---|---|
@@ -82,7 +82,7 @@ One `column_tran` transient took 3.6 s with one ngspice thread on the schematic 
 
 ## Supply rejection
 
-`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `29ec201`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
+`column_psrr` runs one row cycle at 100 pA four times: without ripple at 1 ns and at 2 ns maximum step, then with 20 mV peak at 1 MHz on `vdd` at phase 0 and at phase 90 deg, from 0 s to the end of the cycle, with `vddpix` quiet. The errors e0 and e90 are the output differences at the end of step 14 against the clean run at 2 ns, and `psrr_db` is 20 log10(C1/C2 x 20 mV / sqrt(e0^2 + e90^2)). For a linear response the output error at ripple phase p is a cos p + b sin p, so the runs at phase 0 and 90 deg give the worst phase. ngspice holds one maximum step for a whole run, so the 2 ns step holds throughout, the sample and amplify steps included. Every control falls at the end of its last step, so the levels are read there. The controls are driven from their supplies, so `shr`, `shs`, `az` and `amp` carry the ripple in their high level. The figures below are from `signoff run signoff/column.toml` on commit `29ec201`, on the schematic with 20 mismatch samples at each corner. The path study further down was made on `3b0fe77`, before the op-amp's tail and sinks changed, when the worst sample at fast_cold read 40.81 dB.
 
 The mended op-amp costs PSRR. On `b057966` the worst sample at fast_cold read 42.94 dB, on `3bc998b` with a 12 um cascode diode 40.43 dB, and on `29ec201` with a 10 um diode 41.13 dB, 1.13 dB above the row. The row follows the common-mode loop's gain at 1 MHz, and the trials of the common-mode feedback (`doc/design_review.rst`, case 35) traded phase margin against that gain: a loop whose sinks ran 20 % above the cascode current gave 41.5 dB but held the outputs 27 mV to 35 mV below `vcm`, and wider sense devices gave more loop gain but 40.7 dB, with more `vdd` on `vcm` through their drains. The margin left for the column's layout is small, which the next issue must watch.
 
@@ -94,7 +94,7 @@ The mended op-amp costs PSRR. On `b057966` the worst sample at fast_cold read 42
 | numerical floor, largest of 20 samples (below 20 uV) | 11 uV | 10 uV | 15 uV |
 | `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.5 uV | 7.9 uV | 17.6 uV |
 
-The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
+The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. Together they hold the truncation error of each step to a seventh of ngspice's default and make it count the charge of femtofarad nodes. With the defaults, the charge that the 5 ns reset edge injects into the floating diffusion came out 2.4 mV apart at 2 ns and 1 ns maximum step at tt, and with both settings four of the 20 fast_cold samples still lay 2 uV to 4 uV apart. `column_tran` and `column_sweep` take the same settings. With ngspice's defaults their outputs in fast_cold sample 11 lay 0.43 mV (dark) to 2.0 mV (300 pA) from the same run at 1 ns maximum step, and with the settings within 17 uV at 5 ns, for 37 % more time. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
 
 ### Which path dominates
 
@@ -116,7 +116,7 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Datasheet
 
-`make datasheet` writes `doc/datasheet.md` and `doc/datasheet_sweep.png` from one nominal run per corner of the long forms, `column_sweep` (0 pA and 50 pA to 300 pA in steps of 50 pA) and `column_psrr_vddpix`. The output does not rise in proportion to the photocurrent, because the input difference on `col` does not: above the dark run's 20.0 mV it is 16.6 mV at 50 pA and 157.1 mV at 300 pA at tt, 9.5 times as much for 6 times the current. That comes from the pixel, whose incomplete transfer is described under Checks by hand; its dependence on the charge was not studied here. The stage is linear in the input difference: at every corner the outputs from 50 pA to 300 pA lie within 0.002 % of their span from a straight line, and the gain from the dark run lies within 0.03 % of C1/C2 (`make datasheet` on `2e3672d`).
+`make datasheet` writes `doc/datasheet.md` and `doc/datasheet_sweep.png` from one nominal run per corner of the long forms, `column_sweep` (0 pA and 50 pA to 300 pA in steps of 50 pA) and `column_psrr_vddpix`. `benches/datasheet.py` reads run.log of `column_sweep` at every corner of the specification and of `column_psrr` and `column_psrr_vddpix` at tt. Any missing corner, current, figure or run fails it, and it then writes nothing. The output does not rise in proportion to the photocurrent, because the input difference on `col` does not: above the dark run's 20.0 mV it is 16.6 mV at 50 pA and 157.1 mV at 300 pA at tt, 9.5 times as much for 6 times the current. That comes from the pixel, whose incomplete transfer is described under Checks by hand; its dependence on the charge was not studied here. The stage is linear in the input difference: at every corner the outputs from 50 pA to 300 pA lie within 0.002 % of their span from a straight line, and the gain from the dark run lies within 0.03 % of C1/C2 (`make datasheet` on `2e3672d`).
 
 ## Checks by hand
 
@@ -124,6 +124,6 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Faults
 
-`startup_removed` deletes the start-up device of the op-amp's bias core from its schematic and its layout script. With both supplies ramped from 0 V the core stays off, and `sc_gain_error` fails (-91.0 % to -89.7 % over the 60 samples), so the fault is caught in the run above. The op-amp's own fault, `cascode_cut`, is described in `doc/opamp.md`.
+`startup_removed` deletes the start-up device of the op-amp's bias core from its schematic, which the layout reads, and from the layout script's bands. With both supplies ramped from 0 V the core stays off, and `sc_gain_error` fails (-91.0 % to -89.7 % over the 60 samples), so the fault is caught in the run above. The op-amp's own fault, `cascode_cut`, is described in `doc/opamp.md`.
 
 A first version of the op-amp's common-mode feedback had 0.55 uA tails and sinks that copied a one-finger reference six to one. In sample 18 at fast_cold the folding sources ran 16 % high against the tail, the feedback saturated with its sinks at 4.9 uA against 3.1 uA balanced, and the outputs settled 130 mV above `vcm` during autozero. That sample's dark output then depended on ngspice's thread count (5.98 mV with signoff's single thread, 27.65 mV with the default), and the offset row read 5.27 mV. Doubling the tails and copying a two-finger reference brought the row to 1.67 mV, although the outputs still sat 38 mV to 87 mV above `vcm` at fast_cold over its 20 samples. The sinks then copied the reference four to one, a little above the cascode current, which left the outputs 14 mV to 39 mV above `vcm` there in the samples that were checked (1, 5, 11 and 18) and the row at 1.49 mV. Since the tail was cut to 17 fingers for the layout, each cascode carries about 6 uA instead of 4.4 uA, and the sinks copy the reference six to one. In a copy of `opamp_ac` that also printed the outputs' common mode, run outside CI on nominal samples, the outputs sat 4 mV above `vcm` at slow_hot and 12 mV at fast_cold.
