@@ -1,3 +1,5 @@
+"""Isolation of the shielded bus"""
+
 import math
 import os
 import re
@@ -109,6 +111,8 @@ def test_bench_on_signoffs_capacitance_only_netlist(tmp_path):
 
 
 def test_bench_through_the_shields_resistance(tmp_path):
+    # The 200 um ground is tied at one end: the met2 and met4 planes and five met3 shields in parallel.
+    # A current spread evenly along the bus and sensed evenly by the victim sees a third of it.
     planes = 1 / (1 / (0.125 * 200 / 5.5) + 1 / (0.047 * 200 / 5.5) + 5 / (0.047 * 200 / 0.38))
     assert planes == pytest.approx(0.99281, rel=1e-4)
     shield = shared_node(LINE, planes / 3, 4 * LINE)
