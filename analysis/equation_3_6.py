@@ -186,8 +186,7 @@ def main():
         results.append(report(f"{decibels} dB exact error within 0.01 % of the table",
                               exact < 0 and abs(abs(exact) - table) < 0.01))
 
-    # Simulate at 40 dB as well, because at 60 dB the Cp term is only 0.036 % and hides
-    # inside the tolerance.
+    # Simulate at 40 dB as well, because at 60 dB the Cp term hides inside the tolerance
     for open_loop in (1000, 100):
         print(f"Simulating the stage with ngspice at A = {open_loop}, reset {RESET} V, signal {SIGNAL} V")
         try:

@@ -1,4 +1,4 @@
-"""Isolation of the shielded bus from the voltages bus_ac printed."""
+"""Isolation of the shielded bus."""
 
 import math
 import sys

@@ -1,4 +1,4 @@
-"""Ratio of the capacitor array's groups from the capacitances cap_ac printed."""
+"""Ratio of the capacitor array's groups."""
 
 import sys
 

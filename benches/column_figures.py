@@ -1,4 +1,4 @@
-"""Offset and gain error of the column from what column_tran printed."""
+"""Offset and gain error of the column."""
 
 import sys
 

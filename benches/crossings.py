@@ -1,4 +1,4 @@
-"""Corner crossings of the column: the benches at each crossing, worst and best of every figure."""
+"""Corner crossings of the column."""
 
 import argparse
 import re
@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Crossings of the architecture: name, process, supply, temperature, resistor and capacitor corner
+# Crossings: name, process, supply, temperature, resistor and capacitor corner
 CROSSINGS = {
     "slow_cold": ("ss", 1.62, -40, "high"),
     "fast_hot_low": ("ff", 1.62, 85, "low"),

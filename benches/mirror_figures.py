@@ -1,4 +1,4 @@
-"""Ratio error and output resistance of the cascode mirror from what mirror_dc printed."""
+"""Figures of the cascode mirror."""
 
 import sys
 

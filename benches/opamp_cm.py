@@ -1,4 +1,4 @@
-"""Common-mode loop gain of the op-amp, opened at the sinks' gate."""
+"""Common-mode loop gain of the op-amp."""
 
 import math
 import os
@@ -26,6 +26,7 @@ SIGNED = ("cm_low_phase_deg", "cm_gain_1mhz_db", "cm_phase_margin_deg")
 LOW_PHASE_DEG = 30.0
 
 
+# signoff runs this with the system python3, which cannot import tuplecolumn, so the netlist is read here
 def lines_of(text):
     """Netlist lines with their + continuations joined."""
     joined = []

@@ -1,4 +1,4 @@
-"""Balance of the matched pair from the capacitances pair_ac printed."""
+"""Balance of the matched pair."""
 
 import sys
 

@@ -1,4 +1,4 @@
-"""Figures a bench deck printed, for the post scripts."""
+"""Figures a bench printed."""
 
 import math
 import os

@@ -1,5 +1,5 @@
-# Layout picture for the docs
-# Run with: klayout -zz -r doc/layout_picture.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+"""Layout picture for the docs."""
+
 import sys
 
 import pya

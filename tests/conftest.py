@@ -1,3 +1,5 @@
+"""Project root on the import path"""
+
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Column bench decks run on stand-in cells with ngspice, outside signoff."""
+"""Bench decks on stand-in cells."""
 
 import math
 import os

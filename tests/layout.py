@@ -1,4 +1,4 @@
-"""Read a primitive's layout back with KLayout."""
+"""Layouts read back with KLayout."""
 
 import tempfile
 from pathlib import Path

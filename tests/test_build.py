@@ -1,3 +1,5 @@
+"""Build of kit cells and blocks"""
+
 from pathlib import Path
 
 import pytest

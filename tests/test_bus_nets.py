@@ -1,4 +1,4 @@
-"""Stand-in for LVS of a bus, which signoff cannot compare: each signal is its own labelled net and all the rest is vss."""
+"""Nets of the shielded bus"""
 
 import gdstk
 import klayout.db as db
@@ -30,7 +30,10 @@ def middle(box):
 
 
 def check(bus):
-    """Every net of a bus against its ports; returns the nets found."""
+    """Every net of a bus against its ports; returns the nets found.
+
+    A bus holds no device, so signoff cannot compare it, and this stands in for its LVS.
+    """
     l2n, net_at = extract(bus)
     nets = sorted(net.expanded_name() for net in top_circuit(l2n).each_net())
     assert nets == sorted(bus.ports), f"nets {nets}, ports {bus.ports}"

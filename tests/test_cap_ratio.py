@@ -1,3 +1,5 @@
+"""Ratio of the capacitor array"""
+
 import os
 import subprocess
 import sys

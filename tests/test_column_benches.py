@@ -1,3 +1,5 @@
+"""Column bench decks and their figures"""
+
 import sys
 from pathlib import Path
 

@@ -1,3 +1,5 @@
+"""Column PSRR"""
+
 import math
 import sys
 from pathlib import Path

@@ -1,3 +1,5 @@
+"""Corner crossing study"""
+
 import subprocess
 import sys
 from pathlib import Path

@@ -1,3 +1,5 @@
+"""Column datasheet"""
+
 import sys
 from pathlib import Path
 

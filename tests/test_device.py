@@ -1,3 +1,5 @@
+"""Single MOS device"""
+
 import pytest
 
 from layout import load, region

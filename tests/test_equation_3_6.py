@@ -44,7 +44,7 @@ def test_simulation_agrees(gain, simulated, open_loop):
     assert abs(equation.difference_pct(gain, values, simulated[open_loop])) <= TOLERANCE
 
 
-# C1 in place of C1 + Cp is off by 0.036 % at 60 dB, inside the tolerance, so it is tried at 40 dB
+# C1 in place of C1 + Cp hides inside the tolerance at 60 dB, so it is tried at 40 dB
 @pytest.mark.parametrize("wrong, open_loop", [
     ((C1 / C2) / (1 + (1 + C1 / C2) / A), 100),
     (C1 / C2, 1000),

@@ -1,4 +1,4 @@
-"""Planted-fault patches of the sign-off configurations."""
+"""Planted-fault patches"""
 
 import subprocess
 import tomllib

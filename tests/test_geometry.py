@@ -1,3 +1,5 @@
+"""Geometry of pairs and rings"""
+
 import klayout.db as db
 
 from layout import load, region

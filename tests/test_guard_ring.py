@@ -1,4 +1,4 @@
-"""A lone ring, which signoff cannot compare as it holds no device, is one net carrying its port."""
+"""Lone guard ring"""
 
 import gdstk
 import pytest
@@ -11,6 +11,7 @@ CONDUCTORS = ["tap", "licon", "li1", "mcon", "met1"]
 
 
 def nets(kitcell):
+    """Nets of a lone ring, which signoff cannot compare, since it holds no device."""
     l2n, _ = connectivity(kitcell, CONDUCTORS, [("tap", "licon", "li1"), ("li1", "mcon", "met1")], ["met1"])
     return [net.expanded_name() for net in top_circuit(l2n).each_net()]
 

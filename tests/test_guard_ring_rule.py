@@ -1,4 +1,4 @@
-"""Guard-ring rule on drawn cases and on the kit's own cells."""
+"""Guard-ring rule"""
 
 import importlib.util
 import json

@@ -1,3 +1,5 @@
+"""MIM capacitor drawing"""
+
 import pytest
 
 from tuplecolumn.layout import Canvas

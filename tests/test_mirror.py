@@ -1,3 +1,5 @@
+"""Cascode current mirror"""
+
 import os
 import subprocess
 import sys

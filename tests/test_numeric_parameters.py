@@ -1,3 +1,5 @@
+"""Numeric parameters of the wrong type"""
+
 import re
 
 import pytest

@@ -1,3 +1,5 @@
+"""Op-amp AC and power-up benches"""
+
 import math
 import subprocess
 from pathlib import Path

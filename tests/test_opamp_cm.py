@@ -1,3 +1,5 @@
+"""Common-mode loop bench"""
+
 import math
 import os
 import subprocess

@@ -1,4 +1,4 @@
-"""Op-amp schematic against extracted table"""
+"""Op-amp rows, schematic against extracted"""
 
 import json
 import re
@@ -138,7 +138,7 @@ def test_missing_or_garbled_limits_fail(tmp_path):
     refused(*run(tmp_path, limits=tmp_path / "limits.toml"), "row opamp_gain has no mismatch samples")
 
 
-# The schematic run that signoff wrote for commit 2f630fa
+# A schematic run as signoff wrote it
 
 def derived_extracted(tmp_path):
     """The fixture's values moved onto the layout netlist, with the gain 1 dB lower at tt."""

@@ -1,4 +1,4 @@
-"""Op-amp layout script against its schematic, and the symmetry of its halves."""
+"""Op-amp layout"""
 
 import importlib.util
 from pathlib import Path

@@ -1,3 +1,5 @@
+"""Balance of the matched pair"""
+
 import os
 import subprocess
 import sys

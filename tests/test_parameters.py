@@ -1,3 +1,5 @@
+"""Parameters of pairs and rings"""
+
 import pytest
 
 from tuplecolumn.kit import guard_ring, matched_pair

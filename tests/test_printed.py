@@ -1,3 +1,5 @@
+"""Printed figures of the benches"""
+
 import sys
 from pathlib import Path
 

@@ -1,3 +1,5 @@
+"""Poly resistor"""
+
 import dataclasses
 import re
 

@@ -1,3 +1,5 @@
+"""Shielded bus"""
+
 import klayout.db as db
 import pytest
 

@@ -1,3 +1,5 @@
+"""Primitives and their technology"""
+
 import dataclasses
 from pathlib import Path
 

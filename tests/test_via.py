@@ -1,3 +1,5 @@
+"""Via columns and arrays"""
+
 import pytest
 
 from tuplecolumn.layout import Canvas

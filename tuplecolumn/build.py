@@ -1,4 +1,4 @@
-"""Write the GDS and SPICE of every cell the sign-off configurations list."""
+"""Build of every listed cell."""
 
 import argparse
 import importlib.util

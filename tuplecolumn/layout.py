@@ -1,4 +1,4 @@
-"""Drawing on a routing grid: rectangles, cut arrays, row descriptions and port labels."""
+"""Drawing on the routing grid."""
 
 import math
 from dataclasses import dataclass, field

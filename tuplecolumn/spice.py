@@ -135,7 +135,6 @@ def split(statement):
 
 
 def instance(statement):
-    """The Instance of an X or M statement."""
     positional, parameters = split(statement)
     if not positional or positional[0][:1].lower() not in ("x", "m"):
         raise ValueError(f"{statement!r} is no X or M instance")
