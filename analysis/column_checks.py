@@ -8,7 +8,7 @@ import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +21,7 @@ import column_figures  # noqa: E402
 import printed  # noqa: E402
 
 NETLIST = ROOT / "build" / "spice" / "column.spice"
-BLOCKS = ("column", "pixel", "sc_stage", "opamp")
+BLOCKS = ("column", "strip", "pixel", "sc_stage", "opamp")
 TIMING = ROOT / "benches" / "column_cycle.inc"
 CONFIG = "signoff/column.toml"
 CORNER = "tt"
@@ -209,7 +209,19 @@ def read_column(text):
     """What the checks take from the built column."""
     check_built(text)
     netlist = read(text)
-    column = netlist.subcircuit("column").instances
+    column = dict(netlist.subcircuit("column").instances)
+
+    # open the strip, whose ports carry the column's net names
+    strips = [instance for instance in column.values() if instance.cell == "strip"]
+    if len(strips) != 1:
+        raise ValueError(f"the column holds {len(strips)} strips, not one")
+    strip = netlist.subcircuit("strip")
+    if len(strip.ports) != len(strips[0].nodes):
+        raise ValueError(f"the strip has {len(strip.ports)} ports, the column connects {len(strips[0].nodes)}")
+    nets = dict(zip(strip.ports, strips[0].nodes))
+    del column[strips[0].name]
+    for name, instance in strip.instances.items():
+        column[name] = replace(instance, nodes=tuple(nets.get(node, node) for node in instance.nodes))
     blocks = {instance.cell: instance for instance in column.values() if instance.cell in BLOCKS}
     if set(blocks) != {"pixel", "sc_stage", "opamp"}:
         raise ValueError(f"the column holds {sorted(blocks)}, not a pixel, an sc_stage and an opamp")

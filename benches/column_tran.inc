@@ -1,8 +1,7 @@
-* Runs and prints of column_tran and its long form, included in their control sections after
-* "set currents = ( ... )" lists the photocurrents in pA; the first must be 0, the dark run.
-* ngspice holds one maximum step for a whole run, and breakpoints every 2 ns in the sample and
-* amplify steps would cost more than a 2 ns step throughout, so the step is held to 5 ns. Every
-* phase falls from the end of its last step, so the levels are read there, before the edge.
+* Runs and prints of column_tran and its long form
+
+* The including control section sets currents to the photocurrents in pA, the dark run first.
+* Every phase falls from the end of its last step, so the levels are read there, before the edge.
 let reset_end = t0 + 10 * step
 let signal_end = t0 + 12 * step
 let read_end = t0 + 15 * step
@@ -13,6 +12,8 @@ foreach current $currents
   * Set the photocurrent
   let amps = $current * 1e-12
   alter @iph[dc] = $&amps
+  * Hold the step to 5 ns for the whole run, which costs less than breakpoints every 2 ns in the
+  * sample and amplify steps would
   tran 10n $&finish 0 5n uic
 
   * Read col, fd and vcm as shr and shs open, and the output at the end of step 14

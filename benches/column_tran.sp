@@ -7,9 +7,8 @@ Iph pd 0 0
 
 .include $ROOT/benches/column_cycle.inc
 
-* trtol=1 and chgtol=1e-16, as in column_psrr: with ngspice's defaults the outputs of fast_cold
-* sample 11 lay 0.43 mV (dark) to 2.0 mV (300 pA) from the same run at 1 ns maximum step; with
-* them, within 17 uV at 5 ns, for 37 % more time
+* Tighten the truncation tolerances as column_psrr does, since the defaults leave the outputs
+* off the converged ones by more than a gain-error row can take
 .options reltol=1e-4 trtol=1 chgtol=1e-16
 .control
 set currents = ( 0 50 300 )

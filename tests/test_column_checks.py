@@ -110,7 +110,7 @@ def test_column_is_read():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("Xfd_cap fd vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5", "Xfd_cap fd vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3"),
+    ("Xfd_cap fd vss mim_w2p5_l2p5", "Xfd_cap fd vss mim_w3_l3"),
     ("XCC top_c bot_c sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=2", "XCC top_c bot_c sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=3"),
     ("XCB top_b bot_b sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=4", "XCB top_b bot_b sky130_fd_pr__cap_mim_m3_1 W=7 L=8 m=4"),
 ], ids=["stale build", "unequal feedback", "two unit sizes"])

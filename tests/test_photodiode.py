@@ -126,12 +126,11 @@ def test_ports_are_the_cathode_then_the_substrate():
 
 
 def test_reference_matches_the_pixel_schematic():
-    """photodiode_ref is the pixel's diode: the same model, anode and sizes."""
-    line = next(line.split() for line in PIXEL.read_text().splitlines() if MODEL in line)
+    """photodiode_ref is the pixel's diode: the pixel names the primitive that it wraps."""
+    line = next(line.split() for line in PIXEL.read_text().splitlines() if line.startswith("Xdiode "))
     print(f"photodiode: the pixel writes {' '.join(line)}")
-    words = instance(photodiode(**PHOTODIODE_REF))
-    assert line[1] == words[1] == "vss"
-    assert line[3:] == words[3:]
+    assert line[1:3] == ["pd", "vss"]
+    assert line[3] == photodiode(**PHOTODIODE_REF).name == build("photodiode_ref").children[0].name
 
 
 def test_guarded_subcircuit_keeps_the_ports():

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from tuplecolumn.block import Block, Instance, Terminal
-from tuplecolumn.build import statements
 from tuplecolumn.kit.names import from_name
+from tuplecolumn.spice import read
 
 ROOT = Path(__file__).resolve().parents[1]
 PITCH = 25.0
@@ -35,25 +35,17 @@ def schematic(name, nets=None, prefix=""):
     """(instance, cell, nets) of every primitive under `name`, read from the blocks' schematics."""
     cells = {}
     for block in ("strip", "pixel", "sc_stage"):
-        current = None
-        for statement in statements((ROOT / "blocks" / block / f"{block}.spice").read_text()):
-            words = [word for word in statement.split() if "=" not in word]
-            if words[0].lower() == ".subckt":
-                current = words[1]
-                cells[current] = (words[2:], [])
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current:
-                cells[current][1].append(words)
-    ports, lines = cells[name]
+        for subcircuit in read((ROOT / "blocks" / block / f"{block}.spice").read_text()).subcircuits.values():
+            cells[subcircuit.name] = (subcircuit.ports, list(subcircuit.instances.values()))
+    ports, instances = cells[name]
     nets = nets or {port: port for port in ports}
     found = []
-    for words in lines:
-        local = [nets.get(node, prefix + node) for node in words[1:-1]]
-        if words[-1] in cells:
-            found += schematic(words[-1], dict(zip(cells[words[-1]][0], local)), f"{prefix}{words[0][1:]}_")
+    for instance in instances:
+        local = [nets.get(node, prefix + node) for node in instance.nodes]
+        if instance.cell in cells:
+            found += schematic(instance.cell, dict(zip(cells[instance.cell][0], local)), f"{prefix}{instance.name[1:]}_")
         else:
-            found.append((prefix + words[0][1:], words[-1], tuple(local)))
+            found.append((prefix + instance.name[1:], instance.cell, tuple(local)))
     return found
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 import gdstk
 
 from tuplecolumn.block import Block, Instance, Terminal
-from tuplecolumn.build import statements
 from tuplecolumn.kit.names import from_name
+from tuplecolumn.spice import read
 
 NAME = "strip"
 PITCH = 25.0
@@ -40,20 +40,16 @@ UPPER = [
 
 
 def subcircuits():
-    """Ports and X lines of each subcircuit the strip's schematics define."""
+    """Ports and instances of each subcircuit that the strip's schematics define."""
     found = {}
     for path in SCHEMATICS.values():
-        current = None
-        for statement in statements(path.read_text()):
-            words = statement.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1]
-                found[current] = (words[2:], [])
-            elif head == ".ends":
-                current = None
-            elif current and head.startswith("x"):
-                found[current][1].append([word for word in words if "=" not in word])
+        for subcircuit in read(path.read_text()).subcircuits.values():
+            lines = []
+            for instance in subcircuit.instances.values():
+                if instance.parameters:
+                    raise ValueError(f"{path}: {instance.name} carries parameters, which a primitive's name holds")
+                lines.append([instance.name, *instance.nodes, instance.cell])
+            found[subcircuit.name] = (list(subcircuit.ports), lines)
     return found
 
 
