@@ -142,12 +142,13 @@ Xcore_r rs vss vss res_xhigh_po_w2p85_l16p5_s4
 
 When a configuration lists a cell that is not a kit cell but has such a schematic, `make gds` writes `build/spice/NAME.spice`. It holds a comment line that names the schematic, the schematic itself, and the subcircuit of every primitive that the schematic instantiates and does not define, each once and children first. Instance lines may be continued on `+` lines. A block without a layout script gets no GDS, so its configuration entry leaves the layout empty (`layout = ""`), as the column's does.
 
-A block's layout script `blocks/NAME/NAME.py` defines `layout()`, which returns a drawn `tuplecolumn.block.Block`, and `make gds` writes its top cell to `build/gds/NAME.gds`. The script lists the schematic's instances with the same cell names and nets, and places them in bands:
+A block's layout script `blocks/NAME/NAME.py` defines `layout()`, which returns a drawn block, and `make gds` writes its top cell to `build/gds/NAME.gds`. The script reads the schematic's instances through `tuplecolumn.spice.read`, the project's one SPICE reader, so it cannot list other cells or nets than the schematic, and places them in bands:
 
 ```python
-DEVICES = [("tail", "mos_nfet_w8_l4_f18_d1", "tail vbn vss vss"), ...]
 BANDS = [[("cm_tail1", ""), ("tail", "centre"), ("cm_tail2", "mirror")], ...]
 ```
+
+An instance in no band, or a band entry that the schematic does not hold, stops the build.
 
 `Block` puts every instance inside a guard ring of its own, with room at the row ends, and joins the instance's rail buses to the ring. A band's `centre` entry is placed on the axis x = 0 and the others are packed outward, and a `mirror` entry is drawn reflected, so the two halves of a differential circuit mirror each other. Each port leaves its instance on a vertical met2 riser: a strip net on one of its own straps carried on past the ring, a gate net from a via past the end of its track, and a pin of a primitive without rows (the resistor) from a via on the pin. In the channel between two bands every riser lands on a met3 lane that runs horizontally to the net's met4 trunk, and the risers of one net on one side of a channel share a lane. Since met2 runs only vertically outside the instances, met3 only horizontally and met4 only vertically, nets cannot meet, and no shape of the block is drawn by hand. The top cell's ports are labelled on their trunks.
 
