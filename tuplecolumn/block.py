@@ -180,11 +180,12 @@ class Block:
     """Bands of instances, bottom band first, drawn into one top cell.
 
     `width` bounds the block about x = 0, `terminals` bring nets in at its edges, `exits` carry
-    a net's trunk on to an edge ("bottom" or "top"), and `fixed` sets a net's trunk x.
+    a net's trunk on to an edge ("bottom" or "top"), `fixed` sets a net's trunk x, and `keep` leaves
+    a number of empty trunk places on each side of a net's trunk.
     """
 
     def __init__(self, name, bands, ports, pairs=(), tech=None, width=None, terminals=(), exits=None,
-                 fixed=None, labels=True):
+                 fixed=None, labels=True, keep=None):
         self.tech = tech or default()
         self.name = name
         self.bands = bands
@@ -194,6 +195,7 @@ class Block:
         self.terminals = list(terminals)
         self.exits = {net: set(sides) for net, sides in (exits or {}).items()}
         self.fixed = dict(fixed or {})
+        self.keep = dict(keep or {})
         self.labels = labels
         self.instances = [instance for band in bands for instance, _ in band]
         names = [instance.name for instance in self.instances]
@@ -314,18 +316,19 @@ class Block:
         wanted = {}
         for riser in self.risers:
             wanted.setdefault(riser.net, []).append(riser.x)
-        taken = set()
+        taken = {}
         reach = None if self.width is None else self.width / 2 - TRUNK / 2 - TRUNK_EDGE
 
-        def free(slot):
+        def free(slot, net):
             inside = reach is None or abs(slot * TRUNK_PITCH) <= reach + 1e-9
-            return inside and all(abs(slot - other) >= 1 for other in taken)
+            return inside and all(abs(slot - other) > max(self.keep.get(net, 0), self.keep.get(owner, 0))
+                                  for other, owner in taken.items())
 
-        def nearest(x, mirror=False):
+        def nearest(x, net, mirror=None):
             start = round(x / TRUNK_PITCH)
             for step in range(0, 2000):
                 for slot in (start + step, start - step):
-                    if free(slot) and (not mirror or (free(-slot) and slot != -slot)):
+                    if free(slot, net) and (mirror is None or (free(-slot, mirror) and slot != -slot)):
                         return slot
             raise ValueError("no room for a trunk")
 
@@ -333,23 +336,23 @@ class Block:
             if net not in wanted:
                 raise ValueError(f"the fixed trunk of {net} has no riser")
             slot = x / TRUNK_PITCH
-            if abs(slot - round(slot)) > 1e-6 or not free(round(slot)):
+            if abs(slot - round(slot)) > 1e-6 or not free(round(slot), net):
                 raise ValueError(f"the fixed trunk of {net} at x = {x} is off the {TRUNK_PITCH} um pitch, "
                                  f"outside the block or beside another")
-            taken.add(round(slot))
+            taken[round(slot)] = net
             self.trunks[net] = round(slot)
         for first, second in self.pairs:
             if first not in wanted or second not in wanted:
                 raise ValueError(f"the net pair {first}, {second} is not routed")
             middle = (sum(wanted[first]) / len(wanted[first]) - sum(wanted[second]) / len(wanted[second])) / 2
-            slot = nearest(middle, mirror=True)
-            taken.update((slot, -slot))
+            slot = nearest(middle, first, mirror=second)
+            taken[slot], taken[-slot] = first, second
             self.trunks[first], self.trunks[second] = slot, -slot
         for net in sorted(wanted, key=lambda net: (-len(wanted[net]), net)):
             if net in self.trunks:
                 continue
-            slot = nearest(sum(wanted[net]) / len(wanted[net]))
-            taken.add(slot)
+            slot = nearest(sum(wanted[net]) / len(wanted[net]), net)
+            taken[slot] = net
             self.trunks[net] = slot
         self.trunks = {net: snap(slot * TRUNK_PITCH) for net, slot in self.trunks.items()}
         missing = [net for net in self.exits if net not in self.trunks]

@@ -102,7 +102,12 @@ def banded(made, bands):
 # between the unit columns, and vbn's and vss's over the units
 LINES = {"inn": -10.5, "inp": 10.5, "vcm": 0.0, "vbn": -3.5}
 VSS_TRUNK = 3.5
-OUTPUT_TRUNK = 1.4
+OUTPUT_TRUNK = 2.1
+PLATE_TRUNK = 2.1
+UPPER_VDD = -6.3
+
+# Empty trunk places beside the quiet and the floating nets, so that no other trunk runs next to them
+KEEP = {"vcm": 2, "inn": 2, "inp": 2, "col": 2, "pd": 1, "pixel_fd": 1, "sc_rst": 1, "sc_sig": 1}
 FD_TRUNK = 4.9
 
 # Array 0.60 um from the strip's left edge, with its groups' nets
@@ -138,12 +143,15 @@ def sections(made=None, low=(), high=()):
                      exits={"inn": ("top",), "inp": ("top",), "vcm": ("top",), "outp": ("bottom",),
                             "outn": ("bottom",), "vdd": ("bottom",), "vss": ("bottom", "top"), "az": ("bottom",)},
                      fixed={"inn": LINES["inn"], "inp": LINES["inp"], "vcm": LINES["vcm"], "vss": VSS_TRUNK,
-                            "outp": -OUTPUT_TRUNK, "outn": OUTPUT_TRUNK})
+                            "outp": -OUTPUT_TRUNK, "outn": OUTPUT_TRUNK},
+                     keep=KEEP)
     upper = Block("strip_upper", banded(made, UPPER), sorted(upper_nets), width=PITCH, labels=False,
                   terminals=[Terminal(net, x, "bottom") for net, x in high],
                   exits={"vcm": ("bottom", "top"), "vbn": ("bottom", "top"), "vss": ("bottom", "top"),
                          "pixel_fd": ("top",)},
-                  fixed={"vcm": LINES["vcm"], "vbn": LINES["vbn"], "vss": VSS_TRUNK, "pixel_fd": FD_TRUNK})
+                  fixed={"vcm": LINES["vcm"], "vbn": LINES["vbn"], "vss": VSS_TRUNK, "pixel_fd": FD_TRUNK,
+                         "sc_rst": -PLATE_TRUNK, "sc_sig": PLATE_TRUNK, "vdd": UPPER_VDD},
+                  keep=KEEP)
     return made, autozero, upper
 
 
