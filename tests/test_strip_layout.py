@@ -147,3 +147,25 @@ def test_exit_reaches_the_edge_and_a_terminal_its_trunk():
     block.draw()
     record = [record for record in block.port_records if record.net == "a"][0]
     assert record.box[1] == pytest.approx(0.0) and record.box[3] == pytest.approx(block.height)
+
+
+@pytest.mark.parametrize("keep", [{"b": 1}, {"c": 2}, {"b": 1, "a": 2}])
+def test_kept_places_beside_a_trunk(keep):
+    block = small_block(keep=keep)
+    block.draw()
+    places = {net: round(x / 0.7) for net, x in block.trunks.items()}
+    print(f"keep {keep}: trunk places {places}")
+    for net, kept in keep.items():
+        nearest = min(abs(places[net] - slot) for other, slot in places.items() if other != net)
+        assert nearest > kept
+
+
+@pytest.mark.parametrize("x, ok", [(1.4, True), (0.7, False)])
+def test_a_fixed_trunk_inside_a_kept_place_is_refused(x, ok):
+    block = small_block(fixed={"b": 0.0, "c": x}, keep={"b": 1})
+    if ok:
+        block.draw()
+        assert block.trunks["c"] - block.trunks["b"] == pytest.approx(x)
+    else:
+        with pytest.raises(ValueError, match="beside another"):
+            block.draw()
