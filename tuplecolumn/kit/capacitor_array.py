@@ -176,11 +176,19 @@ def check_down(down, groups):
     return tuple(name for name in groups if name in seen)
 
 
-def array_name(unit, groups, columns, dummy_ring, side_strip, down=()):
+def check_shields(shields):
+    """`shields`, or ValueError (array.shields) unless it is True or False."""
+    if not isinstance(shields, bool):
+        raise ValueError(f"shields must be True or False, not {shields!r} (array.shields)")
+    return shields
+
+
+def array_name(unit, groups, columns, dummy_ring, side_strip, down=(), shields=False):
     counts = "".join(f"{name.lower()}{count}" for name, count in groups.items())
     side = f"s{number(side_strip)}" if side_strip is not None else "units"
     leaving = f"_d{''.join(name.lower() for name in groups if name in down)}" if down else ""
-    return f"cap_array_u{number(unit)}_{counts}_c{columns}_r{dummy_ring}_{side}{leaving}".replace(".", "p")
+    shielded = "_sh" if shields else ""
+    return f"cap_array_u{number(unit)}_{counts}_c{columns}_r{dummy_ring}_{side}{leaving}{shielded}".replace(".", "p")
 
 
 def _check_size(value, what, rule):
@@ -238,21 +246,23 @@ def _overlap(first, second):
 
 
 def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=None, tech=None, name=None,
-                    down=()):
+                    down=(), shields=False):
     """MIM units in a common-centroid grid inside a ring of dummies, one capacitor per group.
 
     The bottom-plate lines of the groups in `down` leave below the array and those of the
-    others above it.
+    others above it. With `shields`, a vss line on met2 runs between every two neighbouring
+    groups' lines and is tied to the bottom plates of the dummy row above the array.
     """
     tech = given("array", tech)
     groups = validate(unit, groups, columns, dummy_ring, side_strip, tech)
     down = check_down(down, groups)
+    shields = check_shields(shields)
     cell_name("array", name)
     placement = place_units(groups, columns)
     check_centroid(placement)
     row_groups = placement.row_groups()
     position = trunks(row_groups)
-    name = name or array_name(unit, groups, columns, dummy_ring, side_strip, down)
+    name = name or array_name(unit, groups, columns, dummy_ring, side_strip, down, shields)
     mim = tech.mim
     plate, top, under = mim["plate"], mim["top"], mim["under"]
     enclosure, space, inset, tie = mim["enclosure"], mim["space"], mim["inset"], mim["tie"]
@@ -293,10 +303,24 @@ def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=N
                          f"wide (array.trunks)")
     lane_x = [(trunk_x[group][0] if group in trunk_x else snap(left_inner + wide), ring_x1) for group in row_groups]
 
-    # Bottom-plate lines from each column's inner edge; the second column mirrors the first
-    def line(column, index):
-        offset = enclosure - mim["tab_width"] / 2 - (count - 1 - index) * mim["line_pitch"]
+    # Bottom-plate lines from each column's inner edge; the second column mirrors the first.
+    # Shields take every other track, so that each one runs between two groups' lines.
+    step = 2 if shields else 1
+    tracks = step * (count - 1) + 1
+
+    def track(column, place):
+        offset = enclosure - mim["tab_width"] / 2 - (tracks - 1 - place) * mim["line_pitch"]
         return snap(column_x[column] + unit + offset) if column == 0 else snap(column_x[column] - offset)
+
+    def line(column, index):
+        return track(column, step * index)
+
+    def shield(column, index):
+        return track(column, step * index + 1)
+
+    if shields and line(0, 0) - mim["tab_width"] / 2 < -enclosure - 1e-9:
+        raise ValueError(f"{count} lines and their shields do not fit under a unit of {number(unit)} um "
+                         f"(array.shields)")
 
     # Active units, contacted under their row's lane, each with a tab on its group's line
     for (column, row), group in placement.owner().items():
@@ -321,9 +345,12 @@ def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=N
 
     # Dummy units and strips, contacted wherever vss met4 covers them. The side metal is contacted
     # only between the dummy rows, so that its cut arrays never meet those of the plates.
-    dummies = []
+    dummies, tabs = [], {}
     for y in below + above:
         dummies += [(x0, y, x0 + unit, y + unit) for x0 in column_x]
+    if shields:
+        for column, x0 in enumerate(column_x):
+            tabs[(x0, above[0])] = [shield(column, index) for index in range(count - 1)]
     if side_strip is not None:
         strips = [(x0, below[0], x1, above[-1] + unit) for x0, x1 in left + right]
     else:
@@ -337,7 +364,7 @@ def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=N
                     and min(overlap[2] - overlap[0], overlap[3] - overlap[1]) >= mim["lane_least"] - 1e-9]
         if not contacts:
             raise ValueError(f"the dummy at {box} has no room for a top-plate contact (array.dummies)")
-        tech.draw_mim(canvas, box, contacts)
+        tech.draw_mim(canvas, box, contacts, tabs.get(box[:2]) or None)
 
     # Ring of met3 joining every dummy bottom plate, tied to the met4 plates between capms
     canvas.rect(plate, *bottom_region)
@@ -395,6 +422,13 @@ def capacitor_array(unit=8.0, groups=None, columns=2, dummy_ring=1, side_strip=N
             canvas.rect(under, centre - half, span[0], centre + half, span[1])
         pins[f"bot_{group.lower()}"] = (under, pin)
     pins["vss"] = (top, vss_metal[0])
+
+    # Shields through the ring, clear of the bars beyond it
+    if shields:
+        for column in range(columns):
+            for index in range(count - 1):
+                centre = shield(column, index)
+                canvas.rect(under, centre - half, ring_y0, centre + half, ring_y1)
 
     # Subcircuit: one capacitor per group, top plate first, then the shorted dummies
     model, size = mim["model"], number(unit)

@@ -60,7 +60,7 @@ def draw(canvas, box, contacts=(), tab=None):
 
     `contacts` are boxes where via3 cuts join the top plate to met4; each is clipped to the
     capm less capm.4. `tab` is the centre of a met3 tab below the plate that carries a via2 cut
-    down to met2; via2 may not touch the capm, so the cut sits in the tab.
+    down to met2, or a sequence of such centres; via2 may not touch the capm, so the cut sits in the tab.
     """
     x0, y0, x1, y1 = box
     canvas.rect("capm", *box)
@@ -73,9 +73,10 @@ def draw(canvas, box, contacts=(), tab=None):
         canvas.rect("met4", *cuts)
         via.array(canvas, cuts, "met3")
 
-    # Bottom-plate tab with its via2 and met2 landing
-    if tab is not None:
-        half, size = TAB_WIDTH / 2, R["via2.1a"]
+    # Bottom-plate tabs with their via2 and met2 landings
+    tabs = [] if tab is None else list(tab) if isinstance(tab, (tuple, list)) else [tab]
+    half, size = TAB_WIDTH / 2, R["via2.1a"]
+    for tab in tabs:
         canvas.rect("met3", tab - half, y0 - TAB, tab + half, y0)
         top = y0 - R["capm.8"]
         canvas.rect("via2", tab - size / 2, top - size, tab + size / 2, top)
