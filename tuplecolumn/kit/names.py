@@ -68,7 +68,7 @@ def _split(text, names):
 
 
 def _array(match, tech):
-    unit, counts, columns, dummy_ring, side, leaving = match.groups()
+    unit, counts, columns, dummy_ring, side, leaving, shielded = match.groups()
     groups = {group.upper(): int(count) for group, count in re.findall(r"([a-z]+)(\d+)", counts)}
     side_strip = None if side == "units" else _size(side[1:])
     down = ()
@@ -77,7 +77,8 @@ def _array(match, tech):
         if down is None:
             raise ValueError(f"the groups below, {leaving!r}, are no run of the groups "
                              f"{', '.join(name.lower() for name in groups)} (array.down)")
-    return capacitor_array(_size(unit), groups, int(columns), int(dummy_ring), side_strip, tech, down=tuple(down))
+    return capacitor_array(_size(unit), groups, int(columns), int(dummy_ring), side_strip, tech, down=tuple(down),
+                           shields=shielded is not None)
 
 
 def _diode(match, tech):
@@ -97,7 +98,7 @@ PARSERS = (
     (re.compile(rf"mirror_{KIND}_w{SIZE}_l{SIZE}_f{COUNT}_cw{SIZE}_l{SIZE}_f{COUNT}_r{COUNT}_([a-z]+)_d{COUNT}"),
      _mirror),
     (re.compile(rf"ring_{KIND}_{SIZE}x{SIZE}_w{SIZE}"), _ring),
-    (re.compile(rf"cap_array_u{SIZE}_((?:[a-z]+\d+)+)_c{COUNT}_r{COUNT}_(units|s\d+(?:p\d+)?)(?:_d([a-z]+))?"),
+    (re.compile(rf"cap_array_u{SIZE}_((?:[a-z]+\d+)+)_c{COUNT}_r{COUNT}_(units|s\d+(?:p\d+)?)(?:_d([a-z]+))?(_sh)?"),
      _array),
     (re.compile(rf"res_([a-z][a-z0-9_]*?)_w{SIZE}_l{SIZE}_s{COUNT}"), _resistor),
     (re.compile(rf"diode_{KIND}_w{SIZE}_l{SIZE}"), _diode),
