@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/column.toml
 
 # Reference cells that hold no transistor, checked with --no-devices
-NO_DEVICES := cap_array_ref cap_array_small cap_array_units cap_array_odd cap_array_pitch cap_array_split cap_array_split_pitch mim_ref mim_small mim_large mim_narrow bus_ref bus_single bus_eight bus_met2 bus_wide bus_broad bus_short
+NO_DEVICES := cap_array_ref cap_array_small cap_array_units cap_array_odd cap_array_pitch cap_array_split cap_array_split_pitch cap_array_split_shielded cap_array_split_shielded_pitch mim_ref mim_small mim_large mim_narrow bus_ref bus_single bus_eight bus_met2 bus_wide bus_broad bus_short
 
 .PHONY: all gds check test rules lock signoff datasheet crossings pictures clean
 

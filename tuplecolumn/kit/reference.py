@@ -24,6 +24,7 @@ BUS_REF = dict(signals=4, length=200.0, layer="met3", width=0.3, space=0.3, shie
 CAP_ARRAY_REF = dict(unit=8.0, groups={"A": 4, "B": 4, "C": 2, "D": 2}, columns=2, dummy_ring=1, side_strip=1.5)
 RES_REF = dict(width=2.85, length=16.5, segments=4)
 CAP_ARRAY_SPLIT = dict(CAP_ARRAY_REF, down=("C", "D"))
+CAP_ARRAY_SPLIT_SHIELDED = dict(CAP_ARRAY_SPLIT, shields=True)
 PHOTODIODE_REF = dict(width=5.0, length=5.0)
 MIM_REF = dict(width=10.0, length=10.0)
 
@@ -71,6 +72,10 @@ def _cells():
         "cap_array_pitch": lambda: _pitch("cap_array_pitch"),
         "cap_array_split": lambda: capacitor_array(**CAP_ARRAY_SPLIT, name="cap_array_split"),
         "cap_array_split_pitch": lambda: _pitch("cap_array_split_pitch", CAP_ARRAY_SPLIT, "cap_array_split"),
+        "cap_array_split_shielded": lambda: capacitor_array(**CAP_ARRAY_SPLIT_SHIELDED,
+                                                            name="cap_array_split_shielded"),
+        "cap_array_split_shielded_pitch": lambda: _pitch("cap_array_split_shielded_pitch", CAP_ARRAY_SPLIT_SHIELDED,
+                                                         "cap_array_split_shielded"),
         "res_ref": lambda: guarded(poly_resistor(**RES_REF), "res_ref"),
         "res_short": lambda: guarded(poly_resistor(0.69, 1.0, 1), "res_short"),
         "res_narrow": lambda: guarded(poly_resistor(0.35, 8.0, 3), "res_narrow"),
