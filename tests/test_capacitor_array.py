@@ -11,7 +11,7 @@ import pytest
 from layout import load
 from tuplecolumn.kit import capacitor_array, check_centroid, place_units
 from tuplecolumn.kit.capacitor_array import Placement, array_name, centroid_offsets, trunks
-from tuplecolumn.kit.reference import CAP_ARRAY_REF, CAP_ARRAY_SPLIT, build
+from tuplecolumn.kit.reference import CAP_ARRAY_REF, CAP_ARRAY_SPLIT, CAP_ARRAY_SPLIT_SHIELDED, build
 from tuplecolumn.sky130 import TECH
 
 REF_GROUPS = {"A": 4, "B": 4, "C": 2, "D": 2}
@@ -236,12 +236,12 @@ def plate_nets(kitcell, side):
 
 
 @pytest.mark.parametrize("name", ["cap_array_ref", "cap_array_small", "cap_array_units", "cap_array_odd",
-                                  "cap_array_split"])
+                                  "cap_array_split", "cap_array_split_shielded"])
 def test_units_are_drawn_where_the_placement_says(name):
     cell = build(name)
     parameters = {"cap_array_ref": (8.0, REF_GROUPS, 2), "cap_array_small": (4.0, {"A": 4, "B": 2}, 2),
                   "cap_array_units": (8.0, REF_GROUPS, 2), "cap_array_odd": (6.0, {"A": 3, "B": 2, "C": 1}, 1),
-                  "cap_array_split": (8.0, REF_GROUPS, 2)}
+                  "cap_array_split": (8.0, REF_GROUPS, 2), "cap_array_split_shielded": (8.0, REF_GROUPS, 2)}
     unit, groups, columns = parameters[name]
     placement = place_units(groups, columns)
     pitch_x, pitch_y = unit + TECH.mim["space"], unit + TECH.mim["row_space"]
@@ -304,7 +304,7 @@ def test_reference_fits_the_column_pitch():
     assert window == pytest.approx(0.08)
 
 
-@pytest.mark.parametrize("name", ["cap_array_pitch", "cap_array_split_pitch"])
+@pytest.mark.parametrize("name", ["cap_array_pitch", "cap_array_split_pitch", "cap_array_split_shielded_pitch"])
 def test_pitch_cell_gaps_between_columns(name):
     arrays = [span for span in plates(build(name)) if span[1] - span[0] > 20]
     gaps = [round(second[0] - first[1], 3) for first, second in zip(arrays, arrays[1:])]
@@ -452,3 +452,117 @@ def test_default_lines_all_start_at_the_lowest_row():
 def test_split_reference_parameters():
     assert CAP_ARRAY_SPLIT == {**CAP_ARRAY_REF, "down": SPLIT}
     assert build("cap_array_split").children == []
+
+
+# Shields between the bottom-plate lines
+
+SHIELDED = [
+    (8.0, REF_GROUPS, 2, 1, 1.5, SPLIT),
+    (8.0, REF_GROUPS, 2, 1, 1.5, ()),
+    (8.0, REF_GROUPS, 2, 2, None, ("B",)),
+    (6.0, {"A": 3, "B": 2, "C": 1}, 1, 2, 1.5, ("B",)),
+    (4.0, {"A": 4, "B": 2}, 2, 1, 1.0, ()),
+]
+
+
+def ring(cell):
+    """The extent of the met3 ring, as (bottom, top)."""
+    plates = boxes(cell.body, ["met3"])
+    return min(box[2] for box in plates), max(box[4] for box in plates)
+
+
+def shields_of(cell):
+    """The met2 shields, which run exactly through the ring."""
+    bottom, top = ring(cell)
+    return [box[1:] for box in boxes(cell.body, ["met2"])
+            if box[2] == pytest.approx(bottom) and box[4] == pytest.approx(top)]
+
+
+def bottom_nets(kitcell):
+    """A probe of the bottom-plate side's nets, met3 through via2 to met2."""
+    layout, top = load(kitcell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = [l2n.make_layer(layout.layer(*TECH.layers[name]), name) for name in CONDUCTORS["bottom"]]
+    for layer in layers:
+        l2n.connect(layer)
+    l2n.connect(layers[0], layers[1])
+    l2n.connect(layers[1], layers[2])
+    l2n.extract_netlist()
+
+    def probe(layer, x, y):
+        net = l2n.probe_net(layers[CONDUCTORS["bottom"].index(layer)], db.DPoint(x, y))
+        return net.cluster_id if net else None
+    return probe
+
+
+@pytest.mark.parametrize("unit, groups, columns, dummy_ring, side_strip, down", SHIELDED)
+def test_shields_run_between_neighbouring_lines(unit, groups, columns, dummy_ring, side_strip, down):
+    cell = capacitor_array(unit, groups, columns, dummy_ring, side_strip, down=down, shields=True)
+    shields = shields_of(cell)
+    assert len(shields) == columns * (len(groups) - 1)
+    space = TECH.rules["m2.2"]
+    for column in range(columns):
+        lines = sorted(lines_of(cell, cell.pins[f"bot_{group.lower()}"][1], unit)[column] for group in groups)
+        between = sorted(shield for shield in shields if lines[0][0] < shield[0] < lines[-1][2])
+        assert len(between) == len(groups) - 1
+        for (first, second), shield in zip(zip(lines, lines[1:]), between):
+            assert shield[0] - first[2] >= space - 1e-9 and second[0] - shield[2] >= space - 1e-9
+    print(f"{cell.name}: {len(shields)} shields, each between two groups' lines")
+
+
+@pytest.mark.parametrize("unit, groups, columns, dummy_ring, side_strip, down", SHIELDED)
+def test_shields_are_on_the_dummy_ring_and_touch_no_line(unit, groups, columns, dummy_ring, side_strip, down):
+    cell = capacitor_array(unit, groups, columns, dummy_ring, side_strip, down=down, shields=True)
+    probe = bottom_nets(cell)
+    bottom, top = ring(cell)
+    dummy = probe("met3", cell.box[0] + 0.5, top - 0.5)
+    assert dummy is not None
+    lines = {probe("met2", (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2)
+             for layer, pin in (cell.pins[f"bot_{group.lower()}"] for group in groups)}
+    assert len(lines) == len(groups) and dummy not in lines
+    for x0, y0, x1, y1 in shields_of(cell):
+        for y in (bottom + 0.1, (bottom + top) / 2, top - 0.1):
+            assert probe("met2", (x0 + x1) / 2, y) == dummy
+    print(f"{cell.name}: every shield is on the dummy ring's plates, apart from {len(lines)} lines")
+
+
+def test_shielded_split_keeps_its_subcircuit_and_box():
+    split, shielded = build("cap_array_split"), build("cap_array_split_shielded")
+    assert shielded.ports == split.ports
+    assert shielded.lines == split.lines
+    assert shielded.box == split.box
+    assert shielded.box[2] - shielded.box[0] <= 23.72 + 1e-9
+    others = [name for name in TECH.layers if name.split(".")[0] not in ("met2", "met3", "via2")]
+    assert boxes(split.cell, others) == boxes(shielded.cell, others)
+    for group in "abcd":
+        assert shielded.pins[f"top_{group}"] == split.pins[f"top_{group}"]
+    print(f"cap_array_split_shielded: box {shielded.box}, subcircuit as cap_array_split")
+
+
+def test_shields_off_leave_every_array_unchanged():
+    assert digest(array(shields=False, name="cap_array_ref").cell) == DEFAULT_DIGEST
+    for parameters in (CAP_ARRAY_SPLIT, dict(unit=6.0, groups={"A": 3, "B": 2, "C": 1}, columns=1, dummy_ring=2)):
+        assert digest(capacitor_array(**parameters, shields=False).cell) == digest(capacitor_array(**parameters).cell)
+    assert array(down=SPLIT, shields=False).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd"
+    assert not shields_of(build("cap_array_split"))
+    print("arrays without shields are drawn as before")
+
+
+def test_shielded_names():
+    assert array(down=SPLIT, shields=True).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh"
+    assert array(shields=True).name == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_sh"
+    assert array_name(8.0, REF_GROUPS, 2, 1, 1.5, SPLIT, True) == "cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh"
+
+
+@pytest.mark.parametrize("shields", [None, "yes", "", 1, 0, 1.0])
+def test_illegal_shields_are_refused(shields):
+    print(f"array: shields={shields!r} must be refused")
+    with pytest.raises(ValueError, match=r"\(array\.shields\)$"):
+        array(shields=shields)
+
+
+def test_shielded_reference_parameters():
+    assert CAP_ARRAY_SPLIT_SHIELDED == {**CAP_ARRAY_SPLIT, "shields": True}
+    cell = build("cap_array_split_shielded_pitch")
+    assert [child.name for child in cell.children] == ["cap_array_split_shielded"]
+    assert [line.split()[-1] for line in cell.lines] == ["cap_array_split_shielded"] * 4

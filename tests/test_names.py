@@ -130,6 +130,33 @@ def test_split_array_name_of_the_column():
     assert cell.ports == ["top_a", "bot_a", "top_b", "bot_b", "top_c", "bot_c", "top_d", "bot_d", "vss"]
 
 
+@pytest.mark.parametrize("down", [(), ("C", "D"), ("A",), ("A", "B", "C", "D")])
+def test_shielded_array_names_round_trip(down):
+    from tuplecolumn.kit.capacitor_array import array_name
+    groups = {"A": 4, "B": 4, "C": 2, "D": 2}
+    shielded = round_trip(array_name(8.0, groups, 2, 1, 1.5, down, True))
+    plain = round_trip(array_name(8.0, groups, 2, 1, 1.5, down))
+    assert shielded.name == plain.name + "_sh"
+    assert shielded.lines == plain.lines
+
+
+def test_shielded_array_name_of_the_column():
+    cell = round_trip("cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh")
+    assert cell.ports == ["top_a", "bot_a", "top_b", "bot_b", "top_c", "bot_c", "top_d", "bot_d", "vss"]
+    round_trip("cap_array_u6_a3b2c1_c1_r2_units_sh")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_sh_dcd", "cannot parse"),
+    ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_shh", "cannot parse"),
+    ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh_sh", "cannot parse"),
+    ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_s", "cannot parse"),
+])
+def test_garbled_shielded_array_name_is_refused(name, message):
+    with pytest.raises(ValueError, match=message):
+        from_name(name)
+
+
 @pytest.mark.parametrize("name, message", [
     ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_ddc", "not written as the kit writes it"),
     ("cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcc", r"array\.down"),
@@ -144,6 +171,6 @@ def test_garbled_split_array_name_is_refused(name, message):
 
 @pytest.mark.parametrize("name", ["diode_pw2nd_w5_l5", "diode_pw2nd_w0p45_l0p45", "guarded_diode_pw2nd_w5_l5",
                                   "mim_w10_l10", "mim_w2p5_l2p5", "mim_w22_l22", "photodiode_ref", "mim_ref",
-                                  "cap_array_split"])
+                                  "cap_array_split", "cap_array_split_shielded", "cap_array_split_shielded_pitch"])
 def test_new_primitive_names_round_trip(name):
     round_trip(name)

@@ -153,6 +153,20 @@ def test_one_grid_step_below_the_smallest_unit_with_a_side_strip(groups, columns
     assert capacitor_array(1.0, **legal).cell.polygons
 
 
+@pytest.mark.parametrize("shields", [None, "True", 1, 0.0])
+def test_shields_that_are_no_boolean_are_refused(shields):
+    with pytest.raises(ValueError, match=r"True or False.*" + tagged("array.shields")):
+        capacitor_array(groups={"A": 2, "B": 2}, shields=shields)
+
+
+def test_shields_that_do_not_fit_under_the_unit_are_refused():
+    groups = {name: 4 for name in "ABCDE"}
+    assert capacitor_array(3.4, groups, 2, 1, None).cell.polygons
+    with pytest.raises(ValueError, match=r"do not fit under a unit of 3\.4 um " + tagged("array.shields")):
+        capacitor_array(3.4, groups, 2, 1, None, shields=True)
+    assert capacitor_array(3.41, groups, 2, 1, None, shields=True).cell.polygons
+
+
 @pytest.mark.parametrize("name", [3, "", "cap array", ["cap"]])
 def test_array_name_that_is_no_cell_name_is_refused(name):
     with pytest.raises(ValueError, match=tagged("array.name")):
