@@ -89,7 +89,7 @@ Illegal parameters raise `ValueError`, and the message ends with the rule they b
 
 `dummy_ring` rings of dummy units surround the array. With `side_strip` given, the dummy units at the two sides are replaced by dummy strips of that width, at most 1.5 um, so that two arrays at the 25 um column pitch keep 1.2 um between their bottom plates. Dummies have both plates on `vss`.
 
-The top plates are the array's low-parasitic side, because in the column they sit on the op-amp's virtual grounds. Each row has one met4 lane across its own units only, the rows of a group are joined by trunks over the left side strip behind a met4 shield on `vss`, and every lane runs out to the right edge. The bottom plates drop through via2 onto met2 lines under the units, which are joined above the array. With `down` naming some groups, for example `down=("C", "D")`, those groups' lines leave below the array and are joined there, and the name ends in `_d` and the groups (`_dcd`).
+The top plates are the array's low-parasitic side, because in the column they sit on the op-amp's virtual grounds. Each row has one met4 lane across its own units only, the rows of a group are joined by trunks over the left side strip behind a met4 shield on `vss`, and every lane runs out to the right edge. The bottom plates drop through via2 onto met2 lines under the units, which are joined above the array. With `down` naming some groups, for example `down=("C", "D")`, those groups' lines leave below the array and are joined there, and the name ends in `_d` and the groups (`_dcd`). With `shields=True`, a met2 line on `vss` runs between every two neighbouring groups' lines through the whole ring, the lines are spread to twice their pitch, and the name ends in `_sh`. Each shield is tied by a via2 tab to the bottom plate of the dummy above the array and stops inside the ring, clear of the bars. In the split array this cuts bot_a to bot_b from 18.46 fF to 5.05 fF (`doc/kit.md`).
 
 | port | function |
 |---|---|
@@ -101,7 +101,7 @@ The subcircuit has one sky130_fd_pr__cap_mim_m3_1 per group, top plate first, wi
 
 With a side strip, the smallest unit is 1 um, the least capm width (capm.1). Without one, it is 2.66 um. The side dummies of each active row then take their top-plate contact from the met4 shield beside them, and the shield is broken where the row's 1 um lane passes. On each side of the lane, the unit needs 0.4 um of spacing to the lane (m4.5ab), a via3 cut of 0.2 um (via3.1) with 0.09 um of met4 beyond it (via3.5), and 0.14 um from the cut to the capm edge (capm.4), which makes 0.83 um. A smaller unit without a side strip is refused with `array.dummies`.
 
-Illegal parameters raise `ValueError` with a rule such as `array.groups`, `array.strip`, `array.columns`, `array.dummies`, `array.name` or `capm.1`. Some group sets cannot be drawn with one group to a row: an odd unit count in a two-wide array (`array.rows`), two groups with an odd number of rows of 3 or more (`array.routing`), too many one-row groups (`array.centroid`), or more trunks than the side strip holds (`array.trunks`; the reference groups need the 1.5 um strip).
+Illegal parameters raise `ValueError` with a rule such as `array.groups`, `array.strip`, `array.columns`, `array.dummies`, `array.name`, `array.shields` or `capm.1`. Some group sets cannot be drawn with one group to a row: an odd unit count in a two-wide array (`array.rows`), two groups with an odd number of rows of 3 or more (`array.routing`), too many one-row groups (`array.centroid`), or more trunks than the side strip holds (`array.trunks`; the reference groups need the 1.5 um strip).
 
 ### Shielded bus
 

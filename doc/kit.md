@@ -165,6 +165,35 @@ In a split array each bottom-plate line runs only from its group's lowest tab up
 
 The shorter lines take 22.19 fF of wiring from the 171.55 fF of `cap_array_ref`. `cap_array_split_pitch` keeps 1.36 um, 1.20 um and 1.28 um between neighbouring bottom plates, as `cap_array_pitch` does. The figures of this section and of the two above come from `signoff run signoff/primitives.toml` (signoff 1.6c) on commit `13a6188`, where DRC, LVS and extraction pass on all nine cells.
 
+## cap_array_split_shielded
+
+`cap_array_split_shielded` is `cap_array_split` with `shields=True`, named `cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh`, and it is the array the column should use. A 0.28 um met2 line on `vss` runs between every two neighbouring groups' lines, 0.14 um from each (m2.2), so the lines move to a 0.84 um pitch, still under the units' inner edges. Each shield runs from the bottom of the ring to its top, clear of the bars by 0.3 um, and is tied by a via2 tab to the bottom plate of the dummy above the array, which is `vss`. The outermost lines need no shield outside them, because only the same group's line of the other column faces them. The box, the top-plate pins and the subcircuit are those of `cap_array_split`, and the array is still 23.72 um wide and 79.835 um high. The bars are longer, so the bottom-plate pins move (`bot_a` at x 5.315 um to 12.165 um, `bot_b` 6.155 um to 11.325 um, `bot_c` 6.995 um to 10.485 um, `bot_d` unchanged). A `shields` that is not `True` or `False` gives `array.shields`, and so do lines and shields that do not fit under the unit.
+
+The coupling that is left comes from the lines that pass under another group's units, where met2 faces the other plate's met3 from below (about 0.9 fF per unit crossed in Magic's model). Shields on met2 cannot screen it. For bot_a to bot_b, the floating C_rst plate against the driven C_sig plate, scaling the 3.2 % of gain of 19 fF gives about 0.85 %.
+
+| pair | `cap_array_split`, fF | `cap_array_split_shielded`, fF |
+|---|---|---|
+| bot_a, bot_b | 18.46 | 5.05 |
+| bot_a, bot_c | 3.34 | 1.94 |
+| bot_a, bot_d | 1.87 | 1.85 |
+| bot_b, bot_c | 4.59 | 2.03 |
+| bot_b, bot_d | 3.46 | 1.93 |
+| bot_c, bot_d | 8.51 | 1.50 |
+| top_a, bot_a | 7.23 | 7.23 |
+| top_b, bot_b | 7.24 | 7.23 |
+| top_c, bot_c | 3.61 | 3.61 |
+| top_d, bot_d | 3.61 | 3.61 |
+| bot_a, bot_b, bot_c or bot_d to vss | 4.99, 3.32, 2.30, 2.16 | 25.72, 33.92, 17.65, 13.84 |
+
+Every other top-to-bottom pair stays below 0.08 fF in both arrays.
+
+| cell | parameters | area, um2 | wiring, fF |
+|---|---|---|---|
+| `cap_array_split_shielded` | `cap_array_split` with shields | 1893.7 | 204.04 |
+| `cap_array_split_shielded_pitch` | four `cap_array_split_shielded` arrays at the 25 um pitch, 0.60 um from each column's edge, the second mirrored | 7881.3 | 792.81 |
+
+The pairs come from `signoff extract signoff/primitives.toml CELL`, and the areas and wiring from `signoff run signoff/primitives.toml` (signoff 1.6c), where DRC, LVS and extraction pass on both cells.
+
 ## Runs
 
 The figures of `mirror_ref`, `cap_array_ref` and `bus_ref` at tt, slow_hot and fast_cold, and the areas below, come from `signoff run signoff/primitives.toml` (signoff 1.6c) on the sources of commit `7b19db8`, on 2026-12-23. The crossing rows and the 300-sample figures of `mirror_ref` come from `signoff sim signoff/primitives.toml mirror_dc` on the same sources, with `--corner slow_hot --at temp=-40`, `--corner fast_cold --at vdd=1.62 --at temp=85` and `--samples 300`.
