@@ -467,4 +467,52 @@ This case was found while drawing the strip, by runs of the column's schematic, 
      - with halves of 52 um (8 fingers of 6.5 um), ``column_psrr`` on the schematic read 38.46 dB at fast_cold sample 11 and 10 of 60 samples below 40 dB (``signoff run`` on a copy of ``dd7e730`` with the T-switches). On that sample, a quiet gate line for the nfets gave 41.14 dB, quiet wells for the pfets 41.09 dB, 26 um pfets 39.94 dB, 39 um nfets 41.41 dB, 26 um nfets 44.80 dB and 26 um halves of both 45.16 dB. The wide nfets carry the ripple of ``az`` into the switch and the wide pfets that of ``vdd`` through their wells, both onto the top plates while C_rst and C_sig sample
      - blocks ``column_psrr``
      - halves of 26 um, as wide as the single gate they replace. The series resistance then doubles, so the autozero must still settle at ss, 1.62 V, -40 C. With 26 um halves the worst samples were 46.45 dB, 50.22 dB and 42.16 dB at the three corners, the offset's sigma 2.19 mV, 2.33 mV and 2.29 mV, the gain error -0.142 % to +0.127 % and the current at most 44.42 uA (``signoff run --only spec`` on the same copy, 20 samples)
-     - the ``column_psrr`` row at the three corners. At ss, 1.62 V, -40 C ``signoff sim`` of ``column_tran`` with 20 samples read at most 1.23 uV across the autozero switches as ``shs`` opened at 300 pA (``az_left_300_uv``), a gain error of -0.225 % to +0.084 % and an offset sigma of 2.25 mV, so the autozero settles there. A CI test at that crossing is open in ``block:study:crossings``
+     - the ``column_psrr`` row at the three corners. At ss, 1.62 V, -40 C ``signoff sim`` of ``column_tran`` with 20 samples read at most 1.23 uV across the autozero switches as ``shs`` opened at 300 pA (``az_left_300_uv``), a gain error of -0.225 % to +0.084 % and an offset sigma of 2.25 mV on the column schematic of that copy, so the autozero settles there. On the strip's schematic of ``7eeca49`` the same run read at most 1.87 uV at 300 pA, with sample 6 failing for the reason of case 49 A CI test at that crossing is open in ``block:study:crossings``
+
+Review of the T-switch and the strip
+------------------------------------
+
+The T-switch of case 40 with the halves of case 44, and the strip with its split array, its met5 lines across the array and its ``vdd`` in two pieces, went to one fresh reviewer, who got the requirements and the change. It ran ``column_tran`` and ``column_supply`` on the schematic at the three corners and at ss, 1.62 V, -40 C with 20 samples, extracted the strip as it was drawn on ``a8a0ee5``, and ran a copy of the column in which the extracted strip replaced its schematic over the schematic op-amp, deleting single capacitors from one sample's deck to find causes. It reported five faults, four of them in the strip's wiring, which only show once the column runs extracted. The rows below say what was mended. The extracted figures come from Magic's extraction of the flattened strip, wiring only, before the column is laid out. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 45
+     - The column line's trunk runs beside the photodiode's
+     - in the upper part ``col`` and ``pd`` ran 0.36 um apart for about 42 um, 4.56 fF. When ``sel`` lifts ``col`` from 0 to 0.86 V, ``pd`` jumps 93 mV, above the transfer gate's channel, and most of the charge stays on ``pd``: ``fd_300_mv`` read 29.3 mV at tt sample 1 against 247 mV on the schematic, and at fast_cold samples 1 and 2 ``column_figures`` gave no value
+     - blocks ``sc_gain_error`` and ``column_offset`` on the extracted column
+     - mended: a block can keep empty trunk places beside chosen nets, and the strip keeps two beside ``col``, ``vcm``, ``inn`` and ``inp`` and one beside ``pd``, the floating diffusion and the plates. C(``col``, ``pd``) is now 0.08 fF
+     - the strip's extraction, and ``column_tran`` on the extracted column, which belongs to the column's layout (``block:cell:column``)
+   * - 46
+     - The bottom-plate lines of C_rst and C_sig couple inside the array
+     - C(``rst``, ``sig``) was 19.3 fF, 18.46 fF of it inside ``cap_array_split``, whose A and B lines run side by side under the units. ``sig`` is driven to the signal level while ``rst`` floats, and deleting that capacitor moved the gain error of tt sample 1 from -5.22 % to -2.04 %, about 0.165 % per fF. The plan's layout table has no row for this pair
+     - blocks ``sc_gain_error`` on the extracted column
+     - partly mended: the array can draw a vss shield on met2 between neighbouring groups' lines (``shields=True``, names ending in ``_sh``), and the column uses ``cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh``. In the extracted array bot_a to bot_b fell to 5.05 fF and the other pairs of different groups to 1.50 fF to 2.03 fF, what is left coming from each line passing under other groups' units. By the reviewer's 0.165 % per fF that is about 0.8 % of gain, which leaves little of the 1 % row
+     - ``cap_array_split_shielded`` in ``signoff/primitives.toml`` and its extraction; the gain row on the extracted column and a limit for C(``rst``, ``sig``) belong to the column's layout (``block:cell:column``)
+   * - 47
+     - The outputs' trunks ran beside the virtual grounds' in the autozero part
+     - ``outp`` at x = -3.50 um beside ``inn`` at -4.20 um and ``outn`` beside ``inp``, 0.36 um apart for 49 um: \|C(``inn``, ``outp``) - C(``inn``, ``rst``) / 2\| = 5.36 fF against 0.5 fF, worth 1.9 % of gain at tt sample 1, which is the bridge across C2 that the T-switch was meant to remove. The cross pairs ``inn`` to ``sig``, ``inp`` to ``rst`` and ``inp`` to ``outp`` were 0.74 fF to 0.78 fF, from met5 lines over other groups' units
+     - blocks ``sc_gain_error`` on the extracted column
+     - mended: the halves on the virtual grounds stand in the autozero part's top band and those on the outputs in its bottom band, the outputs' trunks are fixed at 2.1 um either side of the axis, and the top plates' met5 lines run over the array's side strips, where they cross no other group's unit. The two ratio parts are now 0.20 fF and 0.19 fF, and the six cross pairs 0.07 fF to 0.35 fF
+     - the strip's extraction; the coupling script comes with the column's layout (``block:cell:column``)
+   * - 48
+     - ``vcm`` picks up ``vdd`` ripple in the strip
+     - ``vcm``'s trunk ran between ``az`` and ``az_b`` in the autozero part and between ``vdd`` and ``col`` in the upper part: 5.22 fF from ``az``, 5.21 fF from ``vdd``, 4.67 fF from ``az_b`` and 7.95 fF from ``col``. ``column_psrr`` on the extracted strip at fast_cold read 36.97 dB to 38.28 dB with 12 samples, and ``col`` kicked ``vcm`` by -292 uV between the samples at tt
+     - blocks ``column_psrr`` and ``vcm_step_ok`` on the extracted column
+     - partly mended with the kept places of case 45: ``az`` 0.71 fF, ``col`` 0.37 fF, ``az_b`` below Magic's threshold, ``vdd`` 3.37 fF, and the met5 line of ``vcm`` no longer crosses the autozero part. With 20 samples at fast_cold on the extracted strip of ``243fcf3`` (before the shields and that last change) ``column_psrr`` read 39.01 dB to 40.89 dB, 13 samples below 40 dB, and ``vcm`` moved 78 uV to 85 uV between the samples in the ripple runs, against at most 18 uV on the schematic. Not mended: where the remaining ``vdd`` coupling sits was not found
+     - ``column_psrr`` on the extracted column, which belongs to the column's layout (``block:cell:column``)
+   * - 49
+     - The 0.5 um ``shs`` gate does not pass the signal level at the cold crossing
+     - ss, 1.62 V, -40 C, sample 6 of the strip's schematic: the ``shs`` nfet's threshold is 1.089 V against 0.966 V of gate drive at ``col`` = 0.654 V and the pfet is off, so ``sig`` is still 10.0 mV from ``col`` when ``shs`` opens. The offset's sigma reads 6.05 mV (limit 3 mV) and the gain error +1.80 % (limit 1 %). The flat schematic before the strip passed that crossing, because the same seeds then drew another die
+     - fails a crossing
+     - not mended, since a wider or longer-held sampling gate changes the charge budget of the gain-error table. Listed in ``block:study:crossings``
+     - ``column_tran`` at ss, 1.62 V, -40 C (``make crossings``), and the CI test at that crossing that ``block:study:crossings`` lists
+
+The reviewer also worked cases that held. At ss, 1.62 V, -40 C the autozero settled in 19 of 20 samples with at most 2.02 uV across the switches, and the loop did not ring: the ``shs`` kick of -6.85 mV was -25 uV after 500 ns and -0.5 uV after 1 us. At the three corners the offset's sigma was 1.72 mV to 1.98 mV and the gain error -0.118 % to +0.154 %, so the charge of the T-switch halves and the hold gates does not hurt the rows. When ``az`` opens ``vcm`` drops 22 mV at the cold crossing and is back by step 13.5. ``column_supply`` read 37.3 uA to 45.2 uA.

@@ -3,7 +3,7 @@
 .subckt sc_stage col inp inn outp outn vcm shr shs az amp vdd vss
 
 * C_rst (A) and C_sig (B) of 4 units, C2 (C, D) of 2 units, top plates on the virtual grounds
-Xcaps inn rst inp sig inn outp inp outn vss cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd
+Xcaps inn rst inp sig inn outp inp outn vss cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh
 
 * sample the reset level on C_rst and the signal level on C_sig, 0.5 um gates
 Xshr_n rst shr col vss mos_nfet_w0p5_l0p15_f1_d0

@@ -140,7 +140,7 @@ def sections(made=None, low=(), high=()):
     upper_nets = {net for name, _ in sum(UPPER, []) for net in made[name].nets.values()}
     autozero = Block("strip_autozero", banded(made, AUTOZERO), sorted(autozero_nets), width=PITCH, labels=False,
                      terminals=[Terminal(net, x, "top") for net, x in low],
-                     exits={"inn": ("top",), "inp": ("top",), "vcm": ("top",), "outp": ("bottom",),
+                     exits={"inn": ("top",), "inp": ("top",), "vcm": ("bottom", "top"), "outp": ("bottom",),
                             "outn": ("bottom",), "vdd": ("bottom",), "vss": ("bottom", "top"), "az": ("bottom",)},
                      fixed={"inn": LINES["inn"], "inp": LINES["inp"], "vcm": LINES["vcm"], "vss": VSS_TRUNK,
                             "outp": -OUTPUT_TRUNK, "outn": OUTPUT_TRUNK},
@@ -244,12 +244,12 @@ class Strip:
             x = LINES.get(net, VSS_TRUNK)
             self._via4(canvas, x, pad_high)
             canvas.rect("met4", x - 0.17, pad_high, x + 0.17, upper_y + 0.01)
-            bottom = pad_low - LINE / 2 if net == "vss" else 0.0
+            bottom = pad_low - LINE / 2 if net in ("vss", "vcm") else 0.0
             if net in ("vcm", "vss"):
                 self._via4(canvas, x, pad_low)
                 canvas.rect("met4", x - 0.17, low_top - 0.01, x + 0.17, pad_low)
             line = canvas.rect("met5", x - LINE / 2, bottom, x + LINE / 2, pad_high + LINE / 2)
-            if net in ("vbn", "vcm"):
+            if net == "vbn":
                 self.ports[net] = ("met5", (line[0], 0.0, line[2], LINE))
 
         # Array vss from the upper part's vss trunk
@@ -261,7 +261,7 @@ class Strip:
 
         # Ports: the autozero trunks at the bottom edge, the upper part's trunks where they run
         for record in autozero.port_records:
-            if record.net in ("outp", "outn", "vdd", "vss", "az"):
+            if record.net in ("outp", "outn", "vcm", "vdd", "vss", "az"):
                 self.ports.setdefault(record.net, (record.layer, record.box))
         for record in upper.port_records:
             if record.net in PORTS and record.net not in self.ports:

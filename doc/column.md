@@ -37,9 +37,21 @@ The strip holds everything of the column that repeats at the 25 um pixel pitch, 
 | upper | the sampling and crowbar switches with their inverters, the column current source, the `vcm` divider and the pixel |
 | capacitors | the MIM capacitors of `vbn` (10 um x 10 um) and the floating diffusion (2.5 um x 2.5 um), and above them that of `vcm` (22 um x 22 um) |
 
-The autozero and upper parts are `tuplecolumn.block.Block` cells bounded to the pitch. The bars of the array's bottom plates are joined to their switches by met2 stubs, and the inner bar of each side by a met1 stub under the outer one. Five met5 lines 1.6 um wide cross the array: `inn` and `inp` from the top plates' lanes down to the autozero switches, and `vcm`, `vbn` and `vss` from the upper part. No `vdd` line crosses the array, so `vdd` is in two pieces, one in each part, and the column joins them (`joined` in `signoff/column.toml`). The ports `inp`, `inn`, `outp`, `outn`, `vcm`, `vdd`, `vss` and `az` are labelled on the autozero part's trunks at the strip's bottom edge and `vbn` on its met5 line there, where the op-amp will join them.
+The autozero and upper parts are `tuplecolumn.block.Block` cells bounded to the pitch. The autozero part has the halves on the virtual grounds in its top band and those on the outputs in its bottom band, so the two nets' wires never run side by side, and both parts keep empty trunk places beside `col`, `vcm`, `inn`, `inp`, `pd`, the floating diffusion and the plates. The bars of the array's bottom plates are joined to their switches by met2 stubs, and the inner bar of each side by a met1 stub under the outer one. The array is `cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh`, with vss shields between its groups' bottom-plate lines. Five met5 lines 1.6 um wide cross the array: `inn` and `inp` from the top plates' lanes over the side strips down to the autozero part, so that they cross no unit of another group, and `vcm`, `vbn` and `vss` from the upper part. No `vdd` line crosses the array, so `vdd` is in two pieces, one in each part, and the column joins them (`joined` in `signoff/column.toml`). The ports `outp`, `outn`, `vcm`, `vdd`, `vss` and `az` are labelled on the autozero part's trunks at the strip's bottom edge, and `inp`, `inn` and `vbn` on their met5 lines there, where the op-amp will join them.
 
-The strip is 23.72 um x 255.03 um of drawn shapes (6049 um2, 6376 um2 at the full pitch), from `signoff run signoff/column.toml` on this release. It passes DRC, LVS and extraction, and `rules/guard_ring.py` finds all its 57 gates and 16 resistor segments guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
+The strip is 23.72 um x 256.98 um of drawn shapes (6095 um2, 6424 um2 at the full pitch) on the sources of this release. It passes DRC, LVS and extraction in `signoff run signoff/column.toml`, and `rules/guard_ring.py` finds all its 57 gates, 16 resistor segments and its photodiode guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
+
+Magic's extraction of the flattened strip, wiring only, gives the couplings of the layout table that can be read before the column exists:
+
+| coupling | limit | strip |
+|---|---|---|
+| \|C(`inn`, `outp`) - C(`inn`, `rst`) / 2\| and its twin | 0.5 fF | 0.20 fF and 0.19 fF |
+| cross pairs `inn` to `outn`, `sig`, `col` and `inp` to `outp`, `rst`, `col` | 0.5 fF | at most 0.34 fF |
+| `vdd` alone onto `rst` and onto `sig` | 1.8 fF for every high net with the devices | 2.00 fF and 1.89 fF |
+| C(`rst`, `sig`) | none in the table | 5.87 fF |
+| `vdd` onto `vcm` | none in the table | 2.84 fF |
+
+The last three are open, and the coupling script that holds the table with the devices comes with the column's layout (`signoff/pending`, `block:cell:column`).
 
 ## Timing
 
@@ -59,13 +71,18 @@ The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates w
 
 ## Figures
 
-All figures come from `signoff run signoff/column.toml` (signoff 1.6c) on the sources of commit `29ec201`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. The op-amp was mended at the corner crossings in `3bc998b` and `29ec201` (`doc/opamp.md`): a longer PMOS cascode diode, an 18-finger tail, short sinks and a common-mode mirror of gain 2. Against the run on `b057966`, before that change, the offset's spread moved from 1.79 mV to 2.00 mV to 1.88 mV to 2.08 mV, the worst gain error from -0.134 % to +0.125 %, and the worst supply current from 41.2 uA to 43.0 uA.
+The rows come from `signoff run signoff/column.toml` (signoff 1.6c, inside `make check`) on the sources of commit `7eeca49`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. That schematic is the strip over the op-amp, with the T-switches. The table gives the worst sample of each corner beside the run on `29ec201`, which had one 26 um transmission gate for each autozero switch and the pixel, the column source and the `vcm` divider directly in the column. The samples are not the same dies in the two runs, because the instances of the schematic are read in another order.
 
-| row | limit | tt | slow_hot | fast_cold |
+| row | limit | tt, before / after | slow_hot, before / after | fast_cold, before / after |
 |---|---|---|---|---|
-| `column_offset`, sigma of the dark output | at most 3 mV | 1.88 mV | 2.08 mV | 1.88 mV |
-| `sc_gain_error`, worst sample | within 1 % | +0.104 % | -0.100 % | +0.125 % |
-| `column_current` at 1.8 V, worst sample | at most 60 uA | 42.1 uA | 43.0 uA | 40.4 uA |
+| `column_psrr`, worst sample | at least 40 dB | 43.12 / 48.02 dB | 43.37 / 51.82 dB | 41.13 / 43.20 dB |
+| `column_offset`, sigma of the dark output | at most 3 mV | 1.88 / 1.72 mV | 2.08 / 1.98 mV | 1.88 / 1.74 mV |
+| `sc_gain_error`, worst sample | within 1 % | +0.104 / +0.143 % | -0.100 / -0.118 % | +0.125 / +0.154 % |
+| `column_current` at 1.8 V, worst sample | at most 60 uA | 42.1 / 44.6 uA | 43.0 / 45.2 uA | 40.4 / 43.3 uA |
+
+At ss, 1.62 V, -40 C, `signoff sim` of `column_tran` on the same schematic read at most 1.87 uV across the autozero switches as `shs` opened at 300 pA, and at most 2.02 uV in the dark in 19 of the 20 samples, so the autozero settles there with the doubled series resistance. Sample 6 misses both rows at that crossing (offset sigma 6.05 mV, gain error +1.80 %), because its 0.5 um `shs` nfet has a threshold of 1.089 V against 0.966 V of gate drive and does not pass the signal level (`doc/design_review.rst`, case 49). The miss is listed in `signoff/pending`.
+
+The figures below, and the crossings further down, are from the run on `29ec201`.
 
 | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
