@@ -39,7 +39,7 @@ The strip holds everything of the column that repeats at the 25 um pixel pitch, 
 
 The autozero and upper parts are `tuplecolumn.block.Block` cells bounded to the pitch. The autozero part has the halves on the virtual grounds in its top band and those on the outputs in its bottom band, so the two nets' wires never run side by side, and both parts keep empty trunk places beside `col`, `vcm`, `inn`, `inp`, `pd`, the floating diffusion and the plates. The bars of the array's bottom plates are joined to their switches by met2 stubs, and the inner bar of each side by a met1 stub under the outer one. The array is `cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh`, with vss shields between its groups' bottom-plate lines. Five met5 lines 1.6 um wide cross the array: `inn` and `inp` from the top plates' lanes over the side strips down to the autozero part, so that they cross no unit of another group, and `vcm`, `vbn` and `vss` from the upper part. No `vdd` line crosses the array, so `vdd` is in two pieces, one in each part, and the column joins them (`joined` in `signoff/column.toml`). The ports `outp`, `outn`, `vcm`, `vdd`, `vss` and `az` are labelled on the autozero part's trunks at the strip's bottom edge, and `inp`, `inn` and `vbn` on their met5 lines there, where the op-amp will join them.
 
-The strip is 23.72 um x 256.98 um of drawn shapes (6095 um2, 6424 um2 at the full pitch) on the sources of this release. It passes DRC, LVS and extraction in `signoff run signoff/column.toml`, and `rules/guard_ring.py` finds all its 57 gates, 16 resistor segments and its photodiode guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
+The strip is 23.72 um x 256.98 um of drawn shapes (6095 um2, 6424 um2 at the full pitch) on the sources of `a0e6593`. It passes DRC, LVS and extraction in `signoff run signoff/column.toml`, and `rules/guard_ring.py` finds all its 57 gates, 16 resistor segments and its photodiode guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
 
 Magic's extraction of the flattened strip, wiring only, gives the couplings of the layout table that can be read before the column exists:
 
