@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 import gdstk
 
 from .kit.guard_ring import RAIL, RING_FOR, guard_ring
-from .layout import Canvas, label, snap, snap_up
+from .layout import Canvas, label, snap, snap_up, write_gds
 from .technology import default
 
 # Room inside the ring: the row ends hold the gate risers
@@ -464,9 +464,7 @@ class Block:
         return canvas.cell
 
     def write_gds(self, path):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.top, *self.top.dependencies(True))
-        library.write_gds(path)
+        write_gds(self.top, path)
 
 
 # Gate net of each device of a row primitive, by its subcircuit name

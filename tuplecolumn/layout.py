@@ -40,6 +40,13 @@ class Canvas:
         self.cell.add(gdstk.Reference(cell, origin))
 
 
+def write_gds(top, path):
+    """A GDS file of `top` and every cell below it, in um on a 1 nm grid."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(path)
+
+
 def cut_positions(lo, hi, size, space, margin):
     """Lower edges of as many cuts as fit in [lo + margin, hi - margin], centred."""
     room = (hi - margin) - (lo + margin)

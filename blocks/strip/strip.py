@@ -9,6 +9,7 @@ import gdstk
 
 from tuplecolumn.block import Block, Instance, Terminal
 from tuplecolumn.kit.names import from_name
+from tuplecolumn.layout import write_gds
 from tuplecolumn.spice import read
 
 NAME = "strip"
@@ -348,9 +349,7 @@ class Strip:
         return snap(upper_row + vcm.box[3])
 
     def write_gds(self, path):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.top, *self.top.dependencies(True))
-        library.write_gds(path)
+        write_gds(self.top, path)
 
 
 def layout():
@@ -403,9 +402,7 @@ class Pitch:
         return canvas.cell
 
     def write_gds(self, path):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.top, *self.top.dependencies(True))
-        library.write_gds(path)
+        write_gds(self.top, path)
 
 
 def pitch_layout():

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..layout import label
+from ..layout import label, write_gds
 from ..spice import subckt
 
 
@@ -39,10 +39,7 @@ class KitCell:
         return subcircuits([self])
 
     def write_gds(self, path):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        top = self.cell
-        library.add(top, *top.dependencies(True))
-        library.write_gds(path)
+        write_gds(self.cell, path)
 
     @property
     def box(self):
