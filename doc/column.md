@@ -112,7 +112,7 @@ The crossings come from `make crossings` on `29ec201` (`doc/crossings.md`), with
 
 The offset and gain rows hold at every crossing. At ss, 1.62 V, -40 C the higher output stays 175 mV below the 1.25 V swing, and the 26 um autozero switches settle there, where 2 um ones would not (a trial on `ad05b3d`). `column_psrr` at the crossings reads 40.83 dB (ss, 1.62 V, 85 C, low R and C) to 50.38 dB, with the numerical floor at most 15.1 uV.
 
-One `column_tran` transient took 3.6 s with one ngspice thread on the schematic (tt, sample 1, on `ad05b3d`). With the tighter tolerances of `a1b1914` the three transients of that sample took 12.7 s, about 4.2 s each, against the 5 s that the CI budget allows for the extracted column, which will be slower. Should it be, the architecture's remedy comes first: fewer steps in the short form and a larger maximum step outside the sample and amplify windows.
+The strip made the column's transients slower. One `column_tran` sample (three transients, tt, sample 1, one ngspice thread, nothing else running) took 33.9 s on `6bd690b`, against 12.7 s on `a1b1914`. The same deck with each `vcm` half as one 122 um body took 22.9 s, and with a single 26 um gate for each autozero switch as well 18.6 s, so the resistors' 16 segments and the T-switches account for most of it. The clean-clone run of `.ci/run` on `6bd690b` took 41 min 15 s of wall time on 8 cores, with 20.8 min in the column's rows and 17.2 min in its faults, which is inside the 60 minutes but not the 30 aimed at. One `column_tran` transient took 3.6 s with one ngspice thread on the schematic (tt, sample 1, on `ad05b3d`). With the tighter tolerances of `a1b1914` the three transients of that sample took 12.7 s, about 4.2 s each, against the 5 s that the CI budget allows for the extracted column, which will be slower. Should it be, the architecture's remedy comes first: fewer steps in the short form and a larger maximum step outside the sample and amplify windows.
 
 ## Supply rejection
 
