@@ -67,6 +67,12 @@ def test_layout_and_schematic_list_the_same_instances(drawn):
     assert got == expected
 
 
+def test_instance_left_out_of_the_bands_is_refused(strip, monkeypatch):
+    monkeypatch.setattr(strip, "UPPER", strip.UPPER[:-1])
+    with pytest.raises(ValueError, match="in no band of the strip: pixel_follower, pixel_reset"):
+        strip.layout()
+
+
 def test_every_instance_is_a_primitive():
     for name, cell, _ in schematic("strip"):
         assert not cell.startswith("sky130_fd_pr__"), f"{name} is a bare kit device"

@@ -9,8 +9,9 @@ import gdstk
 
 from tuplecolumn.block import Block, Instance, Terminal
 from tuplecolumn.kit.names import from_name
-from tuplecolumn.layout import write_gds
+from tuplecolumn.layout import Canvas, label, snap, write_gds
 from tuplecolumn.spice import read
+from tuplecolumn.technology import default
 
 NAME = "strip"
 PITCH = 25.0
@@ -97,8 +98,7 @@ def banded(made, bands):
     return result
 
 
-# Met5 lines across the array, and the trunks they land on
-# The top plates' lines run over the array's side strips, where they cross no unit of another
+# Met5 lines across the array, and the trunks they land on. The top plates' lines run over the array's side strips, where they cross no unit of another
 # group (the extraction puts a line over a unit on that unit's bottom plate), vcm's over the gap
 # between the unit columns, and vbn's and vss's over the units
 LINES = {"inn": -10.5, "inp": 10.5, "vcm": 0.0, "vbn": -3.5}
@@ -134,9 +134,8 @@ LINE = 1.60
 VIA1, VIA1_METAL = 0.15, 0.16
 
 
-def sections(made=None, low=(), high=()):
+def sections(made, low, high):
     """The autozero part with terminals `low` at its top, and the upper part with `high` at its bottom."""
-    made = instances() if made is None else made
     autozero_nets = {net for name, _ in sum(AUTOZERO, []) for net in made[name].nets.values()}
     upper_nets = {net for name, _ in sum(UPPER, []) for net in made[name].nets.values()}
     autozero = Block("strip_autozero", banded(made, AUTOZERO), sorted(autozero_nets), width=PITCH, labels=False,
@@ -153,14 +152,15 @@ def sections(made=None, low=(), high=()):
                   fixed={"vcm": LINES["vcm"], "vbn": LINES["vbn"], "vss": VSS_TRUNK, "pixel_fd": FD_TRUNK,
                          "sc_rst": -PLATE_TRUNK, "sc_sig": PLATE_TRUNK, "vdd": UPPER_VDD},
                   keep=KEEP)
-    return made, autozero, upper
+    if made:
+        raise ValueError(f"instances in no band of the strip: {', '.join(sorted(made))}")
+    return autozero, upper
 
 
 class Strip:
     """The strip's parts stacked from the op-amp side: autozero switches, array, upper devices, capacitors."""
 
     def __init__(self, tech=None):
-        from tuplecolumn.technology import default
         self.tech = tech or default()
         self.made = instances()
         self.array = self.made.pop(ARRAY)
@@ -177,7 +177,6 @@ class Strip:
         return bars
 
     def draw(self):
-        from tuplecolumn.layout import Canvas, label, snap
         tech = self.tech
         canvas = Canvas(f"{NAME}_body", tech.layers)
         array = self.array.cell
@@ -185,7 +184,7 @@ class Strip:
         array_x = snap(-PITCH / 2 + ARRAY_MARGIN - ax0)
 
         # Autozero switches, their terminals under the bars below the array
-        bars_local = {net: box for net, box in self._bars(array_x, 0.0).items()}
+        bars_local = self._bars(array_x, 0.0)
         below = sorted((net for net in bars_local if bars_local[net][1] < 0), key=lambda net: bars_local[net][1])
         above = sorted((net for net in bars_local if bars_local[net][1] >= 0), key=lambda net: -bars_local[net][3])
         outer_low, inner_low = below
@@ -196,7 +195,7 @@ class Strip:
             outer_high: snap(bars_local[outer_high][0] + 0.2),
             inner_high: snap((bars_local[inner_high][0] + bars_local[inner_high][2]) / 2),
         }
-        _, autozero, upper = self._blocks(terminal_x, (outer_low, inner_low), (outer_high, inner_high))
+        autozero, upper = self._blocks(terminal_x, (outer_low, inner_low), (outer_high, inner_high))
         autozero.draw()
         canvas.place(autozero.top, (0, 0))
         low_top = autozero.height
@@ -321,7 +320,6 @@ class Strip:
 
     def _capacitors(self, canvas, base):
         """The column source's and the floating diffusion's capacitors in a row, vcm's above; vss under them."""
-        from tuplecolumn.layout import snap
         edge = snap(-PITCH / 2 + ARRAY_MARGIN + CAP_ENCLOSURE)
         row = snap(base + CAP_GAP)
         load, fd, vcm = (self.caps[name].cell for name in ("load_cap", "pixel_fd_cap", "vcm_cap"))
@@ -373,7 +371,6 @@ class Pitch:
         self.tech = self.strip.tech
 
     def draw(self):
-        from tuplecolumn.layout import Canvas, label, snap
         self.strip.draw()
         body, tech = self.strip.body, self.tech
         canvas = Canvas(PITCH_NAME, tech.layers)
