@@ -282,6 +282,7 @@ class Strip:
             label(self.top, tech.layers, layer, net, box)
         self.height = top
         self.sections = (autozero, upper)
+        self.section_y = (0.0, upper_y)
         return canvas.cell
 
     def _blocks(self, terminal_x, low, high):
