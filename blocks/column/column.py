@@ -141,16 +141,19 @@ class Column:
         lane(detour, strip_trunks["vss"], at["high"])
         rise("vss", strip_trunks["vss"], at["high"] - overlap, strip_y + 0.01)
 
-        # vdd: the op-amp's, the strip's lower piece and the side line on one lane
+        # vdd: the side line from the op-amp's trunk end, which stays clear of inn, and the strip's
+        # lower piece on a lane
         x, top = ends["vdd"]
-        rise("vdd", x, top, at["high"] + overlap)
+        low = snap(top - PAD / 2 - 0.05)
+        via4(x, low)
+        via4(SIDE_VDD, low)
+        line(x, low, SIDE_VDD, low)
         lane(SIDE_VDD, strip_trunks["vdd"], at["high"])
-        self._via3(x, at["high"])
         rise("vdd", strip_trunks["vdd"], at["high"] - overlap, strip_y + 0.01)
 
         # Side vdd up past the array to the upper part's vdd trunk
         upper_x, upper_y = UPPER_VDD[0], snap(strip_y + UPPER_VDD[1])
-        rise("vdd", SIDE_VDD, at["high"] - overlap, upper_y)
+        rise("vdd", SIDE_VDD, low, upper_y)
         via4(SIDE_VDD, upper_y)
         via4(upper_x, upper_y)
         line(SIDE_VDD, upper_y, upper_x, upper_y)
