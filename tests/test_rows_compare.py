@@ -1,4 +1,4 @@
-"""Op-amp rows, schematic against extracted"""
+"""Rows of one cell, schematic against extracted"""
 
 import json
 import re
@@ -9,16 +9,16 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "opamp_compare.py"
-CASES = ROOT / "tests" / "cases" / "opamp_compare"
-FIXTURE = ROOT / "tests" / "fixtures" / "opamp_compare" / "schematic"
+SCRIPT = ROOT / "benches" / "rows_compare.py"
+CASES = ROOT / "tests" / "cases" / "rows_compare"
+FIXTURE = ROOT / "tests" / "fixtures" / "rows_compare" / "opamp_schematic"
 sys.path.insert(0, str(ROOT / "benches"))
-import opamp_compare  # noqa: E402
+import rows_compare  # noqa: E402
 
 
-def run(tmp_path, schematic=CASES / "schematic.csv", extracted=CASES / "extracted.csv", limits=CASES / "limits.toml"):
+def run(tmp_path, schematic=CASES / "schematic.csv", extracted=CASES / "extracted.csv", limits=CASES / "limits.toml", cell="opamp"):
     out = tmp_path / "table.md"
-    result = subprocess.run([sys.executable, str(SCRIPT), "--limits", str(limits), "--schematic", str(schematic),
+    result = subprocess.run([sys.executable, str(SCRIPT), "--limits", str(limits), "--cell", cell, "--schematic", str(schematic),
                              "--extracted", str(extracted), "--run-schematic", "schematic run",
                              "--run-extracted", "extracted run", "--out", str(out)],
                             capture_output=True, text=True, cwd=ROOT)
@@ -29,7 +29,7 @@ def refused(result, out, words):
     assert result.returncode != 0
     assert not out.exists()
     reason = result.stderr.strip()
-    assert len(reason.splitlines()) == 1 and reason.startswith("opamp_compare: ")
+    assert len(reason.splitlines()) == 1 and reason.startswith("rows_compare: ")
     assert words in reason, reason
 
 
@@ -38,20 +38,20 @@ def refused(result, out, words):
 @pytest.mark.parametrize("values, sample", [((58.0, 70.0, 65.0), 1), ((70.0, 65.0, 58.0), 3)])
 def test_min_row_worst_is_lowest(values, sample):
     row = {"min": 60}
-    assert opamp_compare.worst(row, dict(enumerate(values, start=1))) == (sample, 58.0)
+    assert rows_compare.worst(row, dict(enumerate(values, start=1))) == (sample, 58.0)
 
 
 @pytest.mark.parametrize("values, sample", [((2.5, 0.4, 1.1), 1), ((0.4, 1.1, 2.5), 3)])
 def test_max_row_worst_is_highest(values, sample):
     row = {"max": 2}
-    assert opamp_compare.worst(row, dict(enumerate(values, start=1))) == (sample, 2.5)
+    assert rows_compare.worst(row, dict(enumerate(values, start=1))) == (sample, 2.5)
 
 
 @pytest.mark.parametrize("values, sample", [((4.5, -3.0, 1.0), 1), ((-3.0, 1.0, 4.5), 3),
                                             ((-4.8, 4.0, 0.2), 1), ((4.0, 0.2, -4.8), 3)])
 def test_row_with_both_limits_takes_the_nearer(values, sample):
     row = {"min": -5, "max": 5}
-    assert opamp_compare.worst(row, dict(enumerate(values, start=1)))[0] == sample
+    assert rows_compare.worst(row, dict(enumerate(values, start=1)))[0] == sample
 
 
 # Whole table from the hand-written runs
@@ -171,11 +171,11 @@ def test_real_schematic_run(tmp_path):
 
 def test_real_schematic_run_agrees_with_signoff_items():
     limits = ROOT / "signoff" / "column.limits.toml"
-    wanted = {row["name"]: row for row in opamp_compare.rows(limits)}
-    values = opamp_compare.samples(FIXTURE, "schematic", wanted)
+    wanted = {row["name"]: row for row in rows_compare.rows(limits, "opamp")}
+    values = rows_compare.samples(FIXTURE, "schematic", wanted)
     items = {item["name"]: item for item in json.loads((FIXTURE / "report.json").read_text())["checks"]["spec"]["items"]}
     for name, row in wanted.items():
-        ours = min(((opamp_compare.margin(row, value), corner, sample, value)
+        ours = min(((rows_compare.margin(row, value), corner, sample, value)
                     for (row_name, corner), group in values.items() if row_name == name
                     for sample, value in group.items()))
         match = re.match(r"(\S+) \S+ \(.*\) at (\w+) sample (\d+);", items[f"{name}/schematic"]["text"])
@@ -186,3 +186,26 @@ def test_real_schematic_run_agrees_with_signoff_items():
 def test_schematic_run_is_not_an_extracted_one(tmp_path):
     refused(*run(tmp_path, schematic=FIXTURE, extracted=FIXTURE, limits=ROOT / "signoff" / "column.limits.toml"),
             "opamp_dc_gain was simulated on the schematic netlist, and the extracted run must be on the layout one")
+
+
+def test_cell_is_required(tmp_path):
+    out = tmp_path / "table.md"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--limits", str(CASES / "limits.toml"),
+                             "--schematic", str(CASES / "schematic.csv"), "--extracted", str(CASES / "extracted.csv"),
+                             "--run-schematic", "s", "--run-extracted", "e", "--out", str(out)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0 and "--cell" in result.stderr
+    assert not out.exists()
+
+
+def test_cell_without_rows_fails(tmp_path):
+    refused(*run(tmp_path, cell="strip"), "has no binding row about strip")
+
+
+def test_opamp_page_heading_is_as_written():
+    page = (ROOT / "doc" / "opamp_rows.md").read_text().splitlines()
+    runs = re.fullmatch(r"Schematic: (.*)\. Extracted: (.*)\.", page[4])
+    assert runs, page[4]
+    wanted = {row["name"]: row for row in rows_compare.rows(ROOT / "signoff" / "column.limits.toml", "opamp")}
+    assert rows_compare.heading("opamp", wanted, runs[1], runs[2]) == page[:8]
+    assert [line.split(" | ")[0][2:] for line in page[8:]] == [name for name in wanted for _ in range(3)]

@@ -1,4 +1,4 @@
-"""Op-amp rows, schematic against extracted"""
+"""Rows of one cell, schematic against extracted"""
 
 import argparse
 import csv
@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CELL = "opamp"
+TITLES = {"opamp": "Op-amp", "column": "Column"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(\w+) sample (\d+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -19,8 +19,8 @@ class Refused(Exception):
     pass
 
 
-def rows(limits):
-    """The binding op-amp rows of the specification, each with its corners and sample count."""
+def rows(limits, cell):
+    """The binding rows of one cell in the specification, each with its corners and sample count."""
     try:
         with open(limits, "rb") as file:
             table = tomllib.load(file)
@@ -28,7 +28,7 @@ def rows(limits):
         raise Refused(f"{limits} cannot be read: {error}") from None
     found = []
     for row in table.get("spec", []):
-        if row.get("cell") != CELL or row.get("stretch"):
+        if row.get("cell") != cell or row.get("stretch"):
             continue
         name = row.get("name", "?")
 
@@ -48,7 +48,7 @@ def rows(limits):
             raise Refused(f"{limits}: row {name} lists no corners")
         found.append(row)
     if not found:
-        raise Refused(f"{limits} has no binding row about {CELL}")
+        raise Refused(f"{limits} has no binding row about {cell}")
     return found
 
 
@@ -130,7 +130,7 @@ def samples(path, kind, wanted):
                 raise Refused(f"{path} has no values of row {name} at corner {corner}")
             if count != row["samples"]:
                 raise Refused(f"{path} has {count} samples of {name} at {corner}, and the row asks for {row['samples']}")
-    print(f"opamp_compare: {kind}: {sum(map(len, found.values()))} values of {len(wanted)} rows from {path}")
+    print(f"rows_compare: {kind}: {sum(map(len, found.values()))} values of {len(wanted)} rows from {path}")
     return found
 
 
@@ -148,15 +148,19 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def table(wanted, schematic, extracted, run_schematic, run_extracted):
-    lines = ["# Op-amp rows before and after layout", "",
-             "Written by `benches/opamp_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per "
-             "corner is the one with the least margin. Samples are numbered as signoff numbers them. The "
-             "extracted netlist holds its devices in another order, so a sample number need not be the same "
-             "mismatch draw in both runs.", "",
-             f"Schematic: {run_schematic}. Extracted: {run_extracted}.", "",
-             "| Row | Corner | Limit | Schematic worst | Sample | Margin | Extracted worst | Sample | Margin | Change |",
+def heading(cell, wanted, run_schematic, run_extracted):
+    return [f"# {TITLES.get(cell, cell)} rows before and after layout", "",
+            "Written by `benches/rows_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per "
+            "corner is the one with the least margin. Samples are numbered as signoff numbers them. The "
+            "extracted netlist holds its devices in another order, so a sample number need not be the same "
+            "mismatch draw in both runs.", "",
+            f"Schematic: {run_schematic}. Extracted: {run_extracted}.", "",
+            "| Row | Corner | Limit | Schematic worst | Sample | Margin | Extracted worst | Sample | Margin | Change |",
              "|---|---|---|---|---|---|---|---|---|---|"]
+
+
+def table(cell, wanted, schematic, extracted, run_schematic, run_extracted):
+    lines = heading(cell, wanted, run_schematic, run_extracted)
     for name, row in wanted.items():
         for corner in row["corners"]:
             before = worst(row, schematic[name, corner])
@@ -171,7 +175,8 @@ def table(wanted, schematic, extracted, run_schematic, run_extracted):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--limits", required=True, help="the specification, for the op-amp's rows")
+    parser.add_argument("--limits", required=True, help="the specification")
+    parser.add_argument("--cell", required=True, help="the cell whose rows are compared, such as opamp or column")
     parser.add_argument("--schematic", required=True, help="values.csv of a schematic run, or its run folder")
     parser.add_argument("--extracted", required=True, help="values.csv of an extracted run, or its run folder")
     parser.add_argument("--run-schematic", required=True, help="words naming the schematic run")
@@ -181,15 +186,15 @@ def main(argv=None):
 
     # Read both runs before writing anything
     try:
-        wanted = {row["name"]: row for row in rows(args.limits)}
+        wanted = {row["name"]: row for row in rows(args.limits, args.cell)}
         schematic = samples(args.schematic, "schematic", wanted)
         extracted = samples(args.extracted, "extracted", wanted)
     except Refused as error:
-        print(f"opamp_compare: {error}", file=sys.stderr)
+        print(f"rows_compare: {error}", file=sys.stderr)
         return 1
 
-    Path(args.out).write_text(table(wanted, schematic, extracted, args.run_schematic, args.run_extracted))
-    print(f"opamp_compare: wrote {args.out}")
+    Path(args.out).write_text(table(args.cell, wanted, schematic, extracted, args.run_schematic, args.run_extracted))
+    print(f"rows_compare: wrote {args.out}")
     return 0
 
 

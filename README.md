@@ -242,7 +242,7 @@ The column decks share `benches/column_cycle.inc` (the supplies, the row timing 
 
 The op-amp and the strip are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip` and `strip_pitch`. The strip's `vdd` is in two labelled pieces that the column joins, which `joined` in the configuration states. It holds the op-amp's rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column is not laid out as one cell yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
-`benches/opamp_compare.py` writes the table of the op-amp rows' worst samples on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing.
+`benches/rows_compare.py --cell opamp` writes the table of the op-amp rows' worst samples on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing.
 
 ## Analysis
 

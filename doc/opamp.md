@@ -63,7 +63,7 @@ The op-amp does not fit the 25 um column pitch. Its width is set by the bias cor
 
 `opamp_ac` closes the DC loop through 1 MH inductors from each output to the opposite input, so the operating point is the autozero one, and brings in the AC drive through 1 F capacitors. Each output carries 1 pF. It prints the gain between the two inputs and the two outputs, and a failed measure leaves a figure unprinted, which voids the run. `pole2_mhz` is where the gain's phase passes -135 deg, near the non-dominant pole since the dominant one gives 90 deg long before. `ibias_ua` is the current of one unit of the core's diode (8 um x 4 um) on `vbn` with half the supply on its drain, as the column current source will copy it, and `idd_ua` is the op-amp's supply current.
 
-The table gives each row's range over 20 mismatch samples. The schematic figures are from `signoff sim signoff/column.toml opamp_ac --schematic --samples 20` and the extracted ones from `signoff run signoff/column.toml`, both on the sources of commit `29ec201`, on 2026-12-24. Each row's worst sample per corner is in `doc/opamp_rows.md`, which `benches/opamp_compare.py` writes from the two runs' `values.csv`.
+The table gives each row's range over 20 mismatch samples. The schematic figures are from `signoff sim signoff/column.toml opamp_ac --schematic --samples 20` and the extracted ones from `signoff run signoff/column.toml`, both on the sources of commit `29ec201`, on 2026-12-24. Each row's worst sample per corner is in `doc/opamp_rows.md`, which `benches/rows_compare.py --cell opamp` writes from the two runs' `values.csv`.
 
 | corner | DC gain, dB | UGBW, MHz | phase margin, deg |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Op-amp rows before and after layout
 
-Written by `benches/opamp_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per corner is the one with the least margin. Samples are numbered as signoff numbers them. The extracted netlist holds its devices in another order, so a sample number need not be the same mismatch draw in both runs.
+Written by `benches/rows_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per corner is the one with the least margin. Samples are numbered as signoff numbers them. The extracted netlist holds its devices in another order, so a sample number need not be the same mismatch draw in both runs.
 
 Schematic: signoff sim signoff/column.toml opamp_ac --schematic --samples 20 on the sources of commit 29ec201. Extracted: signoff run signoff/column.toml on the sources of commit 29ec201, extracted by Magic with parasitics c.
 
