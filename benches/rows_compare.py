@@ -10,7 +10,7 @@ from pathlib import Path
 
 TITLES = {"opamp": "Op-amp", "column": "Column"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(\w+) sample (\d+)")
+WHERE = re.compile(r"(\w+)((?: \S+=\S+)*) sample (\d+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NETLIST = {"schematic": "schematic", "extracted": "layout"}
 
@@ -40,7 +40,7 @@ def rows(limits, cell):
             raise Refused(f"{limits}: row {name} has a limit that is not a number")
         if row.get("statistic", "worst") != "worst":
             raise Refused(f"{limits}: row {name} is judged by its {row['statistic']}, not by each sample")
-        if "at" in row:
+        if conditions(row) is None:
             raise Refused(f"{limits}: row {name} runs at several conditions, which this table does not split")
         if type(row.get("samples")) is not int or row["samples"] < 1:
             raise Refused(f"{limits}: row {name} has no mismatch samples")
@@ -50,6 +50,23 @@ def rows(limits, cell):
     if not found:
         raise Refused(f"{limits} has no binding row about {cell}")
     return found
+
+
+def conditions(row):
+    """The row's one set of conditions as signoff writes it after the corner (' vdd=1.8'), or None for several."""
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        return None
+    words = []
+    for key, value in sorted(at.items()):
+        if isinstance(value, list):
+            if len(value) != 1:
+                return None
+            value = value[0]
+        if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+            return None
+        words.append(f" {key.lower()}={value}")
+    return "".join(words)
 
 
 def margin(row, value):
@@ -104,9 +121,9 @@ def samples(path, kind, wanted):
         if unit != row.get("unit", ""):
             raise Refused(f"{path} line {number}: {name} is in {unit!r}, and the limits give {row.get('unit', '')!r}")
         match = WHERE.fullmatch(where)
-        if not match:
-            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER sample N'")
-        corner, sample = match.group(1), int(match.group(2))
+        if not match or match.group(2) != conditions(row):
+            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER{conditions(row)} sample N'")
+        corner, sample = match.group(1), int(match.group(3))
         if corner not in row["corners"]:
             raise Refused(f"{path} line {number}: {name} has no corner {corner} in the limits")
 
@@ -149,14 +166,16 @@ def limit_text(row):
 
 
 def heading(cell, wanted, run_schematic, run_extracted):
-    return [f"# {TITLES.get(cell, cell)} rows before and after layout", "",
-            "Written by `benches/rows_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per "
-            "corner is the one with the least margin. Samples are numbered as signoff numbers them. The "
-            "extracted netlist holds its devices in another order, so a sample number need not be the same "
-            "mismatch draw in both runs.", "",
+    words = ["Written by `benches/rows_compare.py` from the two runs named below; regenerate it rather than edit it. Each "
+             "row's worst sample per corner is the one with the least margin. Samples are numbered as signoff numbers "
+             "them. The extracted netlist holds its devices in another order, so a sample number need not be the same "
+             "mismatch draw in both runs."]
+    if any(conditions(row) for row in wanted.values()):
+        words.append("A row run at conditions of its own, such as a fixed supply, names them after the corner as signoff does.")
+    return [f"# {TITLES.get(cell, cell)} rows before and after layout", "", " ".join(words), "",
             f"Schematic: {run_schematic}. Extracted: {run_extracted}.", "",
             "| Row | Corner | Limit | Schematic worst | Sample | Margin | Extracted worst | Sample | Margin | Change |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+            "|---|---|---|---|---|---|---|---|---|---|"]
 
 
 def table(cell, wanted, schematic, extracted, run_schematic, run_extracted):
@@ -165,7 +184,7 @@ def table(cell, wanted, schematic, extracted, run_schematic, run_extracted):
         for corner in row["corners"]:
             before = worst(row, schematic[name, corner])
             after = worst(row, extracted[name, corner])
-            cells = [name, corner, limit_text(row)]
+            cells = [name, corner + conditions(row), limit_text(row)]
             for sample, value in (before, after):
                 cells += [f"{value:.5g}", str(sample), f"{margin(row, value):+.5g}"]
             cells.append(f"{after[1] - before[1]:+.4g}")

@@ -75,6 +75,56 @@ def test_table_of_both_runs(tmp_path):
     assert "column_gain" not in text and "opamp_noise" not in text
 
 
+def run_column(tmp_path, schematic=CASES / "column_schematic.csv", extracted=CASES / "column_extracted.csv",
+               limits=CASES / "column_limits.toml"):
+    return run(tmp_path, schematic, extracted, limits, cell="column")
+
+
+def test_column_table_of_both_runs(tmp_path):
+    result, out = run_column(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert text.startswith("# Column rows before and after layout\n")
+    assert "names them after the corner" in text
+    expected = [
+        "| column_psrr | tt | at least 40 dB | 43.2 | 2 | +3.2 | 39.95 | 3 | -0.05 | -3.25 |",
+        "| column_psrr | slow_hot | at least 40 dB | 51.8 | 3 | +11.8 | 51 | 2 | +11 | -0.8 |",
+        "| sc_gain_error | tt | -1 to 1 % | -0.35 | 2 | +0.65 | -0.55 | 2 | +0.45 | -0.2 |",
+        "| sc_gain_error | slow_hot | -1 to 1 % | 0.41 | 2 | +0.59 | 1.02 | 1 | -0.02 | +0.61 |",
+        "| column_current | tt vdd=1.8 | at most 60 uA | 45.2 | 2 | +14.8 | 44.6 | 3 | +15.4 | -0.6 |",
+        "| column_current | slow_hot vdd=1.8 | at most 60 uA | 47.5 | 3 | +12.5 | 48.2 | 1 | +11.8 | +0.7 |",
+    ]
+    assert [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Row")] == expected
+    assert "opamp_dc_gain" not in text and "read_noise" not in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("column_current,tt vdd=1.8 sample 2,", "column_current,tt vdd=1.62 sample 2,", "is not 'CORNER vdd=1.8 sample N'"),
+    ("column_current,tt vdd=1.8 sample 2,", "column_current,tt sample 2,", "is not 'CORNER vdd=1.8 sample N'"),
+    ("sc_gain_error,tt sample 2,", "sc_gain_error,tt vdd=1.8 sample 2,", "is not 'CORNER sample N'"),
+])
+def test_line_at_other_conditions_fails(tmp_path, old, new, words):
+    text = (CASES / "column_extracted.csv").read_text()
+    assert old in text
+    (tmp_path / "garbled.csv").write_text(text.replace(old, new, 1))
+    refused(*run_column(tmp_path, extracted=tmp_path / "garbled.csv"), words)
+
+
+@pytest.mark.parametrize("at", ["{vdd = [1.62, 1.98]}", "{vdd = 1.8, temp = [-40, 85]}", "{vdd = true}", '"vdd"'])
+def test_row_at_several_conditions_fails(tmp_path, at):
+    text = (CASES / "column_limits.toml").read_text()
+    (tmp_path / "limits.toml").write_text(text.replace("at = {vdd = 1.8}", f"at = {at}"))
+    refused(*run_column(tmp_path, limits=tmp_path / "limits.toml"),
+            "row column_current runs at several conditions, which this table does not split")
+
+
+def test_conditions_are_written_as_signoff_writes_them():
+    assert rows_compare.conditions({}) == ""
+    assert rows_compare.conditions({"at": {"vdd": 1.8}}) == " vdd=1.8"
+    assert rows_compare.conditions({"at": {"vdd": [1.8], "Temp": -40}}) == " temp=-40 vdd=1.8"
+
+
 # Missing or garbled runs
 
 @pytest.mark.parametrize("name, words", [
