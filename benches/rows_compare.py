@@ -11,6 +11,8 @@ from pathlib import Path
 TITLES = {"opamp": "Op-amp", "column": "Column"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(\w+)((?: \S+=\S+)*) sample (\d+)")
+SIGMA = re.compile(r"(\w+)((?: \S+=\S+)*), sigma of (\d+) samples")
+STATISTICS = ("worst", "sigma")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NETLIST = {"schematic": "schematic", "extracted": "layout"}
 
@@ -38,8 +40,8 @@ def rows(limits, cell):
             raise Refused(f"{limits}: row {name} has neither min nor max")
         if not all(isinstance(bound, (int, float)) and not isinstance(bound, bool) for bound in bounds):
             raise Refused(f"{limits}: row {name} has a limit that is not a number")
-        if row.get("statistic", "worst") != "worst":
-            raise Refused(f"{limits}: row {name} is judged by its {row['statistic']}, not by each sample")
+        if row.get("statistic", "worst") not in STATISTICS:
+            raise Refused(f"{limits}: row {name} is judged by its {row['statistic']}, not by each sample or their sigma")
         if conditions(row) is None:
             raise Refused(f"{limits}: row {name} runs at several conditions, which this table does not split")
         if type(row.get("samples")) is not int or row["samples"] < 1:
@@ -95,7 +97,10 @@ def values_file(path):
 
 
 def samples(path, kind, wanted):
-    """{(row, corner): {sample: value}} for the wanted rows, from one values.csv."""
+    """{(row, corner): {sample: value}} for the wanted rows, from one values.csv.
+
+    A row judged by its sigma has one entry a corner, {'sigma of N': value}.
+    """
     path = values_file(path)
     try:
         with open(path, newline="") as file:
@@ -120,10 +125,12 @@ def samples(path, kind, wanted):
                           f"and the {kind} run must be on the {NETLIST[kind]} one")
         if unit != row.get("unit", ""):
             raise Refused(f"{path} line {number}: {name} is in {unit!r}, and the limits give {row.get('unit', '')!r}")
-        match = WHERE.fullmatch(where)
+        sigma = row.get("statistic") == "sigma"
+        pattern, form = (SIGMA, ", sigma of N samples") if sigma else (WHERE, " sample N")
+        match = pattern.fullmatch(where)
         if not match or match.group(2) != conditions(row):
-            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER{conditions(row)} sample N'")
-        corner, sample = match.group(1), int(match.group(3))
+            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER{conditions(row)}{form}'")
+        corner = match.group(1)
         if corner not in row["corners"]:
             raise Refused(f"{path} line {number}: {name} has no corner {corner} in the limits")
 
@@ -132,10 +139,21 @@ def samples(path, kind, wanted):
         if not math.isfinite(value):
             raise Refused(f"{path} line {number}: {name} at {where} is not a finite number: {text!r}")
 
+        # Keep a sample, or the corner's one sigma over the row's own count of samples
         group = found.setdefault((name, corner), {})
-        if sample in group:
-            raise Refused(f"{path} line {number}: {name} has {corner} sample {sample} twice")
-        group[sample] = value
+        if sigma:
+            count = int(match.group(3))
+            if group:
+                raise Refused(f"{path} line {number}: {name} has its sigma at {corner} twice")
+            if count != row["samples"]:
+                raise Refused(f"{path} line {number}: {name} at {corner} is the sigma of {count} samples, "
+                              f"and the row asks for {row['samples']}")
+            group[f"sigma of {count}"] = value
+        else:
+            sample = int(match.group(3))
+            if sample in group:
+                raise Refused(f"{path} line {number}: {name} has {corner} sample {sample} twice")
+            group[sample] = value
 
     # Check every row and corner, and its count of samples
     for name, row in wanted.items():
@@ -145,7 +163,7 @@ def samples(path, kind, wanted):
             count = len(found.get((name, corner), {}))
             if count == 0:
                 raise Refused(f"{path} has no values of row {name} at corner {corner}")
-            if count != row["samples"]:
+            if row.get("statistic") != "sigma" and count != row["samples"]:
                 raise Refused(f"{path} has {count} samples of {name} at {corner}, and the row asks for {row['samples']}")
     print(f"rows_compare: {kind}: {sum(map(len, found.values()))} values of {len(wanted)} rows from {path}")
     return found
@@ -170,6 +188,9 @@ def heading(cell, wanted, run_schematic, run_extracted):
              "row's worst sample per corner is the one with the least margin. Samples are numbered as signoff numbers "
              "them. The extracted netlist holds its devices in another order, so a sample number need not be the same "
              "mismatch draw in both runs."]
+    if any(row.get("statistic") == "sigma" for row in wanted.values()):
+        words.append("A row judged by the sigma of its samples gives that sigma at each corner in place of a worst "
+                     "sample, with its margin to the limit.")
     if any(conditions(row) for row in wanted.values()):
         words.append("A row run at conditions of its own, such as a fixed supply, names them after the corner as signoff does.")
     return [f"# {TITLES.get(cell, cell)} rows before and after layout", "", " ".join(words), "",

@@ -35,6 +35,8 @@ def refused(result, out, words):
 
 # Worst sample of each kind of row
 
+COLUMN = {row["name"]: row for row in rows_compare.rows(ROOT / "signoff" / "column.limits.toml", "column")}
+
 @pytest.mark.parametrize("values, sample", [((58.0, 70.0, 65.0), 1), ((70.0, 65.0, 58.0), 3)])
 def test_min_row_worst_is_lowest(values, sample):
     row = {"min": 60}
@@ -52,6 +54,23 @@ def test_max_row_worst_is_highest(values, sample):
 def test_row_with_both_limits_takes_the_nearer(values, sample):
     row = {"min": -5, "max": 5}
     assert rows_compare.worst(row, dict(enumerate(values, start=1)))[0] == sample
+
+
+@pytest.mark.parametrize("values, sample", [((61.0, 43.7, 52.4), 1), ((43.7, 52.4, 61.0), 3)])
+def test_column_current_worst_is_highest(values, sample):
+    assert rows_compare.worst(COLUMN["column_current"], dict(enumerate(values, start=1))) == (sample, 61.0)
+
+
+@pytest.mark.parametrize("values, sample", [((0.8, -0.5, 0.1), 1), ((-0.5, 0.1, 0.8), 3),
+                                            ((-1.02, 0.95, 0.0), 1), ((0.95, 0.0, -1.02), 3)])
+def test_sc_gain_error_worst_is_nearer_either_limit(values, sample):
+    assert rows_compare.worst(COLUMN["sc_gain_error"], dict(enumerate(values, start=1)))[0] == sample
+
+
+def test_column_rows_of_the_specification():
+    assert list(COLUMN) == ["column_psrr", "column_offset", "sc_gain_error", "column_current"]
+    assert COLUMN["column_offset"]["statistic"] == "sigma"
+    assert rows_compare.conditions(COLUMN["column_current"]) == " vdd=1.8"
 
 
 # Whole table from the hand-written runs
@@ -86,10 +105,12 @@ def test_column_table_of_both_runs(tmp_path):
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert text.startswith("# Column rows before and after layout\n")
-    assert "names them after the corner" in text
+    assert "names them after the corner" in text and "gives that sigma at each corner" in text
     expected = [
         "| column_psrr | tt | at least 40 dB | 43.2 | 2 | +3.2 | 39.95 | 3 | -0.05 | -3.25 |",
         "| column_psrr | slow_hot | at least 40 dB | 51.8 | 3 | +11.8 | 51 | 2 | +11 | -0.8 |",
+        "| column_offset | tt | at most 3 mV | 1.72 | sigma of 3 | +1.28 | 2.41 | sigma of 3 | +0.59 | +0.69 |",
+        "| column_offset | slow_hot | at most 3 mV | 1.98 | sigma of 3 | +1.02 | 1.95 | sigma of 3 | +1.05 | -0.03 |",
         "| sc_gain_error | tt | -1 to 1 % | -0.35 | 2 | +0.65 | -0.55 | 2 | +0.45 | -0.2 |",
         "| sc_gain_error | slow_hot | -1 to 1 % | 0.41 | 2 | +0.59 | 1.02 | 1 | -0.02 | +0.61 |",
         "| column_current | tt vdd=1.8 | at most 60 uA | 45.2 | 2 | +14.8 | 44.6 | 3 | +15.4 | -0.6 |",
@@ -109,6 +130,42 @@ def test_line_at_other_conditions_fails(tmp_path, old, new, words):
     assert old in text
     (tmp_path / "garbled.csv").write_text(text.replace(old, new, 1))
     refused(*run_column(tmp_path, extracted=tmp_path / "garbled.csv"), words)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"tt, sigma of 3 samples",2.41,', '"tt, sigma of 4 samples",2.41,',
+     "column_offset at tt is the sigma of 4 samples, and the row asks for 3"),
+    ('"tt, sigma of 3 samples",2.41,', '"tt, sigma of 2 samples",2.41,',
+     "column_offset at tt is the sigma of 2 samples, and the row asks for 3"),
+    ('column_offset,"slow_hot, sigma of 3 samples",1.95,mV,layout\n', "", "no values of row column_offset at corner slow_hot"),
+    ('"tt, sigma of 3 samples",2.41,', '"tt, sigma of 3 samples",2.4l,', "is not a finite number: '2.4l'"),
+    ('"tt, sigma of 3 samples",2.41,', '"tt, sigma of 3 samples",nan,', "is not a finite number: 'nan'"),
+    ('"slow_hot, sigma of 3 samples",1.95,', '"tt, sigma of 3 samples",1.95,', "column_offset has its sigma at tt twice"),
+    ('"tt, sigma of 3 samples",2.41,', '"tt, mean of 3 samples",2.41,', "is not 'CORNER, sigma of N samples'"),
+    ('"tt, sigma of 3 samples",2.41,', "tt sample 1,2.41,", "is not 'CORNER, sigma of N samples'"),
+    ("sc_gain_error,tt sample 2,", 'sc_gain_error,"tt, sigma of 3 samples",', "is not 'CORNER sample N'"),
+    ('"tt, sigma of 3 samples",2.41,mV', '"tt, sigma of 3 samples",2.41,uV', "is in 'uV'"),
+])
+def test_garbled_sigma_line_fails(tmp_path, old, new, words):
+    text = (CASES / "column_extracted.csv").read_text()
+    assert old in text
+    (tmp_path / "garbled.csv").write_text(text.replace(old, new, 1))
+    refused(*run_column(tmp_path, extracted=tmp_path / "garbled.csv"), words)
+
+
+def test_sigma_corner_missing_from_schematic_run_fails(tmp_path):
+    text = (CASES / "column_schematic.csv").read_text()
+    line = 'column_offset,"tt, sigma of 3 samples",1.72,mV,schematic\n'
+    assert line in text
+    (tmp_path / "schematic.csv").write_text(text.replace(line, ""))
+    refused(*run_column(tmp_path, schematic=tmp_path / "schematic.csv"), "no values of row column_offset at corner tt")
+
+
+@pytest.mark.parametrize("statistic", ["mean", "3sigma", "sigma/mean"])
+def test_other_statistic_fails(tmp_path, statistic):
+    text = (CASES / "column_limits.toml").read_text()
+    (tmp_path / "limits.toml").write_text(text.replace('statistic = "sigma"', f'statistic = "{statistic}"'))
+    refused(*run_column(tmp_path, limits=tmp_path / "limits.toml"), f"row column_offset is judged by its {statistic}")
 
 
 @pytest.mark.parametrize("at", ["{vdd = [1.62, 1.98]}", "{vdd = 1.8, temp = [-40, 85]}", "{vdd = true}", '"vdd"'])

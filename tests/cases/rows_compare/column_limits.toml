@@ -1,4 +1,4 @@
-# Column rows for the comparison tests: a min row, a row with both limits and a max row held at one supply
+# Column rows for the comparison tests: a min row, a sigma row, a row with both limits and a max row held at one supply
 
 kind = "analog"
 kit = "sky130"
@@ -23,6 +23,17 @@ figure = "column_psrr.psrr_db"
 cell = "column"
 min = 40
 unit = "dB"
+samples = 3
+corners = ["tt", "slow_hot"]
+reason = "the same fixed-seed mismatch samples run at every corner"
+
+[[spec]]
+name = "column_offset"
+figure = "column_tran.offset_mv"
+cell = "column"
+max = 3
+unit = "mV"
+statistic = "sigma"
 samples = 3
 corners = ["tt", "slow_hot"]
 reason = "the same fixed-seed mismatch samples run at every corner"
