@@ -1,5 +1,6 @@
 """Rows of one cell, schematic against extracted"""
 
+import csv
 import json
 import re
 import subprocess
@@ -316,3 +317,70 @@ def test_opamp_page_heading_is_as_written():
     wanted = {row["name"]: row for row in rows_compare.rows(ROOT / "signoff" / "column.limits.toml", "opamp")}
     assert rows_compare.heading("opamp", wanted, runs[1], runs[2]) == page[:8]
     assert [line.split(" | ")[0][2:] for line in page[8:]] == [name for name in wanted for _ in range(3)]
+
+
+# The column's schematic run as signoff wrote it
+
+COLUMN_FIXTURE = ROOT / "tests" / "fixtures" / "rows_compare" / "column_schematic"
+
+
+def column_moved_to_layout(tmp_path):
+    """The fixture's column values moved onto the layout netlist, with 2 uA more at slow_hot and 0.5 mV more sigma at tt."""
+    with open(COLUMN_FIXTURE / "spec" / "values.csv", newline="") as file:
+        lines = list(csv.reader(file))
+    for line in lines[1:]:
+        if line[0] not in COLUMN:
+            continue
+        assert line[4] == "schematic", line
+        line[4] = "layout"
+        if line[0] == "column_current" and line[1].startswith("slow_hot "):
+            line[2] = repr(float(line[2]) + 2.0)
+        if line[0] == "column_offset" and line[1].startswith("tt,"):
+            line[2] = repr(float(line[2]) + 0.5)
+    path = tmp_path / "values.csv"
+    with open(path, "w", newline="") as file:
+        csv.writer(file).writerows(lines)
+    return path
+
+
+def test_real_column_schematic_run(tmp_path):
+    result, out = run(tmp_path, schematic=COLUMN_FIXTURE, extracted=column_moved_to_layout(tmp_path),
+                      limits=ROOT / "signoff" / "column.limits.toml", cell="column")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("183 values of 4 rows") == 2
+    body = [line for line in out.read_text().splitlines() if line.startswith("| ") and not line.startswith("| Row")]
+    assert [line.split(" | ")[0][2:] for line in body] == [name for name in COLUMN for _ in range(3)]
+    assert "| column_psrr | fast_cold | at least 40 dB | 43.196 | 1 | +3.196 | 43.196 | 1 | +3.196 | +0 |" in body
+    assert ("| column_offset | tt | at most 3 mV | 1.724 | sigma of 20 | +1.276 | 2.224 | sigma of 20 | +0.77596 | +0.5 |"
+            in body)
+    assert "| sc_gain_error | slow_hot | -1 to 1 % | -0.1179 | 9 | +0.8821 | -0.1179 | 9 | +0.8821 | +0 |" in body
+    assert ("| column_current | slow_hot vdd=1.8 | at most 60 uA | 45.151 | 17 | +14.849 | 47.151 | 17 | +12.849 | +2 |"
+            in body)
+
+
+def test_real_column_schematic_run_agrees_with_signoff_items():
+    values = rows_compare.samples(COLUMN_FIXTURE, "schematic", COLUMN)
+    report = json.loads((COLUMN_FIXTURE / "report.json").read_text())
+    items = {item["name"]: item["text"] for item in report["checks"]["spec"]["items"]}
+    for name, row in COLUMN.items():
+        after = rows_compare.conditions(row)
+        ours = min((rows_compare.margin(row, value), corner, sample, value)
+                   for (row_name, corner), group in values.items() if row_name == name
+                   for sample, value in group.items())
+        where = f"{ours[1]}{after}, {ours[2]} samples" if isinstance(ours[2], str) else f"{ours[1]}{after} sample {ours[2]}"
+        match = re.match(r"(\S+) \S+ \(.*\) at (.*?);", items[f"{name}/schematic"])
+        assert match, items[f"{name}/schematic"]
+        assert (float(match[1]), match[2]) == (float(f"{ours[3]:.6g}"), where)
+
+
+def test_column_schematic_run_is_not_an_extracted_one(tmp_path):
+    refused(*run(tmp_path, schematic=COLUMN_FIXTURE, extracted=COLUMN_FIXTURE,
+                 limits=ROOT / "signoff" / "column.limits.toml", cell="column"),
+            "column_psrr was simulated on the schematic netlist, and the extracted run must be on the layout one")
+
+
+def test_column_schematic_run_holds_the_opamp_on_its_layout(tmp_path):
+    refused(*run(tmp_path, schematic=COLUMN_FIXTURE, extracted=COLUMN_FIXTURE,
+                 limits=ROOT / "signoff" / "column.limits.toml", cell="opamp"),
+            "opamp_dc_gain was simulated on the layout netlist, and the schematic run must be on the schematic one")
