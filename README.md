@@ -242,7 +242,13 @@ The column decks share `benches/column_cycle.inc` (the supplies, the row timing 
 
 The op-amp and the strip are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip` and `strip_pitch`. The strip's `vdd` is in two labelled pieces that the column joins, which `joined` in the configuration states. It holds the op-amp's rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column is not laid out as one cell yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
-`benches/rows_compare.py --cell opamp` writes the table of the op-amp rows' worst samples on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing.
+`benches/rows_compare.py` writes the table of one cell's rows on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing. With `--cell opamp` it gives each row's worst sample and writes `doc/opamp_rows.md`. With `--cell column` it writes `doc/column_rows.md`, which does not exist yet because the column has no extracted run. That table gives `column_offset`'s sigma at each corner in place of a worst sample, and reads `column_current` at its own 1.8 V supply. Once you have both runs, you write it with:
+
+    .venv/bin/python benches/rows_compare.py --cell column --limits signoff/column.limits.toml \
+        --schematic SCHEMATIC_VALUES --extracted EXTRACTED_VALUES \
+        --run-schematic "SCHEMATIC_RUN_WORDS" --run-extracted "EXTRACTED_RUN_WORDS" --out doc/column_rows.md
+
+Each run is given as its signoff folder or its `spec/values.csv`, and the words name its command and commit. Every signoff run empties `build/signoff/column/` first, so copy the first run's `values.csv` elsewhere before you start the second.
 
 ## Analysis
 
