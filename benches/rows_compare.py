@@ -34,7 +34,7 @@ def rows(limits, cell):
             continue
         name = row.get("name", "?")
 
-        # Refuse rows whose values.csv lines carry no single sample each
+        # Refuse rows that this table cannot give
         bounds = [row[key] for key in ("min", "max") if key in row]
         if not bounds:
             raise Refused(f"{limits}: row {name} has neither min nor max")
