@@ -1,4 +1,4 @@
-"""Op-amp rows, schematic against extracted"""
+"""Rows of one cell, schematic against extracted"""
 
 import argparse
 import csv
@@ -8,9 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-CELL = "opamp"
+TITLES = {"opamp": "Op-amp", "column": "Column"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(\w+) sample (\d+)")
+WHERE = re.compile(r"(\w+)((?: \S+=\S+)*) sample (\d+)")
+SIGMA = re.compile(r"(\w+)((?: \S+=\S+)*), sigma of (\d+) samples")
+STATISTICS = ("worst", "sigma")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NETLIST = {"schematic": "schematic", "extracted": "layout"}
 
@@ -19,8 +21,8 @@ class Refused(Exception):
     pass
 
 
-def rows(limits):
-    """The binding op-amp rows of the specification, each with its corners and sample count."""
+def rows(limits, cell):
+    """The binding rows of one cell in the specification, each with its corners and sample count."""
     try:
         with open(limits, "rb") as file:
             table = tomllib.load(file)
@@ -28,19 +30,19 @@ def rows(limits):
         raise Refused(f"{limits} cannot be read: {error}") from None
     found = []
     for row in table.get("spec", []):
-        if row.get("cell") != CELL or row.get("stretch"):
+        if row.get("cell") != cell or row.get("stretch"):
             continue
         name = row.get("name", "?")
 
-        # Refuse rows whose values.csv lines carry no single sample each
+        # Refuse rows that this table cannot give
         bounds = [row[key] for key in ("min", "max") if key in row]
         if not bounds:
             raise Refused(f"{limits}: row {name} has neither min nor max")
         if not all(isinstance(bound, (int, float)) and not isinstance(bound, bool) for bound in bounds):
             raise Refused(f"{limits}: row {name} has a limit that is not a number")
-        if row.get("statistic", "worst") != "worst":
-            raise Refused(f"{limits}: row {name} is judged by its {row['statistic']}, not by each sample")
-        if "at" in row:
+        if row.get("statistic", "worst") not in STATISTICS:
+            raise Refused(f"{limits}: row {name} is judged by its {row['statistic']}, not by each sample or their sigma")
+        if conditions(row) is None:
             raise Refused(f"{limits}: row {name} runs at several conditions, which this table does not split")
         if type(row.get("samples")) is not int or row["samples"] < 1:
             raise Refused(f"{limits}: row {name} has no mismatch samples")
@@ -48,8 +50,25 @@ def rows(limits):
             raise Refused(f"{limits}: row {name} lists no corners")
         found.append(row)
     if not found:
-        raise Refused(f"{limits} has no binding row about {CELL}")
+        raise Refused(f"{limits} has no binding row about {cell}")
     return found
+
+
+def conditions(row):
+    """The row's one set of conditions as signoff writes it after the corner (' vdd=1.8'), or None for several."""
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        return None
+    words = []
+    for key, value in sorted(at.items()):
+        if isinstance(value, list):
+            if len(value) != 1:
+                return None
+            value = value[0]
+        if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+            return None
+        words.append(f" {key.lower()}={value}")
+    return "".join(words)
 
 
 def margin(row, value):
@@ -78,7 +97,10 @@ def values_file(path):
 
 
 def samples(path, kind, wanted):
-    """{(row, corner): {sample: value}} for the wanted rows, from one values.csv."""
+    """{(row, corner): {sample: value}} for the wanted rows, from one values.csv.
+
+    A row judged by its sigma has one entry a corner, {'sigma of N': value}.
+    """
     path = values_file(path)
     try:
         with open(path, newline="") as file:
@@ -103,10 +125,12 @@ def samples(path, kind, wanted):
                           f"and the {kind} run must be on the {NETLIST[kind]} one")
         if unit != row.get("unit", ""):
             raise Refused(f"{path} line {number}: {name} is in {unit!r}, and the limits give {row.get('unit', '')!r}")
-        match = WHERE.fullmatch(where)
-        if not match:
-            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER sample N'")
-        corner, sample = match.group(1), int(match.group(2))
+        sigma = row.get("statistic") == "sigma"
+        pattern, form = (SIGMA, ", sigma of N samples") if sigma else (WHERE, " sample N")
+        match = pattern.fullmatch(where)
+        if not match or match.group(2) != conditions(row):
+            raise Refused(f"{path} line {number}: {where!r} is not 'CORNER{conditions(row)}{form}'")
+        corner = match.group(1)
         if corner not in row["corners"]:
             raise Refused(f"{path} line {number}: {name} has no corner {corner} in the limits")
 
@@ -115,10 +139,21 @@ def samples(path, kind, wanted):
         if not math.isfinite(value):
             raise Refused(f"{path} line {number}: {name} at {where} is not a finite number: {text!r}")
 
+        # Keep a sample, or the corner's one sigma over the row's own count of samples
         group = found.setdefault((name, corner), {})
-        if sample in group:
-            raise Refused(f"{path} line {number}: {name} has {corner} sample {sample} twice")
-        group[sample] = value
+        if sigma:
+            count = int(match.group(3))
+            if group:
+                raise Refused(f"{path} line {number}: {name} has its sigma at {corner} twice")
+            if count != row["samples"]:
+                raise Refused(f"{path} line {number}: {name} at {corner} is the sigma of {count} samples, "
+                              f"and the row asks for {row['samples']}")
+            group[f"sigma of {count}"] = value
+        else:
+            sample = int(match.group(3))
+            if sample in group:
+                raise Refused(f"{path} line {number}: {name} has {corner} sample {sample} twice")
+            group[sample] = value
 
     # Check every row and corner, and its count of samples
     for name, row in wanted.items():
@@ -128,9 +163,9 @@ def samples(path, kind, wanted):
             count = len(found.get((name, corner), {}))
             if count == 0:
                 raise Refused(f"{path} has no values of row {name} at corner {corner}")
-            if count != row["samples"]:
+            if row.get("statistic") != "sigma" and count != row["samples"]:
                 raise Refused(f"{path} has {count} samples of {name} at {corner}, and the row asks for {row['samples']}")
-    print(f"opamp_compare: {kind}: {sum(map(len, found.values()))} values of {len(wanted)} rows from {path}")
+    print(f"rows_compare: {kind}: {sum(map(len, found.values()))} values of {len(wanted)} rows from {path}")
     return found
 
 
@@ -148,20 +183,29 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def table(wanted, schematic, extracted, run_schematic, run_extracted):
-    lines = ["# Op-amp rows before and after layout", "",
-             "Written by `benches/opamp_compare.py` from the two runs named below; regenerate it rather than edit it. Each row's worst sample per "
-             "corner is the one with the least margin. Samples are numbered as signoff numbers them. The "
-             "extracted netlist holds its devices in another order, so a sample number need not be the same "
-             "mismatch draw in both runs.", "",
-             f"Schematic: {run_schematic}. Extracted: {run_extracted}.", "",
-             "| Row | Corner | Limit | Schematic worst | Sample | Margin | Extracted worst | Sample | Margin | Change |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+def heading(cell, wanted, run_schematic, run_extracted):
+    words = ["Written by `benches/rows_compare.py` from the two runs named below; regenerate it rather than edit it. Each "
+             "row's worst sample per corner is the one with the least margin. Samples are numbered as signoff numbers "
+             "them. The extracted netlist holds its devices in another order, so a sample number need not be the same "
+             "mismatch draw in both runs."]
+    if any(row.get("statistic") == "sigma" for row in wanted.values()):
+        words.append("A row judged by the sigma of its samples gives that sigma at each corner in place of a worst "
+                     "sample, with its margin to the limit.")
+    if any(conditions(row) for row in wanted.values()):
+        words.append("A row run at conditions of its own, such as a fixed supply, names them after the corner as signoff does.")
+    return [f"# {TITLES.get(cell, cell)} rows before and after layout", "", " ".join(words), "",
+            f"Schematic: {run_schematic}. Extracted: {run_extracted}.", "",
+            "| Row | Corner | Limit | Schematic worst | Sample | Margin | Extracted worst | Sample | Margin | Change |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+
+
+def table(cell, wanted, schematic, extracted, run_schematic, run_extracted):
+    lines = heading(cell, wanted, run_schematic, run_extracted)
     for name, row in wanted.items():
         for corner in row["corners"]:
             before = worst(row, schematic[name, corner])
             after = worst(row, extracted[name, corner])
-            cells = [name, corner, limit_text(row)]
+            cells = [name, corner + conditions(row), limit_text(row)]
             for sample, value in (before, after):
                 cells += [f"{value:.5g}", str(sample), f"{margin(row, value):+.5g}"]
             cells.append(f"{after[1] - before[1]:+.4g}")
@@ -171,7 +215,8 @@ def table(wanted, schematic, extracted, run_schematic, run_extracted):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--limits", required=True, help="the specification, for the op-amp's rows")
+    parser.add_argument("--limits", required=True, help="the specification")
+    parser.add_argument("--cell", required=True, help="the cell whose rows are compared, such as opamp or column")
     parser.add_argument("--schematic", required=True, help="values.csv of a schematic run, or its run folder")
     parser.add_argument("--extracted", required=True, help="values.csv of an extracted run, or its run folder")
     parser.add_argument("--run-schematic", required=True, help="words naming the schematic run")
@@ -181,15 +226,15 @@ def main(argv=None):
 
     # Read both runs before writing anything
     try:
-        wanted = {row["name"]: row for row in rows(args.limits)}
+        wanted = {row["name"]: row for row in rows(args.limits, args.cell)}
         schematic = samples(args.schematic, "schematic", wanted)
         extracted = samples(args.extracted, "extracted", wanted)
     except Refused as error:
-        print(f"opamp_compare: {error}", file=sys.stderr)
+        print(f"rows_compare: {error}", file=sys.stderr)
         return 1
 
-    Path(args.out).write_text(table(wanted, schematic, extracted, args.run_schematic, args.run_extracted))
-    print(f"opamp_compare: wrote {args.out}")
+    Path(args.out).write_text(table(args.cell, wanted, schematic, extracted, args.run_schematic, args.run_extracted))
+    print(f"rows_compare: wrote {args.out}")
     return 0
 
 
