@@ -37,8 +37,12 @@ VIA4_ROW = 3.2
 LANE_HIGH = 4.6
 JUNCTION = 5.6
 
-# Side vdd, left of the strip, up to the via4 on the upper part's vdd trunk (strip frame)
-SIDE_VDD = -16.0
+# Side vdd, 17.5 um left of the strip, up to the via4 on the upper part's vdd trunk (strip frame).
+# At 5.5 um it coupled 0.9 fF onto the ends of the array's inn lanes. It joins the op-amp's vdd trunk
+# at JOG, where no met3 lane and no device lies under its met5, because a jog at the trunk's end ran
+# along an inn lane and coupled 1.3 fF of vdd onto inn
+SIDE_VDD = -30.0
+JOG = 97.0
 UPPER_VDD = (-6.3, 144.3)
 
 # Wire and cut sizes (met3 and met4 0.34 um, via3 0.2 um, via4 0.8 um in a 1.18 um met4 pad)
@@ -141,10 +145,10 @@ class Column:
         lane(detour, strip_trunks["vss"], at["high"])
         rise("vss", strip_trunks["vss"], at["high"] - overlap, strip_y + 0.01)
 
-        # vdd: the side line from the op-amp's trunk end, which stays clear of inn, and the strip's
-        # lower piece on a lane
-        x, top = ends["vdd"]
-        low = snap(top - PAD / 2 - 0.05)
+        # vdd: the side line from the op-amp's trunk, which stays clear of inn, and the strip's lower
+        # piece on a lane
+        x, _ = ends["vdd"]
+        low = JOG
         via4(x, low)
         via4(SIDE_VDD, low)
         line(x, low, SIDE_VDD, low)
