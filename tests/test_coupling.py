@@ -10,10 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "rules" / "coupling.py"
 CASES = ROOT / "tests" / "cases" / "coupling"
+CUT = ROOT / "tests" / "fixtures" / "coupling" / "column_rst.spice"
 sys.path.insert(0, str(ROOT / "rules"))
 import coupling  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+) fF(?: \((.*)\))?$", re.M)
+
+PLATE = "xstrip_xsc_rst"
+
+# Nets high at both sampling edges: the supplies, the controls that are high there, and the
+# inverter outputs of the controls that are low
+HIGH = {"vdd", "vddpix", "rst_n", "sel", "az", "xstrip_xsc_shr_b", "xstrip_xsc_shs_b", "xstrip_xsc_amp_b"}
 
 
 def run(path):
@@ -122,3 +129,73 @@ def test_missing_or_unusable_reading_cannot_run(log, message):
     with pytest.raises(coupling.CannotRun, match=message):
         coupling.numbers(log, ["r0_1", "r0_2"], "couplings")
 
+
+# Hand sum onto the C_rst plate
+
+def kit_parameters(tmp_path, devices):
+    """The kit's junction and overlap parameters of each PMOS size at tt, as ngspice reads them."""
+    lines = ["* kit parameters", *coupling.models(), f".temp {coupling.TEMPERATURE}"]
+    for index, (width, length) in enumerate(devices):
+        lines += [f"X{index} d g s b sky130_fd_pr__pfet_01v8 w={width} l={length}"]
+    lines += ["Vd d 0 0", "Vg g 0 0", "Vs s 0 0", "Vb b 0 0", ".control", "op"]
+    names = "cjd cjswd cjswgd mjd mjswd mjswgd pbd pbswd pbswgd cgdo cjs cjsws cjswgs mjs mjsws mjswgs pbs pbsws pbswgs cgso"
+    lines += [f"showmod m.x{index}.msky130_fd_pr__pfet_01v8 : {names}" for index in range(len(devices))]
+    lines += [".endc"]
+    log = coupling.simulate(tmp_path, "kit", lines)
+    blocks = log.split("BSIM4")[1:]
+    assert len(blocks) == len(devices), log
+    return [dict((name, float(value)) for name, value in re.findall(r"^\s+(\w+)\s+(\S+)$", block, re.M)
+                 if re.fullmatch(r"[-+.\deE]+", value)) for block in blocks]
+
+
+def junction(area, perimeter, width, reverse, model, side):
+    """Bottom, sidewall and gate-edge junction at a reverse bias; the kit's perimeter leaves out the gate edge."""
+    def part(zero, built_in, grading, size):
+        return zero * size / (1 + reverse / model[built_in]) ** model[grading]
+    return (part(model[f"cj{side}"], f"pb{side}", f"mj{side}", area)
+            + part(model[f"cjsw{side}"], f"pbsw{side}", f"mjsw{side}", perimeter - width)
+            + part(model[f"cjswg{side}"], f"pbswg{side}", f"mjswg{side}", width))
+
+
+def test_hand_sum_onto_rst_agrees_within_a_factor_of_2(tmp_path):
+    """The cut of the extracted column around C_rst, by hand and by the script.
+
+    The hand sum takes the wiring capacitors between the plate and the high nets, the junction of each
+    PMOS drain or source on the plate to its well on vdd at the plate's level, and cgdo or cgso times
+    the width of each device whose gate is a high net. vdd alone takes its wiring and the junctions.
+    """
+    wiring = from_vdd = 0.0
+    pmos = []
+    for line in CUT.read_text().splitlines():
+        tokens = line.split()
+        if line.startswith("C") and PLATE in tokens[1:3] and HIGH & set(tokens[1:3]):
+            wiring += float(tokens[3])
+            from_vdd += float(tokens[3]) if "vdd" in tokens[1:3] else 0.0
+        elif line.startswith("X") and "pfet" in line and PLATE in tokens[1:5]:
+            pmos.append((tokens[1:5], dict(token.split("=") for token in tokens[6:])))
+    assert wiring > 0 and len(pmos) == 2
+
+    result = run(CUT)
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+    level = float(re.search(r"^coupling: rst at (\S+) V$", result.stdout, re.M)[1])
+    measured = figures(result)["high_rst"][0] * 1e-15
+    measured_vdd = figures(result)["high_rst_vdd"][0] * 1e-15
+
+    models = kit_parameters(tmp_path, [(sizes["w"], sizes["l"]) for _, sizes in pmos])
+    junctions = overlaps = 0.0
+    for ((drain, gate, source, body), sizes), model in zip(pmos, models):
+        width = float(sizes["w"]) * 1e-6
+        side = "d" if drain == PLATE else "s"
+        area = float(sizes[f"a{side}"]) * 1e-12
+        perimeter = float(sizes[f"p{side}"]) * 1e-6
+        if body == "vdd":
+            junctions += junction(area, perimeter, width, coupling.SUPPLY - level, model, side)
+        if gate in HIGH:
+            overlaps += model[f"cg{side}o"] * width
+    hand = wiring + junctions + overlaps
+    hand_vdd = from_vdd + junctions
+    print(f"high nets onto rst: wiring {wiring * 1e15:.4f} fF, junctions {junctions * 1e15:.4f} fF, "
+          f"overlaps {overlaps * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF, script {measured * 1e15:.4f} fF")
+    print(f"vdd onto rst: hand {hand_vdd * 1e15:.4f} fF, script {measured_vdd * 1e15:.4f} fF")
+    assert 0.5 < measured / hand < 2
+    assert 0.5 < measured_vdd / hand_vdd < 2
