@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml signoff/column.toml
 # Reference cells that hold no transistor, checked with --no-devices
 NO_DEVICES := cap_array_ref cap_array_small cap_array_units cap_array_odd cap_array_pitch cap_array_split cap_array_split_pitch cap_array_split_shielded cap_array_split_shielded_pitch mim_ref mim_small mim_large mim_narrow bus_ref bus_single bus_eight bus_met2 bus_wide bus_broad bus_short
 
-.PHONY: all gds check test rules lock signoff datasheet crossings pictures clean
+.PHONY: all gds check test rules coupling lock signoff datasheet crossings pictures clean
 
 all: gds
 
@@ -37,6 +37,11 @@ rules: gds
 	done; \
 	if [ -n "$$failed" ]; then echo "rules: FAIL:$$failed"; exit 1; fi; \
 	echo "rules: every cell passes"
+
+# Coupling limits of the extracted column, devices included
+coupling: gds
+	signoff extract signoff/column.toml column
+	$(PY) rules/coupling.py build/extracted/column.spice
 
 lock:
 	signoff lock
@@ -69,6 +74,7 @@ check: gds
 	@cat signoff/pending
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory rules
+	$(MAKE) --no-print-directory coupling
 	signoff lock
 	signoff run signoff/primitives.toml
 	signoff run signoff/column.toml
