@@ -41,7 +41,7 @@ rules: gds
 # Coupling limits of the extracted column, devices included
 coupling: gds
 	signoff extract signoff/column.toml column
-	$(PY) rules/coupling.py build/extracted/column.spice
+	$(PY) rules/coupling.py build/extracted/column.spice --pending signoff/pending
 
 lock:
 	signoff lock

@@ -40,6 +40,9 @@ EDGE = {"vdd": SUPPLY, "vddpix": SUPPLY, "vss": 0.0, "rst_n": SUPPLY, "sel": SUP
 PHOTODIODE = "pd"
 HIGH_WITHIN = 0.1
 
+# Rows of the open-items list that hold a figure of this check open, as in block:coupling:ratio_inp
+PENDING_KEY = "block:coupling:"
+
 # Couplings read with the first net driven
 RATIOS = ((INN, OUTP, RST), (INP, OUTN, SIG))
 CROSS = ((INN, OUTN), (INN, SIG), (INN, COL), (INP, OUTP), (INP, RST), (INP, COL))
@@ -66,10 +69,11 @@ VALUE = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
 
 EPILOG = """\
 exit codes:
-  0  every figure is within its limit
-  1  a figure is over its limit
+  0  every figure is within its limit, or over it and held open by --pending
+  1  a figure is over its limit and not held open, or held open while within it
   2  the check could not run: a missing or unreadable netlist, a named net
-     absent, a net with no level at DC, an ngspice error or a missing reading
+     absent, a net with no level at DC, an ngspice error, a missing reading
+     or a missing open-items list
 """
 
 
@@ -388,15 +392,48 @@ def measure(path, cell, folder):
     return figures(couplings, high)
 
 
+def pending_rows(path):
+    """Figure names that the open-items list holds open; a missing list stops the check."""
+    path = Path(path)
+    if not path.is_file():
+        raise CannotRun(f"the open-items list {path} is missing")
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith(PENDING_KEY):
+            name = key[len(PENDING_KEY):]
+            if not re.fullmatch(r"\w+", name):
+                raise CannotRun(f"{path}: {key} names no figure of this check")
+            names.add(name)
+    return names
+
+
+def verdicts(judged, held):
+    """(failures, open figures): a listed figure over its limit is open; a listed figure within is stale."""
+    failures, held_open = [], []
+    known = {name for name, _, _ in judged}
+    for name, value, limit in judged:
+        if value > limit and name in held:
+            held_open.append(f"{name} {value:.4f} fF over {limit:g} fF")
+        elif value > limit:
+            failures.append(f"{name} {value:.4f} fF over {limit:g} fF")
+        elif name in held:
+            failures.append(f"{name} {value:.4f} fF is within {limit:g} fF, so its open row must go")
+    failures += [f"{PENDING_KEY}{name} is no figure of this check" for name in sorted(held - known)]
+    return failures, held_open
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Coupling limits of the extracted column, devices included.",
                                      epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("netlist", nargs="?", default=NETLIST, help=f"extracted netlist (default {NETLIST})")
     parser.add_argument("cell", nargs="?", default=CELL, help=f"cell to measure (default {CELL})")
     parser.add_argument("--keep", metavar="FOLDER", help="write the decks and logs here instead of a temporary folder")
+    parser.add_argument("--pending", metavar="FILE", help=f"open-items list whose {PENDING_KEY}NAME rows hold figures open")
     arguments = parser.parse_args(argv)
 
     try:
+        held = pending_rows(arguments.pending) if arguments.pending else set()
         if arguments.keep:
             folder = Path(arguments.keep)
             folder.mkdir(parents=True, exist_ok=True)
@@ -414,10 +451,15 @@ def main(argv=None):
 
     for line in lines:
         print(line)
-    over = [f"{name} {value:.4f} fF over {limit:g} fF" for name, value, limit in judged if value > limit]
-    if over:
-        say(f"FAIL: {', '.join(over)}")
+    failures, held_open = verdicts(judged, held)
+    if held_open:
+        say(f"OPEN in {arguments.pending}: {', '.join(held_open)}")
+    if failures:
+        say(f"FAIL: {', '.join(failures)}")
         return 1
+    if held_open:
+        say(f"OPEN: {len(judged) - len(held_open)} of {len(judged)} figures within their limits, the others listed open")
+        return 0
     say(f"PASS: {len(judged)} figures within their limits")
     return 0
 

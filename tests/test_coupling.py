@@ -199,3 +199,47 @@ def test_hand_sum_onto_rst_agrees_within_a_factor_of_2(tmp_path):
     print(f"vdd onto rst: hand {hand_vdd * 1e15:.4f} fF, script {measured_vdd * 1e15:.4f} fF")
     assert 0.5 < measured / hand < 2
     assert 0.5 < measured_vdd / hand_vdd < 2
+
+
+# Figures held open by the open-items list
+
+def pending(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  the reason\n" for key in keys) + "release:tile16  another project row\n")
+    return path
+
+
+def run_pending(case, path):
+    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / f"{case}.spice"), "--pending", str(path)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_a_figure_over_its_limit_and_listed_is_open(tmp_path):
+    result = run_pending("ratio_inp_over", pending(tmp_path, "block:coupling:ratio_inp"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "OPEN in" in result.stdout and "ratio_inp 0.5100 fF" in result.stdout
+
+
+def test_a_figure_over_its_limit_and_not_listed_fails(tmp_path):
+    result = run_pending("ratio_inp_over", pending(tmp_path, "block:coupling:ratio_inn"))
+    assert result.returncode == 1
+    verdict = result.stdout.strip().splitlines()[-1]
+    assert "ratio_inp 0.5100 fF over" in verdict and "ratio_inn 0.4900 fF is within" in verdict
+
+
+def test_a_listed_figure_within_its_limit_fails(tmp_path):
+    result = run_pending("all_under", pending(tmp_path, "block:coupling:high_sig"))
+    assert result.returncode == 1
+    assert "high_sig 1.7900 fF is within 1.8 fF" in result.stdout
+
+
+def test_a_listed_name_that_is_no_figure_fails(tmp_path):
+    result = run_pending("all_under", pending(tmp_path, "block:coupling:ratio_col"))
+    assert result.returncode == 1
+    assert "block:coupling:ratio_col is no figure" in result.stdout
+
+
+def test_a_missing_open_items_list_stops_the_check(tmp_path):
+    result = run_pending("all_under", tmp_path / "absent")
+    assert result.returncode == 2
+    assert "CANNOT RUN" in result.stdout and "open-items list" in result.stdout
