@@ -49,6 +49,7 @@ lock:
 # Layout pictures for the docs; gates nothing
 pictures: gds
 	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/opamp.gds -rd png=doc/opamp_layout.png -rd width=1400
+	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/column.gds -rd png=doc/column_layout.png -rd width=500
 
 # The column's datasheet from the long forms of its benches, one nominal run per corner; gates nothing
 SIM := build/signoff/column.sim

@@ -516,3 +516,42 @@ The T-switch of case 40 with the halves of case 44, and the strip with its split
      - ``column_tran`` at ss, 1.62 V, -40 C (``make crossings``), and the CI test at that crossing that ``block:study:crossings`` lists
 
 The reviewer also worked cases that held. At ss, 1.62 V, -40 C the autozero settled in 19 of 20 samples with at most 2.02 uV across the switches, and the loop did not ring: the ``shs`` kick of -6.85 mV was -25 uV after 500 ns and -0.5 uV after 1 us. At the three corners the offset's sigma was 1.72 mV to 1.98 mV and the gain error -0.118 % to +0.154 %, so the charge of the T-switch halves and the hold gates does not hurt the rows. When ``az`` opens ``vcm`` drops 22 mV at the cold crossing and is back by step 13.5. ``column_supply`` read 37.3 uA to 45.2 uA.
+
+Cases from the extracted column
+-------------------------------
+
+These cases were found when the strip and the op-amp were joined into the cell ``column`` and its rows were run on the extracted netlist, by signoff's runs and by trials outside CI on copies of one sample's deck, and not by a reviewer. The layout follows the plan's column layout section, so none of them changes the architecture. The trials in cases 50 and 51 ran ``column_psrr`` or ``column_tran`` at tt sample 17 with one ngspice thread, on a copy of signoff's deck and of the extracted netlist, edited as the row says. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 10 20 18
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 50
+     - The column's supply rejection falls below the row after extraction
+     - ``column_psrr`` on the extracted column of ``fbda913`` read 30.74 dB at worst (fast_cold sample 11), 31.70 dB to 33.21 dB at tt and 33.46 dB to 35.28 dB at slow_hot, against 48.02 dB, 51.82 dB and 43.20 dB at worst on the schematic. At tt sample 17 the error was 1040.6 uV, and ``vcm`` moved 99.8 uV between the samples, against 12.5 uV at most on the schematic. On the layout of ``121545e`` (case 52 mended) the error there was 777.1 uV. With every extracted capacitor deleted it was 216.6 uV, so the devices as extracted are not the cause, and zeroing the junction areas of every transistor moved it by at most 41 uV. Adding groups of the extracted capacitors back alone, the error rose to 833.0 uV with those on ``vbn`` (30.4 fF to ``vdd`` and 31.9 fF to the core's PMOS gate line, which follows ``vdd``), 484.4 uV with the strip's to ``vdd``, 406.1 uV with the strip's on ``vcm``, 398.7 uV with those on C_rst's and C_sig's column-side plates and 331.0 uV with those on ``inn``, ``inp``, ``outp`` and ``outn``
+     - blocks ``column_psrr``
+     - not mended. Attempt 1, in the design: the op-amp's ``vdd`` trunk ran 20 um beside the ``inn`` extension, and a side ``vdd`` line ran along an ``inn`` lane and 5.5 um from the array (case 52). With both moved the error at tt sample 17 fell to 777.1 uV (34.2 dB). Attempt 2, a trial with ideal capacitors: 1 pF from each of the PMOS bias lines (``vbpf``, ``vbp``, ``vbpc``) to ``vdd``, 1 pF from ``vbnc`` and 2 pF from ``vbn`` to ``vss`` gave 742.2 uV, 803.3 uV, 1038.5 uV, 746.4 uV and 591.0 uV alone, and 667.0 uV together. Attempt 3, a trial: 10 pF from ``vbn`` to ``vss`` gave 561.1 uV (5 pF 517.6 uV), and with 2 pF more on ``vcm`` 446.8 uV (39.0 dB), still short of the 400 uV that 40 dB allows, at tt and with ideal parts. The paths that remain are the op-amp's own wiring on ``vbn`` and the strip's wiring from ``vdd`` onto the plates and ``vcm``, and mending them means drawing the op-amp's bias lanes and the strip's upper part again
+     - ``column_psrr`` in ``signoff run signoff/column.toml``, listed in ``signoff/pending``
+   * - 51
+     - The gain falls 1.2 % to 1.8 % low after extraction
+     - ``sc_gain_error`` on the extracted column of ``fbda913`` read -1.803 % at worst (fast_cold sample 11) and -1.2331 % at best, every one of the 60 samples outside 1 %, against -0.118 % to +0.154 % on the schematic. At tt sample 17 on the later layout the error was -1.379 %. Deleting the extracted capacitors between C_rst's and C_sig's column-side plates (5.87 fF, 5.05 fF of it inside the array, where each plate's line passes under the other group's units) gave -0.406 %, and deleting every capacitor among ``inn``, ``inp``, ``outp``, ``outn`` and the two plates gave -0.084 %. ``sig`` is driven to the signal level while C_rst's plate floats, so the coupling takes about C(``rst``, ``sig``) / C1 = 1.1 % of the signal. The rest is the ratio parts of case 53
+     - blocks ``sc_gain_error``
+     - not mended. It needs the array's bottom-plate lines to leave their units without passing under another group's units, for example under the dummy strips at the array's sides, which is a change of the kit's array and of every array cell. The review of the strip (case 46) had estimated 0.8 %
+     - ``sc_gain_error`` in ``signoff run signoff/column.toml``, listed in ``signoff/pending``
+   * - 52
+     - The column's ``vdd`` ran beside ``inn``
+     - the first column layout took the op-amp's ``vdd`` trunk up into the junction 1.06 um from the ``inn`` extension, and the side line that joins the strip's upper ``vdd`` piece ran its met5 jog along an ``inn`` lane in the op-amp and then 5.5 um from the array. ``vdd`` to ``inn`` was 4.15 fF against 0.98 fF to ``inp``, and Magic's extraction of the side line alone gave it 1.28 fF to ``inn``, 0.73 fF of it along the array
+     - mended: the op-amp's ``vdd`` trunk stays inside the op-amp, and the side line runs 17.5 um left of the strip and joins that trunk by met5 at 97 um, over the gap between the folding sources and the input pair, where no met3 lane and no device lies under it. ``vdd`` to ``inn`` is 1.41 fF, against 1.17 fF in the strip and the op-amp extracted alone
+     - the coupling script's sums, and ``column_psrr``
+   * - 53
+     - The column misses four of the five coupling limits
+     - ``rules/coupling.py`` on the extracted column of ``121545e`` (tt, az high and the sampling switches open): the ratio parts are 0.6318 fF on ``inn`` and 1.2721 fF on ``inp`` (limit 0.5 fF), the wiring alone giving C(``inp``, ``outn``) 5.014 fF against C(``inp``, ``sig``) / 2 = 3.742 fF. The ``inp`` extension runs 47 um up through the op-amp, crossing the ``outn`` lanes, and the ``inn`` one 21 um. The high nets put 4.1492 fF onto C_rst's plate and 3.4318 fF onto C_sig's (limit 1.8 fF), ``vdd`` 2.86 fF and 2.59 fF of it with the PMOS drain junctions, and the inverted ``shr``, ``shs`` and ``amp`` lines the rest. The largest cross pair, ``inn`` to ``sig``, is 0.3378 fF and passes
+     - blocks ``sc_gain_error`` and ``column_psrr``
+     - not mended, for the reasons of cases 50 and 51. Each figure is listed in ``signoff/pending`` under ``block:coupling``, which the script reads, so a figure that comes within its limit fails until its row goes
+     - ``make coupling`` inside ``make check``

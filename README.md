@@ -140,7 +140,7 @@ Xpair fn fp inp inn tail vss pair_nfet_w10_l1_f4_d1_abba_cs
 Xcore_r rs vss vss res_xhigh_po_w2p85_l16p5_s4
 ```
 
-When a configuration lists a cell that is not a kit cell but has such a schematic, `make gds` writes `build/spice/NAME.spice`. It holds a comment line that names the schematic, the schematic itself, and the subcircuit of every primitive that the schematic instantiates and does not define, each once and children first. Instance lines may be continued on `+` lines. A block without a layout script gets no GDS, so its configuration entry leaves the layout empty (`layout = ""`), as the column's does.
+When a configuration lists a cell that is not a kit cell but has such a schematic, `make gds` writes `build/spice/NAME.spice`. It holds a comment line that names the schematic, the schematic itself, and the subcircuit of every primitive that the schematic instantiates and does not define, each once and children first. Instance lines may be continued on `+` lines. A block without a layout script gets no GDS, so its configuration entry leaves the layout empty (`layout = ""`).
 
 A block's layout script `blocks/NAME/NAME.py` defines `layout()`, which returns a drawn block, and `make gds` writes its top cell to `build/gds/NAME.gds`. The script reads the schematic's instances through `tuplecolumn.spice.read`, the project's one SPICE reader, so it cannot list other cells or nets than the schematic, and places them in bands:
 
@@ -154,7 +154,7 @@ An instance in no band, or a band entry that the schematic does not hold, stops 
 
 A `Block` can also be bounded and joined to shapes around it, which the strip uses. With `width` every ring must lie 0.7 um inside the edges at plus and minus half the width, and every trunk 0.15 um inside them. A `Terminal` brings a net in on met2 at the block's bottom or top edge, `exits` carries a net's trunk on to an edge, and `fixed` puts a net's trunk at a given x on the 0.7 um trunk pitch. After `draw()` the block gives `placed`, a record of each instance as placed (its cell, its ring and its origin), and `port_records`, the metal of each port net, so that a cell around the block can label or join them. With `labels=False` the block labels nothing itself.
 
-The strip (`blocks/strip/strip.py`, `doc/column.md`) stacks two such blocks, the capacitor array and three MIM capacitors, and joins them by met2 and met1 stubs and by met5 lines across the array. `strip_pitch` (`blocks/strip_pitch`) places four strips at the 25 um pitch, the third mirrored, for DRC between neighbours.
+The strip (`blocks/strip/strip.py`, `doc/column.md`) stacks two such blocks, the capacitor array and three MIM capacitors, and joins them by met2 and met1 stubs and by met5 lines across the array. `strip_pitch` (`blocks/strip_pitch`) places four strips at the 25 um pitch, the third mirrored, for DRC between neighbours. The column (`blocks/column/column.py`) places the strip over the op-amp, which it draws upside down so that the input pair faces the strip, and joins the two through a 5.6 um junction of met3 lanes, met4 risers and met5 jogs.
 
 Each primitive is rebuilt from its name by `tuplecolumn.kit.names.from_name`. It reads the names of the MOS device, the matched pair, the cascode mirror, the guard ring, the capacitor array, the poly resistor, the photodiode (`diode_`) and the MIM capacitor (`mim_`), a primitive's name after `guarded_` (the primitive inside a guard ring of the default width), and the names of the reference cells. Names that begin with `sky130_fd_pr__` are left to the PDK. The build stops with an error that names the cause when a name is none of these, when it is spelled otherwise than the primitive writes it (`w4p0` for `w4`), when its parameters are illegal, when the schematic does not define `NAME`, or when the schematic ends with `.end`, which would hide the subcircuits after it.
 
@@ -240,9 +240,11 @@ The specification is `signoff/primitives.limits.toml` and `signoff/column.limits
 
 The column decks share `benches/column_cycle.inc` (the supplies, the row timing and the control waves) and take their runs from `column_tran.inc` or `column_psrr.inc`, which signoff writes into each run's deck. Each control is a wave of 0 and 1 times the supply of its driver, `vddpix` for `rst_n`, `tx` and `sel` and `vdd` for `az`, `shr`, `shs` and `amp`, so that a control's high level follows its supply's ripple. `column_psrr` sets `reltol=1e-4`, `trtol=1` and `chgtol=1e-16`; why is in the deck.
 
-The op-amp and the strip are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip` and `strip_pitch`. The strip's `vdd` is in two labelled pieces that the column joins, which `joined` in the configuration states. It holds the op-amp's rows on the extracted netlist: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). The column is not laid out as one cell yet, so its rows are held on the schematic. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
+The op-amp, the strip and the column are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip`, `strip_pitch` and `column`. The strip's `vdd` is in two labelled pieces, which `joined` in the configuration states, and the column joins them by a line beside the strip. It holds the op-amp's rows on the extracted op-amp: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). It holds the column's rows on the extracted column. The column labels the inner nets that the benches probe (`vcm`, `inp`, `inn` and the floating diffusion as `xstrip_xpixel_fd`), so that their names survive a faulty layout whose netlist does not match. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic and layout, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find in the column. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
-`benches/rows_compare.py` writes the table of one cell's rows on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing. With `--cell opamp` it gives each row's worst sample and writes `doc/opamp_rows.md`. With `--cell column` it writes `doc/column_rows.md`, which does not exist yet because the column has no extracted run. That table gives `column_offset`'s sigma at each corner in place of a worst sample, and reads `column_current` at its own 1.8 V supply. Once you have both runs, you write it with:
+`make coupling`, inside `make check`, extracts the column (`signoff extract signoff/column.toml column`) and runs `rules/coupling.py` on `build/extracted/column.spice`. The script holds the coupling limits of the column's layout: the part of C(`inn`, `outp`) that breaks the array's ratio and its twin on `inp` (0.5 fF each), the largest cross pair (0.5 fF) and the sum of every high net onto each column-side plate (1.8 fF each). It finds the operating point with `az`, `rst_n` and `sel` high and the sampling switches open, holds every net at its level, drives one net at a time at 1 MHz and reads the current in each other net's source, so the devices' junction and overlap capacitance count with the wiring. It fails on a figure over its limit, a missing or unreadable netlist, a missing net and an ngspice error. A figure that is over its limit and listed in `signoff/pending` as `block:coupling:NAME` is printed as open, and a listed figure that is within its limit fails, so the row must go.
+
+`benches/rows_compare.py` writes the table of one cell's rows on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing. With `--cell opamp` it gives each row's worst sample and writes `doc/opamp_rows.md`. With `--cell column` it writes `doc/column_rows.md`. That table gives `column_offset`'s sigma at each corner in place of a worst sample, and reads `column_current` at its own 1.8 V supply. Once you have both runs, you write it with:
 
     .venv/bin/python benches/rows_compare.py --cell column --limits signoff/column.limits.toml \
         --schematic SCHEMATIC_VALUES --extracted EXTRACTED_VALUES \

@@ -1,6 +1,6 @@
 # Column readout
 
-The column turns the charge that light leaves on a 4T pixel into a differential voltage. The pixel drives the column line `col`, two capacitors sample its reset and signal levels (correlated double sampling), and a fully differential folded-cascode op-amp amplifies their difference by C1/C2 = 2, as in equation 3.6 of Biomedical CMOS Image Sensor with 4T Architecture and Bootstrap Dynamic Range Improvement (Section 3.2.5). The column exists as a schematic (`blocks/column/column.spice`, over `blocks/pixel`, `blocks/sc_stage` and `blocks/opamp`) built from the kit's primitives, so its rows are held on the schematic until it is laid out.
+The column turns the charge that light leaves on a 4T pixel into a differential voltage. The pixel drives the column line `col`, two capacitors sample its reset and signal levels (correlated double sampling), and a fully differential folded-cascode op-amp amplifies their difference by C1/C2 = 2, as in equation 3.6 of Biomedical CMOS Image Sensor with 4T Architecture and Bootstrap Dynamic Range Improvement (Section 3.2.5). The column's schematic is `blocks/column/column.spice`, the strip over the op-amp, built from the kit's primitives, and its layout is the cell `column` (`blocks/column/column.py`), whose extracted netlist the rows are held on.
 
 ## Ports
 
@@ -41,17 +41,47 @@ The autozero and upper parts are `tuplecolumn.block.Block` cells bounded to the 
 
 The strip is 23.72 um x 256.98 um of drawn shapes (6095 um2, 6424 um2 at the full pitch) on the sources of `a0e6593`. It passes DRC, LVS and extraction in `signoff run signoff/column.toml`, and `rules/guard_ring.py` finds all its 57 gates, 16 resistor segments and its photodiode guarded. `strip_pitch` places four strips at the 25 um pitch, the third one mirrored, so that each edge of the strip meets each other edge once, with their `vss` trunks joined below. It passes DRC, LVS and extraction as well.
 
-Magic's extraction of the flattened strip, wiring only, gives the couplings of the layout table that can be read before the column exists:
+Magic's extraction of the flattened strip, wiring only, gave 0.20 fF and 0.19 fF for the two ratio parts of the layout table, at most 0.34 fF for the cross pairs and 2.00 fF and 1.89 fF from `vdd` onto the plates, before the strip was joined to the op-amp. The column's figures, devices included, are below.
 
-| coupling | limit | strip |
+## Layout of the column
+
+![Column layout](column_layout.png)
+
+The cell `column` places the strip 5.6 um above the op-amp. The op-amp is the signed-off cell, drawn upside down, so that its input pair and tail face the strip and the input lines stay short. The junction between the two holds three met3 lanes, met4 risers and a row of via4s, and no device.
+
+| item | value |
+|---|---|
+| width | 165.81 um, the op-amp's |
+| height | 395.48 um |
+| area | 65575 um2 (`column.area_um2`) |
+| strip | 23.72 um x 256.98 um, from y = 139.3 um |
+| devices | 235 transistors, 20 resistor segments, a photodiode, all guarded (`rules/guard_ring.py`) |
+
+The width and area are those of the bounding box on `121545e`, and DRC, LVS and extraction pass on it in `signoff run signoff/column.toml`. The `column_width` and `column_area` stretch rows are missed, because the op-amp is as it was signed off. Its redrawing at the pixel pitch belongs to the tile.
+
+The strip's two `vdd` pieces are joined in the column by a side line, met4 30 um left of the axis, which no `vdd` line in the strip could be, since none may cross the array. It reaches the op-amp's `vdd` trunk by met5 at 97 um, where no met3 lane and no device lies under it, and the upper part's trunk by met5 at 144.3 um in the strip. The strip's lower piece joins it on a met3 lane at the top of the junction. At 5.5 um from the strip, or with the jog at the trunk's end, the line coupled 1.3 fF of `vdd` onto `inn` (`doc/design_review.rst`, case 52).
+
+The nets that the benches probe are labelled in the top cell (`vcm`, `inp`, `inn` and `xstrip_xpixel_fd` for the floating diffusion), so their names hold when a fault patch makes the layout differ from the schematic.
+
+| net | wiring |
+|---|---|
+| `inp`, `inn` | the op-amp's trunks at x = +7.0 and -7.0 um rise on met4 through the input pair and the tail, 47 um and 21 um, to the via4 row 3.2 um above the op-amp; met5 jogs out to x = +10.5 and -10.5 um, and the strip's met5 lines run up over the array's side strips to the top plates' lanes and down into the autozero part |
+| `outp`, `outn` | the op-amp's trunks at x = -2.1 and +2.1 um run straight up on met4 for 49 um and on as the autozero part's trunks, to the outer T-switch halves and the bars of the two C2 below the array |
+| `rst`, `sig` | trunks of the upper part at x = -2.1 and +2.1 um, from the `shr` and `shs` switches and the crowbar, with an empty place on each side, down by met2 stubs to their bars above the array and on met2 lines under the units |
+| `col` | a trunk of the upper part at x = 7.0 um with two empty places on each side, from the pixel's select device and the column source to the sampling switches |
+| `vcm` | from the divider in the upper part down a met5 line over the gap between the array's unit columns to the autozero part's hold gates; in the junction it crosses to the op-amp's trunk at x = 3.5 um on met5, and `vss` goes round it on two met3 lanes |
+
+`rules/coupling.py` (`make coupling`) gives the layout table on the extracted column of `121545e`, at tt with `az`, `rst_n` and `sel` high and the sampling switches open, as at both sampling edges. Every net is held at its level and one is driven at 1 MHz, so the junction and overlap capacitance of the devices counts with the wiring.
+
+| coupling | limit | column |
 |---|---|---|
-| \|C(`inn`, `outp`) - C(`inn`, `rst`) / 2\| and its twin | 0.5 fF | 0.20 fF and 0.19 fF |
-| cross pairs `inn` to `outn`, `sig`, `col` and `inp` to `outp`, `rst`, `col` | 0.5 fF | at most 0.34 fF |
-| `vdd` alone onto `rst` and onto `sig` | 1.8 fF for every high net with the devices | 2.00 fF and 1.89 fF |
-| C(`rst`, `sig`) | none in the table | 5.87 fF |
-| `vdd` onto `vcm` | none in the table | 2.84 fF |
+| \|C(`inn`, `outp`) - C(`inn`, `rst`) / 2\| | 0.5 fF | 0.6318 fF (270.0591 fF and 538.8552 fF) |
+| \|C(`inp`, `outn`) - C(`inp`, `sig`) / 2\| | 0.5 fF | 1.2721 fF (270.7042 fF and 538.8641 fF) |
+| largest cross pair | 0.5 fF | 0.3378 fF, `inn` to `sig` |
+| high nets onto `rst` | 1.8 fF | 4.1492 fF: `vdd` 2.8648 fF, inverted `shr` 0.6741 fF, inverted `amp` 0.5931 fF, inverted `shs` 0.0172 fF |
+| high nets onto `sig` | 1.8 fF | 3.4318 fF: `vdd` 2.5863 fF, inverted `shs` 0.7055 fF, inverted `amp` 0.1273 fF, inverted `shr` 0.0127 fF |
 
-The last three are open, and the coupling script that holds the table with the devices comes with the column's layout (`signoff/pending`, `block:cell:column`).
+Four of the five are over their limits and are listed in `signoff/pending`. The ratio parts come from the wiring, which gives C(`inp`, `outn`) 5.01 fF against 3.74 fF for half of C(`inp`, `sig`), and the `inp` riser crosses the op-amp's `outn` lanes for longer than the `inn` one crosses the `outp` lanes. Onto the plates, `vdd` includes the junctions of the PMOS switch drains on them, 0.70 fF on `rst` by hand. The hand sum of every high net onto `rst` from the extracted capacitors, the drain junctions and the overlap of the gates on high nets is 4.1285 fF, within 1 % of the script's figure (`tests/test_coupling.py`). C(`rst`, `sig`), which the table does not hold, is 5.87 fF and costs about 1 % of gain (`doc/design_review.rst`, case 51).
 
 ## Timing
 
@@ -145,6 +175,24 @@ The worst sample, fast_cold sample 11, was run again outside CI on a copy of sig
 The op-amp's path dominates. With the ripple on the op-amp's supply only during steps 9 to 11, the error was 500 uV. In the steps before, after autozero opened, and during amplify, it was 17 uV, 1 uV and 5 uV. In autozero each output is tied to the opposite input. The outputs' common mode then follows `vdd`: 274 uV peak in the quiet steps 4 to 8, against 23 uV on `vcm`. C_rst keeps the top plate's level at the `shr` edge and C_sig at the `shs` edge, 45 deg of the ripple later. The difference, up to 2 sin(22.5 deg) x 274 uV = 210 uV, is stored like a signal and comes out times C1/C2, about 420 uV. The simulation gave 488 uV with the op-amp alone rippled. The design review's fourth suspect of the `vcm` change, common-mode ripple from the CMFB, is this path. There it came to 4 uV to 11 uV in a half-circuit model.
 
 The folding sources are the largest single source of it. With their sources alone on the rippled supply the outputs moved 1383 uV peak. In the bench their gate line comes from a bias diode on the same supply, and it follows `vdd` to within 153 uV of the 20 mV, which cancels most of that. Two changes were tried on the same sample outside CI, and neither is in the design. A 10 um x 10 um MIM from each PMOS bias line to `vdd` left the common-mode ripple between 268 uV and 318 uV, against 274 uV. Common-mode sense pairs four times wider made e worse, 468 uV. The margin at fast_cold was 0.8 dB on the schematic then, and is 2.9 dB since the op-amp's tail and sinks changed. Which part of the op-amp change gained it was not studied. Any coupling that the layout adds from `vdd` onto the top plates or the op-amp's outputs comes out of it. It is the first figure to check on the extracted column.
+
+### On the extracted column
+
+The extracted column misses the row by about 9 dB (see Figures). The paths were split on tt sample 17 outside CI, on a copy of signoff's deck with the extracted netlist of `121545e` (error 777.1 uV, 34.2 dB), by deleting groups of the extracted capacitors and keeping the devices as extracted:
+
+| extracted capacitors kept | e | `vcm` movement |
+|---|---|---|
+| all | 777.1 uV | 99.1 uV |
+| none | 216.6 uV | 18.7 uV |
+| only those on `vbn`, the op-amp's and the strip's | 833.0 uV | 18.9 uV |
+| only the strip's from `vdd` | 484.4 uV | 119.4 uV |
+| only the strip's on `vcm` | 406.1 uV | 114.2 uV |
+| only the strip's on C_rst's and C_sig's column-side plates | 398.7 uV | 13.7 uV |
+| only the strip's on `inn`, `inp`, `outp` and `outn` | 331.0 uV | 21.4 uV |
+| only the strip's on `col` | 222.7 uV | 5.4 uV |
+| only the op-amp's from `vdd` | 221.6 uV | 18.7 uV |
+
+Without wiring the extracted devices give about what the schematic gives, and zeroing every transistor's junction areas moved the error by at most 41 uV, so the wiring is the cause. The largest path is `vbn`. The op-amp's wiring puts 30.4 fF of `vdd` and 31.9 fF of the core's PMOS gate line, which follows `vdd`, onto it, against 115.8 fF to `vss`, and `vbn` sets the column source and the op-amp's NMOS currents. Next come the strip's `vdd` wiring onto `vcm` (7.1 fF in all, which moves `vcm` by about 100 uV between the samples) and onto the floating plates. The errors do not add as magnitudes, because each path has its own phase. Decoupling trials with ideal capacitors on the same sample (`doc/design_review.rst`, case 50) reached 446.8 uV with 10 pF on `vbn` and 2 pF more on `vcm`, still short of the 400 uV that 40 dB allows. The row stays open in `signoff/pending` until the op-amp's bias lanes and the strip's upper part are drawn again.
 
 With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), the column rejects it poorly: 8.6 dB at tt. Half of `vddpix` reaches `vcm` through the divider's 1.8 Mohm and 22 um x 22 um of MIM, a pole near 0.35 MHz. The hand figure for `vcm` is then about 3.3 mV peak and at most 2.6 mV between the two samples. The run printed 2.57 mV, which alone gives about 5.1 mV of the 14.9 mV output error. The rest was not split by path. The row does not cover `vddpix`, and the sensor needs a quiet pixel supply.
 
