@@ -51,13 +51,19 @@ pictures: gds
 	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/opamp.gds -rd png=doc/opamp_layout.png -rd width=1400
 	klayout -zz -r doc/layout_picture.py -rd gds=build/gds/column.gds -rd png=doc/column_layout.png -rd width=500
 
-# The column's datasheet from the long forms of its benches, one nominal run per corner; gates nothing
+# The column's datasheet from the long forms of its benches, one nominal run per corner, and the time
+# of one extracted column_tran sample on one thread, which only means something on a quiet machine;
+# gates nothing
 SIM := build/signoff/column.sim
 datasheet: gds
 	signoff sim signoff/column.toml column_sweep --schematic --samples 0
 	signoff sim signoff/column.toml column_psrr --schematic --corner tt --samples 0
 	signoff sim signoff/column.toml column_psrr_vddpix --schematic --corner tt --samples 0
+	start=$$(date +%s%N); \
+	  signoff sim signoff/column.toml column_tran --corner tt --samples 0 -j 1 --out $(SIM).timed > /dev/null && \
+	  echo "$$start $$(date +%s%N)" | awk '{printf "%.1f\n", ($$2 - $$1) / 1e9}' > build/column_tran_seconds
 	$(PY) benches/datasheet.py --limits signoff/column.limits.toml \
+	  --transient-seconds "$$(cat build/column_tran_seconds)" \
 	  --sweep $(SIM).column_sweep/spec/column_sweep \
 	  --psrr $(SIM).column_psrr/spec/column_psrr \
 	  --psrr-vddpix $(SIM).column_psrr_vddpix/spec/column_psrr_vddpix \

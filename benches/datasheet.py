@@ -1,6 +1,8 @@
 """Datasheet of the column."""
 
 import argparse
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -89,7 +91,7 @@ def describe(corner):
     return text
 
 
-def page(run, corner_list, sweeps, psrr_vdd, psrr_vddpix, plot_name):
+def page(run, corner_list, sweeps, psrr_vdd, psrr_vddpix, plot_name, transient):
     lines = [
         "# Column datasheet",
         "",
@@ -131,10 +133,19 @@ def page(run, corner_list, sweeps, psrr_vdd, psrr_vddpix, plot_name):
               "|---|---|---|---|---|"]
     for name, (db, error, floor, move) in (("`vdd`", psrr_vdd), ("`vddpix`", psrr_vddpix)):
         lines.append(f"| {name} | {db:.2f} dB | {error:.1f} uV | {floor:.1f} uV | {move:.1f} uV |")
-    lines += ["", "## Not yet measured", "",
-              "The time of one extracted `column_tran` transient belongs here once the column is laid out; "
-              "the column has a schematic only.", ""]
+    lines += ["", "## Run time", "",
+              f"One `column_tran` sample on the extracted column (its three transients at tt, nominal, one "
+              f"ngspice thread, with signoff's setup) took {transient:.1f} s in `signoff sim` in this run, about "
+              f"{transient / 3:.1f} s a transient. The CI budget allows 5 s a transient.", ""]
     return "\n".join(lines)
+
+
+def seconds(text):
+    """A measured run time: a finite number of seconds above zero."""
+    value = float(text) if re.fullmatch(r"\d+(\.\d+)?", text.strip()) else math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"the transient time {text!r} is not a number of seconds above zero")
+    return value
 
 
 def plot(path, corner_list, sweeps):
@@ -158,13 +169,16 @@ def main(argv=None):
     parser.add_argument("--psrr", required=True, help="signoff's folder of column_psrr runs")
     parser.add_argument("--psrr-vddpix", required=True, help="signoff's folder of column_psrr_vddpix runs")
     parser.add_argument("--run", required=True, help="words naming the run, such as the commit")
+    parser.add_argument("--transient-seconds", required=True, help="time of one extracted column_tran sample, in s")
     parser.add_argument("--out", required=True, help="the Markdown page to write")
     parser.add_argument("--plot", required=True, help="the PNG to write beside it")
     args = parser.parse_args(argv)
     try:
         corner_list = corners(args.limits)
         sweeps = {corner["name"]: sweep_values(args.sweep, corner["name"]) for corner in corner_list}
-        text = page(args.run, corner_list, sweeps, psrr(args.psrr), psrr(args.psrr_vddpix), Path(args.plot).name)
+        transient = seconds(args.transient_seconds)
+        text = page(args.run, corner_list, sweeps, psrr(args.psrr), psrr(args.psrr_vddpix), Path(args.plot).name,
+                    transient)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

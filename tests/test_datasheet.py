@@ -44,11 +44,11 @@ def runs(tmp_path):
     return tmp_path
 
 
-def generate(folder, limits=LIMITS):
+def generate(folder, limits=LIMITS, transient="47.6"):
     out, plot = folder / "datasheet.md", folder / "sweep.png"
     code = datasheet.main(["--limits", str(limits), "--sweep", str(folder / "sweep"), "--psrr", str(folder / "psrr"),
                            "--psrr-vddpix", str(folder / "psrr_vddpix"), "--run", "commit abc1234",
-                           "--out", str(out), "--plot", str(plot)])
+                           "--transient-seconds", transient, "--out", str(out), "--plot", str(plot)])
     return code, out, plot
 
 
@@ -137,3 +137,16 @@ def test_limits_without_corners_fail(runs, capsys):
 
 def test_the_specification_names_three_corners():
     assert [corner["name"] for corner in datasheet.corners(LIMITS)] == list(CORNERS)
+
+
+def test_the_transient_time_is_printed_with_its_share_of_a_transient(runs):
+    code, out, _ = generate(runs)
+    assert code == 0
+    assert "took 47.6 s in `signoff sim` in this run, about 15.9 s a transient" in out.read_text()
+
+
+@pytest.mark.parametrize("transient", ["0", "-3", "nan", "", "12 s"])
+def test_a_missing_or_garbled_transient_time_fails(runs, capsys, transient):
+    code, out, _ = generate(runs, transient=transient)
+    assert code == 1 and not out.exists()
+    assert "transient time" in capsys.readouterr().err
