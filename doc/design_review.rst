@@ -139,7 +139,7 @@ Cases from a reading of the plan
      - the planned array is 24.92 um wide, so two columns at 25 um pitch leave 0.08 um between their met3 bottom plates, where capm.2b asks 1.2 um
      - the tile fails DRC and the array must be drawn again
      - side dummy strips at most 1.5 um, making the array 23.72 um wide with 1.28 um between columns
-     - ``cap_array_pitch``, four reference arrays at the 25 um pitch with one column mirrored, passes DRC in ``signoff run signoff/primitives.toml``; DRC of two whole columns is written into ``block:cell:column``
+     - ``cap_array_pitch``, four reference arrays at the 25 um pitch with one column mirrored, passes DRC in ``signoff run signoff/primitives.toml``; the strip, which holds the array, passes DRC four times over at the pitch as ``strip_pitch`` in ``signoff run signoff/column.toml``
 
 Review of the changes
 ---------------------
@@ -191,7 +191,7 @@ The changes for cases 17 and 18, and the drawing of the matched pair, went to on
      - mirrored columns with the array a um from the cell's edge leave gaps of 2a and 2(1.28 - a), so capm.2b holds only for 0.60 <= a <= 0.68, and capm.2b_a keeps every other met3 1.2 um from a bottom plate
      - the tile fails DRC
      - the array sits 0.60 um to 0.68 um from the edge, no met3 passes the array, DRC on translated and mirrored pairs of columns
-     - ``cap_array_pitch`` at 0.60 um from the edge (DRC failed at 0.55 um); the column's part is written into ``block:cell:column``
+     - ``cap_array_pitch`` at 0.60 um from the edge (DRC failed at 0.55 um); the strip's array keeps 0.60 um and 0.68 um from the strip's edges, and ``strip_pitch`` passes DRC
 
 The reviewer also worked cases that held. The 1.5 um strips meet capm.1, capm.2a, capm.2b, capm.3 and capm.11, with 0.08 um to spare on capm.2b and on Magic's capm.11. The slow_cold error of finding 12 shows in ``column_tran`` at that crossing. ABBA with a common source has one centroid for gates and drains. nfet dummies tied to the rail leak 14 pA at ff, 85 C.
 
@@ -427,19 +427,19 @@ The plan gained a section on the column's layout, measured CI times and a tile w
      - each autozero gate joins a virtual ground to the opposite output. The extracted ``mos_nfet_tail`` carries 1.45 fF and ``mos_pfet_wide`` 4.41 fF from drain to source (0.09 fF to 0.15 fF per um of width), so two 26 um devices put about 5 fF to 8 fF across a 0.28 pF C2 and take the gain 1.7 % to 2.7 % low
      - blocks ``sc_gain_error`` on the extracted column
      - each autozero switch is a T-switch whose middle node a small gate holds at ``vcm`` while ``az`` is low. The halves are 26 um each, not the 52 um the plan asked for (case 44)
-     - the four column rows on the schematic with the T-switches (this release); ``sc_gain_error`` on the extracted column and the coupling script's ratio line belong to the column's layout, open in ``block:cell:column``
+     - the four column rows on the schematic with the T-switches (this release); ``sc_gain_error`` on the extracted column and the coupling script's ratio lines (``make coupling``), both missed and open (cases 51 and 53)
    * - 41
      - A raw 0.5 fF limit on every virtual-ground pair fails a perfect column or hides case 40
      - in the extracted ``cap_array_ref`` a top plate couples to its own bottom plate by 7.23 fF (C1) and 3.61 fF (C2), which are the designed ``inn`` to ``rst`` and ``inn`` to ``outp`` pairs, and leaving them out hides the 5 fF of case 40
      - blocks CI, or lets the gain row fail with no diagnosis
      - the coupling script holds the part that breaks the 2:1 ratio, \|C(``inn``, ``outp``) - C(``inn``, ``rst``) / 2\|, and every cross pair below 0.5 fF, and fails on a missing net or an unread line
-     - the coupling script's tests, which come with the column's layout (``block:cell:column``)
+     - ``tests/test_coupling.py``: a value just past each limit, the largest cross pair in both orders, and a missing, a garbled and a short netlist
    * - 42
      - The 1.8 fF sum on a floating plate reads the wrong capacitances
      - ``az`` is at ``vdd`` with its ripple when C_rst's plate starts to float and at 0 V when it is read, about 70 uV of output error per fF, and it was not in the list. The 1 um crowbar and the 0.5 um ``shr`` pfet put about 0.44 fF of junction and overlap on the plate, which the netlist carries as device parameters, so 1.7 fF of wiring passed while the plate carried 2.1 fF
      - the check passes layouts that break the PSRR budget
      - ``az`` and every net that is high at a plate's sampling edge are summed, and device capacitance is counted by an AC run of the extracted column
-     - the coupling script, compared at one point with a hand figure, which comes with the column's layout (``block:cell:column``)
+     - ``rules/coupling.py``, which drives every high net and counts the devices; its sum onto ``rst`` agrees within 1 % with a hand sum of the extracted wiring, the PMOS drain junctions and the gate overlaps (``tests/test_coupling.py``)
    * - 43
      - A shared ``vcm`` in the tile multiplies the common-mode kick by 16
      - one column's feedback moves ``vcm`` by about 15 uV between ``shr`` and ``shs`` at fast_cold. Sixteen columns in phase on one 1 pF give about 240 uV and 480 uV at the output, 38.4 dB from this path alone, while 16 pF on the 450 kohm divider settles in 7.2 us and brings back finding 16
@@ -489,25 +489,25 @@ The T-switch of case 40 with the halves of case 44, and the strip with its split
      - in the upper part ``col`` and ``pd`` ran 0.36 um apart for about 42 um, 4.56 fF. When ``sel`` lifts ``col`` from 0 to 0.86 V, ``pd`` jumps 93 mV, above the transfer gate's channel, and most of the charge stays on ``pd``: ``fd_300_mv`` read 29.3 mV at tt sample 1 against 247 mV on the schematic, and at fast_cold samples 1 and 2 ``column_figures`` gave no value
      - blocks ``sc_gain_error`` and ``column_offset`` on the extracted column
      - mended: a block can keep empty trunk places beside chosen nets, and the strip keeps two beside ``col``, ``vcm``, ``inn`` and ``inp`` and one beside ``pd``, the floating diffusion and the plates. C(``col``, ``pd``) is now 0.08 fF
-     - the strip's extraction, and ``column_tran`` on the extracted column, which belongs to the column's layout (``block:cell:column``)
+     - the strip's extraction, and ``column_tran`` on the extracted column in ``signoff run signoff/column.toml``
    * - 46
      - The bottom-plate lines of C_rst and C_sig couple inside the array
      - C(``rst``, ``sig``) was 19.3 fF, 18.46 fF of it inside ``cap_array_split``, whose A and B lines run side by side under the units. ``sig`` is driven to the signal level while ``rst`` floats, and deleting that capacitor moved the gain error of tt sample 1 from -5.22 % to -2.04 %, about 0.165 % per fF. The plan's layout table has no row for this pair
      - blocks ``sc_gain_error`` on the extracted column
      - partly mended: the array can draw a vss shield on met2 between neighbouring groups' lines (``shields=True``, names ending in ``_sh``), and the column uses ``cap_array_u8_a4b4c2d2_c2_r1_s1p5_dcd_sh``. In the extracted array bot_a to bot_b fell to 5.05 fF and the other pairs of different groups to 1.50 fF to 2.03 fF, what is left coming from each line passing under other groups' units. By the reviewer's 0.165 % per fF that is about 0.8 % of gain, which leaves little of the 1 % row
-     - ``cap_array_split_shielded`` in ``signoff/primitives.toml`` and its extraction; the gain row on the extracted column and a limit for C(``rst``, ``sig``) belong to the column's layout (``block:cell:column``)
+     - ``cap_array_split_shielded`` in ``signoff/primitives.toml`` and its extraction; the gain row on the extracted column, which misses by what is left (case 51)
    * - 47
      - The outputs' trunks ran beside the virtual grounds' in the autozero part
      - ``outp`` at x = -3.50 um beside ``inn`` at -4.20 um and ``outn`` beside ``inp``, 0.36 um apart for 49 um: \|C(``inn``, ``outp``) - C(``inn``, ``rst``) / 2\| = 5.36 fF against 0.5 fF, worth 1.9 % of gain at tt sample 1, which is the bridge across C2 that the T-switch was meant to remove. The cross pairs ``inn`` to ``sig``, ``inp`` to ``rst`` and ``inp`` to ``outp`` were 0.74 fF to 0.78 fF, from met5 lines over other groups' units
      - blocks ``sc_gain_error`` on the extracted column
      - mended: the halves on the virtual grounds stand in the autozero part's top band and those on the outputs in its bottom band, the outputs' trunks are fixed at 2.1 um either side of the axis, and the top plates' met5 lines run over the array's side strips, where they cross no other group's unit. The two ratio parts are now 0.20 fF and 0.19 fF, and the six cross pairs 0.07 fF to 0.35 fF
-     - the strip's extraction; the coupling script comes with the column's layout (``block:cell:column``)
+     - the strip's extraction and ``make coupling`` on the extracted column
    * - 48
      - ``vcm`` picks up ``vdd`` ripple in the strip
      - ``vcm``'s trunk ran between ``az`` and ``az_b`` in the autozero part and between ``vdd`` and ``col`` in the upper part: 5.22 fF from ``az``, 5.21 fF from ``vdd``, 4.67 fF from ``az_b`` and 7.95 fF from ``col``. ``column_psrr`` on the extracted strip at fast_cold read 36.97 dB to 38.28 dB with 12 samples, and ``col`` kicked ``vcm`` by -292 uV between the samples at tt
      - blocks ``column_psrr`` and ``vcm_step_ok`` on the extracted column
      - partly mended with the kept places of case 45: ``az`` 0.71 fF, ``col`` 0.37 fF, ``az_b`` below Magic's threshold, ``vdd`` 3.37 fF, and the met5 line of ``vcm`` no longer crosses the autozero part. With 20 samples at fast_cold on the extracted strip of ``243fcf3`` (before the shields and that last change) ``column_psrr`` read 39.01 dB to 40.89 dB, 13 samples below 40 dB, and ``vcm`` moved 78 uV to 85 uV between the samples in the ripple runs, against at most 18 uV on the schematic. Not mended: where the remaining ``vdd`` coupling sits was not found
-     - ``column_psrr`` on the extracted column, which belongs to the column's layout (``block:cell:column``)
+     - ``column_psrr`` on the extracted column, which misses (case 50)
    * - 49
      - The 0.5 um ``shs`` gate does not pass the signal level at the cold crossing
      - ss, 1.62 V, -40 C, sample 6 of the strip's schematic: the ``shs`` nfet's threshold is 1.089 V against 0.966 V of gate drive at ``col`` = 0.654 V and the pfet is off, so ``sig`` is still 10.0 mV from ``col`` when ``shs`` opens. The offset's sigma reads 6.05 mV (limit 3 mV) and the gain error +1.80 % (limit 1 %). The flat schematic before the strip passed that crossing, because the same seeds then drew another die

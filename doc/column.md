@@ -101,7 +101,20 @@ The autozero opens 20 ns after `shs`, so the op-amp still holds the top plates w
 
 ## Figures
 
-The rows come from `signoff run signoff/column.toml` (signoff 1.6c, inside `make check`) on the sources of commit `7eeca49`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. That schematic is the strip over the op-amp, with the T-switches. The table gives the worst sample of each corner beside the run on `29ec201`, which had one 26 um transmission gate for each autozero switch and the pixel, the column source and the `vcm` divider directly in the column. The samples are not the same dies in the two runs, because the instances of the schematic are read in another order.
+The rows are held on the extracted column. The table gives each row's worst sample per corner from `signoff run signoff/column.toml --only spec` (signoff 1.6c) on the sources of commit `dfc0901`, whose layout is that of `121545e`, with 20 mismatch samples at each corner, beside the clean-clone run of `6c71328` on the schematic. `doc/column_rows.md` holds the same comparison with each row's margin and sample, written by `benches/rows_compare.py` from the two runs.
+
+| row | limit | tt, schematic / extracted | slow_hot, schematic / extracted | fast_cold, schematic / extracted |
+|---|---|---|---|---|
+| `column_psrr`, worst sample | at least 40 dB | 48.02 / 33.79 dB | 51.82 / 35.01 dB | 43.20 / 32.90 dB |
+| `column_offset`, sigma of the dark output | at most 3 mV | 1.72 / 2.16 mV | 1.98 / 2.21 mV | 1.74 / 2.33 mV |
+| `sc_gain_error`, worst sample | within 1 % | +0.143 / -1.589 % | -0.118 / -1.431 % | +0.154 / -1.840 % |
+| `column_current` at 1.8 V, worst sample | at most 60 uA | 44.6 / 43.2 uA | 45.2 / 43.6 uA | 43.3 / 42.1 uA |
+
+`column_offset` and `column_current` hold. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
+
+### On the schematic
+
+The rows on the schematic come from `signoff run signoff/column.toml` (signoff 1.6c, inside `make check`) on the sources of commit `7eeca49`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. That schematic is the strip over the op-amp, with the T-switches. The table gives the worst sample of each corner beside the run on `29ec201`, which had one 26 um transmission gate for each autozero switch and the pixel, the column source and the `vcm` divider directly in the column. The samples are not the same dies in the two runs, because the instances of the schematic are read in another order.
 
 | row | limit | tt, before / after | slow_hot, before / after | fast_cold, before / after |
 |---|---|---|---|---|
@@ -202,10 +215,12 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Checks by hand
 
-`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. On `ad05b3d`, before `column_tran`'s tolerances were tightened, the column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:column` in `signoff/pending`.
+`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. On `ad05b3d`, before `column_tran`'s tolerances were tightened, the column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:pixel:transfer` in `signoff/pending`.
 
 ## Faults
 
-`startup_removed` deletes the start-up device of the op-amp's bias core from its schematic, which the layout reads, and from the layout script's bands. With both supplies ramped from 0 V the core stays off, and `sc_gain_error` fails (-91.0 % to -89.7 % over the 60 samples), so the fault is caught in the run above. The op-amp's own fault, `cascode_cut`, is described in `doc/opamp.md`.
+`guard_ring_removed` takes the guard ring away from one autozero device of the strip (`tests/faults/guard_ring_removed.patch`), and `rules/guard_ring.py` on `build/gds/column.gds` must then report an unguarded nfet. On the column it finds the four gates of that device unguarded and the other 252 devices guarded.
+
+`startup_removed` deletes the start-up device of the op-amp's bias core from its schematic, which the layout reads, and from the layout script's bands. With both supplies ramped from 0 V the core stays off, and on the schematic `sc_gain_error` failed (-91.1 % to -89.8 % over the 60 samples in the clean-clone run of `6c71328`). On the extracted column `sc_gain_error` fails without the fault as well, so signoff counts the fault as catching nothing, and it is listed in `signoff/pending` (`column:faults:startup_removed`) until the row is met. The op-amp's own fault, `cascode_cut`, is described in `doc/opamp.md`.
 
 A first version of the op-amp's common-mode feedback had 0.55 uA tails and sinks that copied a one-finger reference six to one. In sample 18 at fast_cold the folding sources ran 16 % high against the tail, the feedback saturated with its sinks at 4.9 uA against 3.1 uA balanced, and the outputs settled 130 mV above `vcm` during autozero. That sample's dark output then depended on ngspice's thread count (5.98 mV with signoff's single thread, 27.65 mV with the default), and the offset row read 5.27 mV. Doubling the tails and copying a two-finger reference brought the row to 1.67 mV, although the outputs still sat 38 mV to 87 mV above `vcm` at fast_cold over its 20 samples. The sinks then copied the reference four to one, a little above the cascode current, which left the outputs 14 mV to 39 mV above `vcm` there in the samples that were checked (1, 5, 11 and 18) and the row at 1.49 mV. Since the tail was cut to 17 fingers for the layout, each cascode carries about 6 uA instead of 4.4 uA, and the sinks copy the reference six to one. In a copy of `opamp_ac` that also printed the outputs' common mode, run outside CI on nominal samples, the outputs sat 4 mV above `vcm` at slow_hot and 12 mV at fast_cold.
