@@ -112,6 +112,8 @@ The rows are held on the extracted column. The table gives each row's worst samp
 
 `column_offset` and `column_current` hold. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
 
+The extracted column is slower to simulate. One `column_tran` sample (three transients, tt, nominal, one ngspice thread) took 63.0 s in `make datasheet` on `c5cf963`, about 21 s a transient, while one other single-thread ngspice job ran on the machine, against 33.9 s on the schematic. The rows above used 238 min of CPU time, most of it in the four transients of each `column_psrr` sample. The clean-clone run of CI therefore misses the 30 minutes aimed at (`block:study:ci_time` in `signoff/pending`).
+
 ### On the schematic
 
 The rows on the schematic come from `signoff run signoff/column.toml` (signoff 1.6c, inside `make check`) on the sources of commit `7eeca49`, on 2026-12-24, on the schematic with 20 mismatch samples at each corner. That schematic is the strip over the op-amp, with the T-switches. The table gives the worst sample of each corner beside the run on `29ec201`, which had one 26 um transmission gate for each autozero switch and the pixel, the column source and the `vcm` divider directly in the column. The samples are not the same dies in the two runs, because the instances of the schematic are read in another order.
