@@ -553,5 +553,5 @@ These cases were found when the strip and the op-amp were joined into the cell `
      - The column misses four of the five coupling limits
      - ``rules/coupling.py`` on the extracted column of ``121545e`` (tt, az high and the sampling switches open): the ratio parts are 0.6318 fF on ``inn`` and 1.2721 fF on ``inp`` (limit 0.5 fF), the wiring alone giving C(``inp``, ``outn``) 5.014 fF against C(``inp``, ``sig``) / 2 = 3.742 fF. The ``inp`` extension runs 47 um up through the op-amp, crossing the ``outn`` lanes, and the ``inn`` one 21 um. The high nets put 4.1492 fF onto C_rst's plate and 3.4318 fF onto C_sig's (limit 1.8 fF), ``vdd`` 2.86 fF and 2.59 fF of it with the PMOS drain junctions, and the inverted ``shr``, ``shs`` and ``amp`` lines the rest. The largest cross pair, ``inn`` to ``sig``, is 0.3378 fF and passes
      - blocks ``sc_gain_error`` and ``column_psrr``
-     - not mended, for the reasons of cases 50 and 51. Each figure is listed in ``signoff/pending`` under ``block:coupling``, which the script reads, so a figure that comes within its limit fails until its row goes
+     - not mended, for the reasons of cases 50 and 51. Each figure is listed in ``signoff/pending`` under ``block:cell:column``, which the script reads, so a figure that comes within its limit fails until its row goes
      - ``make coupling`` inside ``make check``

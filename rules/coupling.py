@@ -40,8 +40,8 @@ EDGE = {"vdd": SUPPLY, "vddpix": SUPPLY, "vss": 0.0, "rst_n": SUPPLY, "sel": SUP
 PHOTODIODE = "pd"
 HIGH_WITHIN = 0.1
 
-# Rows of the open-items list that hold a figure of this check open, as in block:coupling:ratio_inp
-PENDING_KEY = "block:coupling:"
+# Rows of the open-items list that hold a figure of this check open, as in block:cell:column:ratio_inp
+PENDING_KEY = "block:cell:column:"
 
 # Couplings read with the first net driven
 RATIOS = ((INN, OUTP, RST), (INP, OUTN, SIG))

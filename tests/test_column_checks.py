@@ -277,6 +277,6 @@ def test_script_gain_within_band(run):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the unpinned photodiode passes only about 62 % of its charge to "
                    "fd and leaves about 20 mV of dark signal, so vin_50_mv lies 37 % above the hand figure, "
-                   "outside its 10 % band (written into block:pixel:transfer in signoff/pending)")
+                   "outside its 10 % band (written into block:cell:pixel:transfer in signoff/pending)")
 def test_script_passes(run):
     assert run.returncode == 0, run.stdout + run.stderr

@@ -215,28 +215,28 @@ def run_pending(case, path):
 
 
 def test_a_figure_over_its_limit_and_listed_is_open(tmp_path):
-    result = run_pending("ratio_inp_over", pending(tmp_path, "block:coupling:ratio_inp"))
+    result = run_pending("ratio_inp_over", pending(tmp_path, "block:cell:column:ratio_inp"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert "OPEN in" in result.stdout and "ratio_inp 0.5100 fF" in result.stdout
 
 
 def test_a_figure_over_its_limit_and_not_listed_fails(tmp_path):
-    result = run_pending("ratio_inp_over", pending(tmp_path, "block:coupling:ratio_inn"))
+    result = run_pending("ratio_inp_over", pending(tmp_path, "block:cell:column:ratio_inn"))
     assert result.returncode == 1
     verdict = result.stdout.strip().splitlines()[-1]
     assert "ratio_inp 0.5100 fF over" in verdict and "ratio_inn 0.4900 fF is within" in verdict
 
 
 def test_a_listed_figure_within_its_limit_fails(tmp_path):
-    result = run_pending("all_under", pending(tmp_path, "block:coupling:high_sig"))
+    result = run_pending("all_under", pending(tmp_path, "block:cell:column:high_sig"))
     assert result.returncode == 1
     assert "high_sig 1.7900 fF is within 1.8 fF" in result.stdout
 
 
 def test_a_listed_name_that_is_no_figure_fails(tmp_path):
-    result = run_pending("all_under", pending(tmp_path, "block:coupling:ratio_col"))
+    result = run_pending("all_under", pending(tmp_path, "block:cell:column:ratio_col"))
     assert result.returncode == 1
-    assert "block:coupling:ratio_col is no figure" in result.stdout
+    assert "block:cell:column:ratio_col is no figure" in result.stdout
 
 
 def test_a_missing_open_items_list_stops_the_check(tmp_path):

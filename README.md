@@ -242,7 +242,7 @@ The column decks share `benches/column_cycle.inc` (the supplies, the row timing 
 
 The op-amp, the strip and the column are laid out, so `signoff run signoff/column.toml` checks the DRC, LVS and extraction of `opamp`, `strip`, `strip_pitch` and `column`. The strip's `vdd` is in two labelled pieces, which `joined` in the configuration states, and the column joins them by a line beside the strip. It holds the op-amp's rows on the extracted op-amp: the three of the specification, `opamp_ugbw_cold` (the `opamp_ugbw` figure at slow_hot with the die at -40 C, the slow corner's cold crossing) and the project's own `opamp_phase_margin_cm` (at least 45 deg, from `opamp_cm`). It holds the column's rows on the extracted column. The column labels the inner nets that the benches probe (`vcm`, `inp`, `inn` and the floating diffusion as `xstrip_xpixel_fd`), so that their names survive a faulty layout whose netlist does not match. The faults `cascode_cut` (which must fail `opamp_dc_gain`) and `startup_removed` (which must fail `sc_gain_error` on the column) patch the op-amp's schematic and layout, and `guard_ring_removed` takes the ring off one device of the strip, which `rules/guard_ring.py` must then find in the column. While you design, `signoff sim signoff/column.toml opamp_ac --schematic` runs the bench at every corner with 20 samples, and without `--schematic` on the extracted op-amp.
 
-`make coupling`, inside `make check`, extracts the column (`signoff extract signoff/column.toml column`) and runs `rules/coupling.py` on `build/extracted/column.spice`. The script holds the coupling limits of the column's layout: the part of C(`inn`, `outp`) that breaks the array's ratio and its twin on `inp` (0.5 fF each), the largest cross pair (0.5 fF) and the sum of every high net onto each column-side plate (1.8 fF each). It finds the operating point with `az`, `rst_n` and `sel` high and the sampling switches open, holds every net at its level, drives one net at a time at 1 MHz and reads the current in each other net's source, so the devices' junction and overlap capacitance count with the wiring. It fails on a figure over its limit, a missing or unreadable netlist, a missing net and an ngspice error. A figure that is over its limit and listed in `signoff/pending` as `block:coupling:NAME` is printed as open, and a listed figure that is within its limit fails, so the row must go.
+`make coupling`, inside `make check`, extracts the column (`signoff extract signoff/column.toml column`) and runs `rules/coupling.py` on `build/extracted/column.spice`. The script holds the coupling limits of the column's layout: the part of C(`inn`, `outp`) that breaks the array's ratio and its twin on `inp` (0.5 fF each), the largest cross pair (0.5 fF) and the sum of every high net onto each column-side plate (1.8 fF each). It finds the operating point with `az`, `rst_n` and `sel` high and the sampling switches open, holds every net at its level, drives one net at a time at 1 MHz and reads the current in each other net's source, so the devices' junction and overlap capacitance count with the wiring. It fails on a figure over its limit, a missing or unreadable netlist, a missing net and an ngspice error. A figure that is over its limit and listed in `signoff/pending` as `block:cell:column:NAME` is printed as open, and a listed figure that is within its limit fails, so the row must go.
 
 `benches/rows_compare.py` writes the table of one cell's rows on the schematic against the extracted netlist, per corner, from the `values.csv` of two runs, and fails when a row, a corner or a sample is missing. With `--cell opamp` it gives each row's worst sample and writes `doc/opamp_rows.md`. With `--cell column` it writes `doc/column_rows.md`. That table gives `column_offset`'s sigma at each corner in place of a worst sample, and reads `column_current` at its own 1.8 V supply. Once you have both runs, you write it with:
 

@@ -112,7 +112,7 @@ The rows are held on the extracted column. The table gives each row's worst samp
 
 `column_offset` and `column_current` hold. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
 
-The extracted column is slower to simulate. One `column_tran` sample (three transients, tt, nominal, one ngspice thread) took 63.0 s in `make datasheet` on `c5cf963`, about 21 s a transient, while one other single-thread ngspice job ran on the machine, against 33.9 s on the schematic. The rows above used 238 min of CPU time, most of it in the four transients of each `column_psrr` sample. The clean-clone run of CI therefore misses the 30 minutes aimed at (`block:study:ci_time` in `signoff/pending`).
+The extracted column is slower to simulate. One `column_tran` sample (three transients, tt, nominal, one ngspice thread) took 63.0 s in `make datasheet` on `c5cf963`, about 21 s a transient, while one other single-thread ngspice job ran on the machine, against 33.9 s on the schematic. The rows above used 238 min of CPU time, most of it in the four transients of each `column_psrr` sample. The clean-clone run of CI therefore misses the 30 minutes aimed at, though it stays inside the 60 minutes allowed. The plan's remedy, a larger maximum step outside the sample and amplify windows, is not in the benches yet. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
 
 ### On the schematic
 
@@ -217,7 +217,7 @@ With the same ripple on `vddpix` alone (the long form, in `doc/datasheet.md`), t
 
 ## Checks by hand
 
-`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. On `ad05b3d`, before `column_tran`'s tolerances were tightened, the column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:pixel:transfer` in `signoff/pending`.
+`analysis/column_checks.py` compares two figures at tt with hand calculations from short simulations of the schematic. On `ad05b3d`, before `column_tran`'s tolerances were tightened, the column's gain, 2.00041 between 50 pA and 300 pA, lies 0.090 % from equation 3.6 with the op-amp's simulated gain (75.04 dB), C1 = 531.38 fF, C2 = 265.69 fF and 242.3 fF on each input (1.99862), inside the 0.5 % band. `vin_50_mv` does not match its hand figure. 0.625 fC on a floating diffusion of 15.18 fF through a follower gain of 0.568 gives 23.38 mV, against 36.93 mV simulated, 37 % off and outside the 10 % band. The unpinned photodiode empties through a transfer gate that ends in weak inversion, so only about 62 % of the photocharge reaches the floating diffusion within the step, and the same tail leaves about 20 mV of dark signal on `col`. The gain row is held on the input difference and is not affected, but the pixel's conversion gain is lower than its capacitor suggests and the transfer leaves lag. The miss is written into the open item `block:cell:pixel:transfer` in `signoff/pending`.
 
 ## Faults
 
