@@ -401,8 +401,8 @@ The mending of cases 34 to 37 went to one fresh reviewer, who got the requiremen
    * - 39
      - The column's current at the hot crossing with the low resistor has almost no margin
      - ``column_supply`` on the schematic at 1.8 V: 59.82 uA at ss, 85 C, low R and C (sample 8) with the fixed seeds, and with ``--seed 2`` 62.97 uA, 7 of 40 samples over 60 uA at that crossing and at ff, 85 C, low R and C. The op-amp alone draws 52.5 uA to 55.6 uA at ff, 1.62 V, 85 C, and the second output of the common-mode mirror adds about 1.6 uA there
-     - fails a crossing on another draw
-     - not mended, since the mirror's gain of 2 holds the common-mode loop's margin (without it 47.2 deg at tt in a trial) and the bias current is set by the constant-gm core. The crossings now read 55.4 uA to 59.7 uA at the three hot crossings with the low resistor (ss or ff, 85 C, 1.8 V) with the fixed seeds
+     - fails a crossing
+     - not mended, since the mirror's gain of 2 holds the common-mode loop's margin (without it 47.2 deg at tt in a trial) and the bias current is set by the constant-gm core. On the schematic of ``29ec201`` the three hot crossings with the low resistor (ss or ff, 85 C, 1.8 V) read 55.4 uA to 59.7 uA with the fixed seeds. On the extracted column, ``column_current`` fails the 60 uA row at ff, 1.8 V, 85 C with low R and C with the fixed seeds
      - ``make crossings``, which runs ``column_supply`` at every crossing; listed in ``block:study:crossings`` in ``signoff/pending``
 
 The reviewer also found that the crossing study ran neither ``column_psrr`` nor ``column_supply``, which ``signoff/pending`` asked for, and both now run in it. It worked cases that held: at the four crossings of ``signoff/crossings.toml`` the extracted op-amp kept at least 71.92 dB, 22.41 MHz and 66.41 deg, and its common-mode loop at least 62.08 deg (all on ``3bc998b``). It checked ``opamp_cm`` on fast_hot_low sample 7 against the voltage-injection and current-injection gains printed alone (8.41 MHz and 67.2 deg, against 7.71 MHz and 74.5 deg from the voltage injection alone), and ``column_psrr`` at ff, 1.98 V, -40 C with high R and C read at least 43.78 dB.

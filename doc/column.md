@@ -90,7 +90,7 @@ A step is 1.5625 us, one period of the reference thesis' 640 kHz signal clock, a
 | step | event |
 |---|---|
 | 0 to 8 | floating diffusion held in reset; op-amp in autozero; the photodiode is reset through `tx` in step 2 and integrates from the end of step 2 |
-| 9 | reset released, row selected, C_rst samples the reset level |
+| 9 | reset released, row selected (`sel` stays high to the end of step 14), C_rst samples the reset level |
 | 10 | charge transfer |
 | 11 | C_sig samples the signal level |
 | 12 | autozero released, 20 ns after `shs` opens |
@@ -110,7 +110,7 @@ The rows are held on the extracted column. The table gives each row's worst samp
 | `sc_gain_error`, worst sample | within 1 % | +0.143 / -1.589 % | -0.118 / -1.431 % | +0.154 / -1.840 % |
 | `column_current` at 1.8 V, worst sample | at most 60 uA | 44.6 / 43.2 uA | 45.2 / 43.6 uA | 43.3 / 42.1 uA |
 
-`column_offset` and `column_current` hold. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
+`column_offset` and `column_current` hold at the three corners. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
 
 The extracted column is slower to simulate. One `column_tran` sample (three transients, tt, nominal, one ngspice thread) took 63.0 s in `make datasheet` on `c5cf963`, about 21 s a transient, while one other single-thread ngspice job ran on the machine, against 33.9 s on the schematic. The rows above used 238 min of CPU time, most of it in the four transients of each `column_psrr` sample. The clean-clone run of CI therefore misses the 30 minutes aimed at, though it stays inside the 60 minutes allowed. The plan's remedy, a larger maximum step outside the sample and amplify windows, is not in the benches yet. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
 
@@ -145,7 +145,7 @@ The common mode during amplify misses the 30 mV wanted even in the dark. Its far
 
 The dark output is not zero. The transfer pulse and the diode's own reset level leave about 20 mV on the column line in the dark, which CDS does not remove because it comes after the reset sample. The row holds the spread of the dark output, not its mean, and a gain calibration removes the mean. The change of `vcm` between the two samples stays below 0.1 mV at every corner.
 
-The crossings come from `make crossings` on `29ec201` (`doc/crossings.md`), with 20 samples at each crossing of `signoff/crossings.toml` on the schematic. At 1.8 V and 85 C with the low resistor, where the bias current is highest, `column_supply` read 55.4 uA to 59.2 uA with ff devices and 56.0 uA to 59.7 uA with ss devices, so the 60 uA row holds there with 0.3 uA to spare for these samples. The fixed seeds decide that margin: with another draw (`--seed 2`) the review of the mended op-amp found 7 of 40 samples above 60 uA (`doc/design_review.rst`, case 39). On `b057966` the same crossing read 53.6 uA to 56.7 uA, and the second output of the common-mode mirror adds about 1.6 uA there.
+The crossings come from `make crossings` on `29ec201` (`doc/crossings.md`), with 20 samples at each crossing of `signoff/crossings.toml` on the schematic. At 1.8 V and 85 C with the low resistor, where the bias current is highest, `column_supply` on the schematic of `29ec201` read 55.4 uA to 59.2 uA with ff devices and 56.0 uA to 59.7 uA with ss devices, and with another draw (`--seed 2`) the review of the mended op-amp found 7 of 40 samples of that schematic above 60 uA (`doc/design_review.rst`, case 39). On the extracted column, `column_current` fails the 60 uA row at ff, 1.8 V, 85 C with low R and C with the fixed seeds. The miss is listed in `signoff/pending` (`block:study:crossings`). On `b057966` the same crossing read 53.6 uA to 56.7 uA, and the second output of the common-mode mirror adds about 1.6 uA there.
 
 | crossing | offset, sigma | gain error, range | common mode during amplify, 300 pA | higher output, 300 pA |
 |---|---|---|---|---|
