@@ -12,9 +12,10 @@ foreach current $currents
   * Set the photocurrent
   let amps = $current * 1e-12
   alter @iph[dc] = $&amps
-  * Hold the step to 5 ns for the whole run, which costs less than breakpoints every 2 ns in the
-  * sample and amplify steps would
-  tran 10n $&finish 0 5n uic
+  * Hold the step to at most 20 ns, which the deck's truncation tolerances shorten where the
+  * nodes move; against 5 ns it halves the time and moves no figure by more than 0.002 % of gain
+  * on the extracted column (doc/column.md, Figures)
+  tran 10n $&finish 0 20n uic
 
   * Read col, fd and vcm as shr and shs open, and the output at the end of step 14
   meas tran col_reset find v(col) at=$&reset_end

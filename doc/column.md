@@ -112,7 +112,7 @@ The rows are held on the extracted column. The table gives each row's worst samp
 
 `column_offset` and `column_current` hold at the three corners. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
 
-The extracted column is slower to simulate. One `column_tran` sample (three transients, tt, nominal, one ngspice thread) took 63.0 s in `make datasheet` on `c5cf963`, about 21 s a transient, while one other single-thread ngspice job ran on the machine, against 33.9 s on the schematic. The rows above used 238 min of CPU time, most of it in the four transients of each `column_psrr` sample. The clean-clone run of CI therefore misses the 30 minutes aimed at, though it stays inside the 60 minutes allowed. The plan's remedy, a larger maximum step outside the sample and amplify windows, is not in the benches yet. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
+The extracted column is slower to simulate. `column_tran` holds its step to at most 20 ns, which the deck's truncation tolerances shorten where the nodes move. On the extracted column of `da321f2`, `signoff sim signoff/column.toml column_tran` with 20 ns read every sample's gain error within 0.0019 % and each corner's offset sigma within 0.0006 mV of the clean-clone CI run of `da321f2` at 5 ns, over the same 60 samples. The deck of tt sample 1 from that CI run (three transients, one ngspice thread, signoff's start-up file, nothing else running) took 28.1 s with 20 ns against 50.1 s with 5 ns, about 9.4 s a transient against the 5 s of the CI budget. The clean-clone CI run of `da321f2` took 61 min 42 s of wall time on 8 cores, over the 60 minutes allowed, with 1886 s in the column's rows (179 s a `column_psrr` sample and 59 s a `column_tran` sample, from the times of each run's logs) and 1598 s in its faults, nearly all of it the 60 faulted `column_tran` samples of `startup_removed`, which signoff runs on 2 cores. `column_psrr` keeps its 1 ns and 2 ns steps: on fast_cold sample 7, 5 ns and 10 ns moved its error from 906.3 uV to 928.3 uV and 10 ns and 20 ns to 957.9 uV, while 2 ns and 4 ns (911.2 uV) took 141 s on a loaded machine, too little saved to be worth the change; none of these was timed alone. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
 
 ### On the schematic
 
@@ -173,7 +173,7 @@ The mended op-amp costs PSRR. On `b057966` the worst sample at fast_cold read 42
 | numerical floor, largest of 20 samples (below 20 uV) | 11 uV | 10 uV | 15 uV |
 | `vcm` movement from `shr` to `shs`, largest of 20 samples | 12.5 uV | 7.9 uV | 17.6 uV |
 
-The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. Together they hold the truncation error of each step to a seventh of ngspice's default and make it count the charge of femtofarad nodes. With the defaults, the charge that the 5 ns reset edge injects into the floating diffusion came out 2.4 mV apart at 2 ns and 1 ns maximum step at tt, and with both settings four of the 20 fast_cold samples still lay 2 uV to 4 uV apart. `column_tran` and `column_sweep` take the same settings. With ngspice's defaults their outputs in fast_cold sample 11 lay 0.43 mV (dark) to 2.0 mV (300 pA) from the same run at 1 ns maximum step, and with the settings within 17 uV at 5 ns, for 37 % more time. One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
+The outputs are printed to 1 uV, so the floor is known to 1 uV. With ngspice's default tolerances the floor was 703 uV in the nominal run at tt, and with `trtol=1` alone up to 259 uV in the fast_cold samples, which is why the deck sets `trtol=1` and `chgtol=1e-16` as well. Together they hold the truncation error of each step to a seventh of ngspice's default and make it count the charge of femtofarad nodes. With the defaults, the charge that the 5 ns reset edge injects into the floating diffusion came out 2.4 mV apart at 2 ns and 1 ns maximum step at tt, and with both settings four of the 20 fast_cold samples still lay 2 uV to 4 uV apart. `column_tran` and `column_sweep` take the same settings. With ngspice's defaults their outputs in fast_cold sample 11 lay 0.43 mV (dark) to 2.0 mV (300 pA) from the same run at 1 ns maximum step, and with the settings within 17 uV at 5 ns, for 37 % more time; `column_tran` now steps at up to 20 ns (Figures). One PSRR sample (four transients) takes about 44 s on one thread: `signoff sim signoff/column.toml column_psrr --schematic` on the same sources used 44 minutes of CPU time for its 60 samples. In the run above the spec check took 409 s on 8 cores for all the column's rows together.
 
 ### Which path dominates
 
