@@ -114,10 +114,18 @@ def test_supply_adds_vddpix(tmp_path):
     assert idd_ua(output) == pytest.approx(50, rel=0.01)
 
 
-def known_column(fd=True, common=0.0, sign=1, left=(25e-6, -40e-6)):
+# The stand-in's outputs follow amp: at once (abrupt), or over the 0.8 V to 1.0 V part of its 5 ns edge
+GATES = {"abrupt": "(v(amp) > 0.9 ? 1 : 0)", "ramped": "min(max((v(amp) - 0.8) / 0.2, 0), 1)"}
+
+ABRUPT_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: with column_tran's 20 ns largest step, ngspice stops the 300 pA run with 'Timestep too "
+    "small' at the amp edge when the stand-in's outputs jump there in zero time, so out_300_mv is empty"))
+
+
+def known_column(fd=True, common=0.0, sign=1, left=(25e-6, -40e-6), gate="abrupt"):
     """col drops by 800 V/A x 1 Mohm x the photocurrent once tx and sel are high together, which happens
     only in step 10; the outputs carry 2.02 times the drop from col's reset level, less 0.3 mV, while amp is
-    high; fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix; inn and inp sit `left` off
+    high (GATES); fd is 1.25 times col; vcm climbs 10 uV/us from half of vddpix; inn and inp sit `left` off
     outp and outn."""
     pixel = [".subckt pixel col vss", "Efd fd vss col vss 1.25" if fd else "Efd follower vss col vss 1.25",
              "Rfd fd vss 1meg" if fd else "Rfd follower vss 1meg", ".ends pixel",
@@ -130,12 +138,13 @@ def known_column(fd=True, common=0.0, sign=1, left=(25e-6, -40e-6)):
         "Bcol col vss v = 1.2 + 800 * v(pd) * min(v(latch), 1)",
         "Xstrip col vss strip",
         "Bcm vcm vss v = v(vddpix) / 2 + 10 * (time - 5u)",
-        f"Boutp outp vss v = v(vcm) + ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) + {common}) * (v(amp) > 0.9 ? 1 : 0)",
-        f"Boutn outn vss v = v(vcm) - ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) - {common}) * (v(amp) > 0.9 ? 1 : 0)")
+        f"Boutp outp vss v = v(vcm) + ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) + {common}) * {GATES[gate]}",
+        f"Boutn outn vss v = v(vcm) - ({sign} * (1.01 * (1.2 - v(col)) - 0.15m) - {common}) * {GATES[gate]}")
 
 
-def test_transient_reads_a_known_column(tmp_path):
-    output = simulate(tmp_path, "column_tran.sp", known_column())
+@pytest.mark.parametrize("gate", [pytest.param("abrupt", marks=ABRUPT_MISS), "ramped"])
+def test_transient_reads_a_known_column(tmp_path, gate):
+    output = simulate(tmp_path, "column_tran.sp", known_column(gate=gate))
     values = column_figures.read(output)
 
     # 50 pA and 300 pA give 40 mV and 240 mV on col, the dark run nothing
@@ -157,11 +166,16 @@ def test_transient_reads_a_known_column(tmp_path):
                                           "fd_swing_300_mv = 300.000", "vcm_step_ok = 1"]
 
 
-@pytest.mark.parametrize("common, sign", [(0.004, 1), (-0.004, 1), (0.004, -1)],
-                         ids=["above, outp high", "below, outp high", "above, outn high"])
-def test_common_mode_and_top_during_amplify(tmp_path, common, sign):
+@pytest.mark.parametrize("common, sign, gate", [
+    pytest.param(0.004, 1, "abrupt", marks=ABRUPT_MISS, id="above, outp high, abrupt"),
+    pytest.param(-0.004, 1, "abrupt", id="below, outp high, abrupt"),
+    pytest.param(0.004, -1, "abrupt", marks=ABRUPT_MISS, id="above, outn high, abrupt"),
+    pytest.param(0.004, 1, "ramped", id="above, outp high, ramped"),
+    pytest.param(-0.004, 1, "ramped", id="below, outp high, ramped"),
+    pytest.param(0.004, -1, "ramped", id="above, outn high, ramped")])
+def test_common_mode_and_top_during_amplify(tmp_path, common, sign, gate):
     """The outputs sit `common` off vcm during amplify and 242.25 mV apart at 300 pA, either way round."""
-    output = simulate(tmp_path, "column_tran.sp", known_column(common=common, sign=sign))
+    output = simulate(tmp_path, "column_tran.sp", known_column(common=common, sign=sign, gate=gate))
     values = printed.read(output, ("cm_0_mv", "cm_300_mv", "top_300_v", "vcm_shr_v"),
                           signed=("cm_0_mv", "cm_300_mv"))
     assert values["cm_300_mv"] == pytest.approx(common * 1e3, abs=1e-3)
