@@ -13,8 +13,8 @@ foreach current $currents
   let amps = $current * 1e-12
   alter @iph[dc] = $&amps
   * Hold the step to at most 20 ns, which the deck's truncation tolerances shorten where the
-  * nodes move; against 5 ns it halves the time and moves no figure by more than 0.002 % of gain
-  * on the extracted column (doc/column.md, Figures)
+  * nodes move; against 5 ns it about halves the time and moves the gain error by at most 0.002 %
+  * and the offset sigma by at most 0.001 mV on the extracted column (doc/column.md, Figures)
   tran 10n $&finish 0 20n uic
 
   * Read col, fd and vcm as shr and shs open, and the output at the end of step 14

@@ -112,7 +112,7 @@ The rows are held on the extracted column. The table gives each row's worst samp
 
 `column_offset` and `column_current` hold at the three corners. `column_psrr` misses by 6 dB to 7 dB and `sc_gain_error` by 0.4 % to 0.8 %, at every sample, and both are listed in `signoff/pending`. The gain falls because the column-side plates of C_rst and C_sig couple by 5.87 fF, mostly inside the array, so that `sig` drags the floating `rst` plate with it. Supply rejection is covered below. Neither was mended in this release (`doc/design_review.rst`, cases 50 and 51).
 
-The extracted column is slower to simulate. `column_tran` holds its step to at most 20 ns, which the deck's truncation tolerances shorten where the nodes move. On the extracted column of `da321f2`, `signoff sim signoff/column.toml column_tran` with 20 ns read every sample's gain error within 0.0019 % and each corner's offset sigma within 0.0006 mV of the clean-clone CI run of `da321f2` at 5 ns, over the same 60 samples. The deck of tt sample 1 from that CI run (three transients, one ngspice thread, signoff's start-up file, nothing else running) took 28.1 s with 20 ns against 50.1 s with 5 ns, about 9.4 s a transient against the 5 s of the CI budget. The clean-clone CI run of `da321f2` took 61 min 42 s of wall time on 8 cores, over the 60 minutes allowed, with 1886 s in the column's rows (179 s a `column_psrr` sample and 59 s a `column_tran` sample, from the times of each run's logs) and 1598 s in its faults, nearly all of it the 60 faulted `column_tran` samples of `startup_removed`, which signoff runs on 2 cores. `column_psrr` keeps its 1 ns and 2 ns steps: on fast_cold sample 7, 5 ns and 10 ns moved its error from 906.3 uV to 928.3 uV and 10 ns and 20 ns to 957.9 uV, while 2 ns and 4 ns (911.2 uV) took 141 s on a loaded machine, too little saved to be worth the change; none of these was timed alone. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
+The extracted column is slower to simulate. `column_tran` holds its step to at most 20 ns, which the deck's truncation tolerances shorten where the nodes move. On the extracted column of `da321f2`, `signoff sim signoff/column.toml column_tran` with 20 ns read every sample's gain error within 0.0019 % and each corner's offset sigma within 0.0006 mV of the same 60 samples at 5 ns (the clean-clone CI run of `da321f2`). The deck of tt sample 1 (three transients, one ngspice thread, signoff's start-up file, nothing else running) took 28.1 s with 20 ns against 50.1 s with 5 ns, about 9.4 s a transient against the 5 s of the CI budget. `column_psrr` keeps its 1 ns and 2 ns steps, about 179 s a sample: on fast_cold sample 7, 5 ns and 10 ns moved its error from 906.3 uV to 928.3 uV and 10 ns and 20 ns to 957.9 uV, while 2 ns and 4 ns (911.2 uV) saved too little to be worth it; none of these was timed alone. The clean-clone CI run of `2478147` took 44 min 7 s of wall time on 8 cores, inside the 60 minutes allowed and over the 30 aimed at, with 1696 s in the column's rows and 718 s in its faults, most of it the 60 faulted `column_tran` samples of `startup_removed`, which signoff runs on 2 cores. The locked list of open items has no row for the run time, so it is not in `signoff/pending`.
 
 ### On the schematic
 
